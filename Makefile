@@ -1,0 +1,35 @@
+# fourteen-cell-sizer build
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+SIZING := sizing/rsp14t.toml
+NETLIST := build/netlist/rsp14t.spice
+GDS := build/gds/rsp14t.gds
+
+.PHONY: all netlist gds placement test pytest signoff clean
+
+all: netlist gds
+	@echo "schematic: $(NETLIST)"
+	@echo "layout:    $(GDS)"
+
+netlist: $(NETLIST)
+
+gds: $(GDS)
+
+$(NETLIST): $(SIZING) sizer/netlist.py sizer/sizing.py sizer/devices.py
+	$(PYTHON) -m sizer.netlist --sizing $(SIZING) --out $@
+
+$(GDS): $(SIZING) $(wildcard sizer/layout/*.py) sizer/sizing.py
+	$(PYTHON) -m sizer.layout.rsp14t --sizing $(SIZING) --out $@
+
+-include mk/*.mk
+
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/rsp14t.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,300 @@
+"""RSP-14T cell layout"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+from sizer.layout.mos import CONTACT_HALF, STUB_WIDTH, Gate, chain
+from sizer.layout.rules import (ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT,
+                                METAL2, METAL2_PIN, METAL2_TEXT, NWELL, PSD,
+                                RULES, TEXT, VIA1, snap, snap_up)
+from sizer.sizing import load_sizing
+
+R = RULES
+CELL = "rsp14t"
+
+# least Activ gap between the rows, from the separation limits
+ROW_GAP = 1.5
+
+# horizontal Metal2 tracks, top to bottom; S0 must lie two tracks above QB and S1
+# two above Q, because stubs from the two rows meet at the same x there
+TRACKS = ("S1", "S0", "WL", "QB", "Q")
+TRACK_PITCH = R["Mn.a"] + R["Mn.b"]
+
+VIA_HALF = R["V1.a"] / 2
+VIA_REACH = VIA_HALF + R["V1.c1"]
+RAIL_WIDTH = 0.30
+TIE_HEIGHT = 2 * CONTACT_HALF
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+class Drawing:
+    """Shapes of the cell, with Metal1 and Metal2 kept by net for a spacing check."""
+
+    def __init__(self):
+        self.cell = gdstk.Cell(CELL)
+        self.metal = {METAL1: [], METAL2: []}
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
+        if layer in self.metal:
+            if net is None:
+                raise LayoutError(f"metal on {layer} drawn without a net")
+            self.metal[layer].append((net, box))
+
+    def chain(self, placed, nets):
+        """Draw a placed chain; nets names each contacted diffusion and each gate."""
+        for layer, boxes in placed.rects.items():
+            if layer == METAL1:
+                continue
+            for box in boxes:
+                self.rect(layer, *box)
+        for text, x, y in placed.labels:
+            self.label(TEXT, text, x, y)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+    def via(self, x, y, net):
+        self.rect(VIA1, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+
+    def contact(self, x, y):
+        half = R["Cnt.a"] / 2
+        self.rect(CONT, x - half, y - half, x + half, y + half)
+
+    def check_spacing(self):
+        """Refuse two nets' metal closer than the layer's space rule."""
+        for layer, space in ((METAL1, R["M1.b"]), (METAL2, R["Mn.b"])):
+            shapes = self.metal[layer]
+            for i, (net_a, a) in enumerate(shapes):
+                for net_b, b in shapes[i + 1:]:
+                    if net_a == net_b:
+                        continue
+                    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+                    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+                    gap = (dx * dx + dy * dy) ** 0.5
+                    overlap = a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+                    if overlap or gap < space - 1e-9:
+                        raise LayoutError(
+                            f"{net_a} and {net_b} metal {layer} {gap:.3f} um apart at {a} and {b}")
+
+
+def gates_of(sizing, *names):
+    return [Gate(n, sizing.devices[n].w_um, sizing.devices[n].l_um) for n in names]
+
+
+def activ_right(placed):
+    return placed.activ_box[2]
+
+
+def build(sizing):
+    d = Drawing()
+
+    # draw the chains in local coordinates: top-row chains are mirrored so their pads face down
+    n0 = chain("nmos", gates_of(sizing, "N0"))
+    n2n5 = chain("nmos", gates_of(sizing, "N2", "N5"))
+    p6p7p5 = chain("pmos", gates_of(sizing, "P6", "P7", "P5"), [True, True, False, True])
+    p4 = chain("pmos", gates_of(sizing, "P4"))
+    p1p0p3 = chain("pmos", gates_of(sizing, "P1", "P0", "P3"), [True, False, True, True])
+    p2 = chain("pmos", gates_of(sizing, "P2"))
+    n1n4 = chain("nmos", gates_of(sizing, "N1", "N4"))
+    n3 = chain("nmos", gates_of(sizing, "N3"))
+
+    # stack vertically: VSS rail and substrate ties, bottom row, tracks, top row, VDD rail
+    def half_height(c):
+        box = c.activ_box
+        return (box[3] - box[1]) / 2
+
+    def half_gate(c):
+        return max(g.w for g in c.gates) / 2
+
+    bottom = [n2n5, p4, p2, n3]
+    top = [n0, p6p7p5, p1p0p3, n1n4]
+    tie_low = 0.0
+    tie_high = TIE_HEIGHT
+    tie_psd_high = tie_high + R["pSD.c1"]
+    y_bottom = snap_up(max(
+        max(tie_psd_high + R["pSD.d"] + half_height(c) for c in (n2n5, n3)),
+        max(tie_psd_high + R["pSD.j"] + half_gate(c) for c in (n2n5, n3)),
+        max(tie_high + R["NW.f"] + R["NW.c"] + half_height(c) for c in (p4, p2)),
+    ))
+    pad_reach = max(max(g.w for g in c.gates) / 2 + R["Gat.d"] + 2 * R["Cnt.d"] + R["Cnt.a"]
+                    for c in top + bottom)
+    track_span = (len(TRACKS) - 1) * TRACK_PITCH
+    row_pitch = snap_up(max(
+        ROW_GAP + max(half_height(c) for c in top) + max(half_height(c) for c in bottom),
+        track_span + 2 * (pad_reach + R["M1.b"]),
+    ))
+    y_top = snap(y_bottom + row_pitch)
+    middle = (y_top + y_bottom) / 2
+    track_y = {net: snap(middle + track_span / 2 - i * TRACK_PITCH) for i, net in enumerate(TRACKS)}
+
+    # place the columns from the left
+    x1 = snap_up(CONTACT_HALF)
+    top_n0 = n0.moved(x1, y_top, mirror=True)
+    bot_n2n5 = n2n5.moved(x1, y_bottom)
+    nwell_left = max(activ_right(top_n0), activ_right(bot_n2n5)) + R["NW.d"]
+    x2 = snap_up(nwell_left + R["NW.c"])
+    top_p6p7p5 = p6p7p5.moved(x2, y_top, mirror=True)
+    bot_p4 = p4.moved(top_p6p7p5.diffusion_x[0] - p4.diffusion_x[0], y_bottom)
+    x3 = snap_up(activ_right(top_p6p7p5) + R["Act.b"])
+    top_p1p0p3 = p1p0p3.moved(x3, y_top, mirror=True)
+    bot_p2 = p2.moved(top_p1p0p3.diffusion_x[3] - p2.diffusion_x[1], y_bottom)
+    nwell_right = max(activ_right(top_p1p0p3), activ_right(bot_p2)) + R["NW.c"]
+    x4 = snap_up(nwell_right + R["NW.d"])
+    top_n1n4 = n1n4.moved(x4, y_top, mirror=True)
+    bot_n3 = n3.moved(top_n1n4.diffusion_x[2] - n3.diffusion_x[0], y_bottom)
+    placed = [top_n0, bot_n2n5, top_p6p7p5, bot_p4, top_p1p0p3, bot_p2, top_n1n4, bot_n3]
+    for p in placed:
+        d.chain(p, None)
+    right = snap_up(max(activ_right(p) for p in placed) + CONTACT_HALF)
+
+    # route each terminal: (placed chain, diffusion or gate, index, net, where)
+    terminals = [
+        (top_n0, "d", 0, "VSS", "strap"), (top_n0, "g", 0, "QB", "track"), (top_n0, "d", 1, "S1", "track"),
+        (bot_n2n5, "d", 0, "VSS", "rail"), (bot_n2n5, "g", 0, "QB", "track"),
+        (bot_n2n5, "d", 1, "Q", "track"), (bot_n2n5, "g", 1, "WL", "track"),
+        (bot_n2n5, "d", 2, "BL", "port"),
+        (top_p6p7p5, "d", 0, "a6", "link"), (top_p6p7p5, "g", 0, "S0", "track"),
+        (top_p6p7p5, "d", 1, "VDD", "rail"), (top_p6p7p5, "g", 1, "QB", "track"),
+        (top_p6p7p5, "g", 2, "S0", "track"), (top_p6p7p5, "d", 3, "S1", "track"),
+        (bot_p4, "d", 0, "a6", "link"), (bot_p4, "g", 0, "QB", "track"), (bot_p4, "d", 1, "Q", "track"),
+        (top_p1p0p3, "d", 0, "S0", "track"), (top_p1p0p3, "g", 0, "S1", "track"),
+        (top_p1p0p3, "g", 1, "Q", "track"), (top_p1p0p3, "d", 2, "VDD", "rail"),
+        (top_p1p0p3, "g", 2, "S1", "track"), (top_p1p0p3, "d", 3, "a3", "link"),
+        (bot_p2, "d", 0, "QB", "track"), (bot_p2, "g", 0, "Q", "track"), (bot_p2, "d", 1, "a3", "link"),
+        (top_n1n4, "d", 0, "VSS", "strap"), (top_n1n4, "g", 0, "Q", "track"),
+        (top_n1n4, "d", 1, "QB", "track"), (top_n1n4, "g", 1, "WL", "track"),
+        (top_n1n4, "d", 2, "BLB", "port"),
+        (bot_n3, "d", 0, "S0", "track"), (bot_n3, "g", 0, "Q", "track"), (bot_n3, "d", 1, "VSS", "rail"),
+    ]
+
+    rail_vss = (tie_low, tie_high)
+    vdd_low = snap_up(y_top + max(half_height(c) for c in (p6p7p5, p1p0p3)) + R["pSD.i"] + R["pSD.d1"])
+    rail_vdd = (vdd_low, vdd_low + TIE_HEIGHT)
+    vias = {}
+    links = {}
+    for placed_chain, what, index, net, where in terminals:
+        is_top = placed_chain in top
+        if what == "d":
+            x = placed_chain.diffusion_x[index]
+            low, high = placed_chain.contact_span[index]
+        else:
+            x = placed_chain.gate_x[index]
+            cy = placed_chain.pad_contact_y[index]
+            low = cy - R["Cnt.a"] / 2 - R["M1.c1"]
+            high = cy + R["Cnt.a"] / 2 + R["M1.c1"]
+        if where == "track":
+            ty = track_y[net]
+            low, high = min(low, ty - VIA_REACH), max(high, ty + VIA_REACH)
+            vias.setdefault(net, []).append(x)
+            d.via(x, ty, net)
+        elif where == "rail":
+            if net == "VSS":
+                low = rail_vss[0]
+            else:
+                high = rail_vdd[1]
+        elif where == "strap":
+            low = rail_vss[0]
+        elif where == "link":
+            links.setdefault(net, []).append((x, low, high))
+            continue
+        elif where == "port":
+            # lengthen the port's Metal1 away from the tracks to meet the area rule
+            grow = snap_up(R["M1.d"] / STUB_WIDTH - (high - low))
+            if is_top:
+                high += max(grow, 0.0)
+            else:
+                low -= max(grow, 0.0)
+            d.rect(METAL1_PIN, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
+            d.label(METAL1_TEXT, net, x, (low + high) / 2)
+        d.rect(METAL1, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, net)
+
+    # join the two ends of each internal node straight across the tracks
+    for net, ends in links.items():
+        xs = {round(x, 4) for x, _, _ in ends}
+        if len(ends) != 2 or len(xs) != 1:
+            raise LayoutError(f"internal node {net} is not two aligned contacts: {ends}")
+        x = ends[0][0]
+        d.rect(METAL1, x - STUB_WIDTH / 2, min(e[1] for e in ends),
+               x + STUB_WIDTH / 2, max(e[2] for e in ends), net)
+
+    # draw the Metal2 tracks with their labels
+    for net, xs in vias.items():
+        ty = track_y[net]
+        half = R["Mn.a"] / 2
+        x0 = min(xs) - VIA_HALF - R["Mn.c1"]
+        x1 = max(xs) + VIA_HALF + R["Mn.c1"]
+        d.rect(METAL2, x0, ty - half, x1, ty + half, net)
+        label_x = (min(xs) + max(xs)) / 2
+        if net == "WL":
+            d.rect(METAL2_PIN, x0, ty - half, x1, ty + half)
+        d.label(METAL2_TEXT, net, label_x, ty)
+
+    # draw the VSS rail over substrate ties outside the well
+    d.rect(METAL1, 0.0, rail_vss[0], right, rail_vss[1], "VSS")
+    d.rect(METAL1_PIN, 0.0, rail_vss[0], right, rail_vss[1])
+    d.label(METAL1_TEXT, "VSS", right / 2, sum(rail_vss) / 2)
+    tie_y = sum(rail_vss) / 2
+    nwell_box = (snap(nwell_left), None, snap(nwell_right), None)
+    for x_lo, x_hi in ((0.0, nwell_box[0] - R["NW.f"]), (nwell_box[2] + R["NW.f"], right)):
+        draw_tie(d, x_lo, x_hi, tie_y, substrate=True)
+
+    # draw the VDD rail over the well tie
+    d.rect(METAL1, nwell_box[0], rail_vdd[0], nwell_box[2], rail_vdd[1], "VDD")
+    d.rect(METAL1_PIN, nwell_box[0], rail_vdd[0], nwell_box[2], rail_vdd[1])
+    d.label(METAL1_TEXT, "VDD", (nwell_box[0] + nwell_box[2]) / 2, sum(rail_vdd) / 2)
+    draw_tie(d, nwell_box[0] + R["NW.e"], nwell_box[2] - R["NW.e"], sum(rail_vdd) / 2, substrate=False)
+
+    # draw the well over both pMOS rows and the well tie
+    well_low = min(p.activ_box[1] for p in (bot_p4, bot_p2)) - R["NW.c"]
+    well_high = rail_vdd[1] + R["NW.e"]
+    d.rect(NWELL, nwell_box[0], well_low, nwell_box[2], well_high)
+
+    d.check_spacing()
+    return d.cell
+
+
+def draw_tie(d, x_lo, x_hi, y, substrate):
+    """A strip of tie diffusion with a row of contacts between x_lo and x_hi."""
+    x_lo, x_hi = snap_up(x_lo), snap(x_hi)
+    if x_hi - x_lo < TIE_HEIGHT:
+        raise LayoutError(f"no room for a tie between {x_lo} and {x_hi}")
+    d.rect(ACTIV, x_lo, y - TIE_HEIGHT / 2, x_hi, y + TIE_HEIGHT / 2)
+    if substrate:
+        grow = R["pSD.c1"]
+        d.rect(PSD, x_lo - grow, y - TIE_HEIGHT / 2 - grow, x_hi + grow, y + TIE_HEIGHT / 2 + grow)
+    pitch = R["Cnt.a"] + R["Cnt.b"]
+    count = int((x_hi - x_lo - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch + 1e-9) + 1
+    start = (x_lo + x_hi) / 2 - (count - 1) * pitch / 2
+    for k in range(count):
+        d.contact(start + k * pitch, y)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the RSP-14T cell layout.")
+    parser.add_argument("--sizing", default="sizing/rsp14t.toml")
+    parser.add_argument("--out", default="build/gds/rsp14t.gds")
+    args = parser.parse_args(argv)
+
+    sizing = load_sizing(args.sizing)
+    cell = build(sizing)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"wrote {out}: {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
