@@ -1,0 +1,1 @@
+# a limits file with no separation rows
