@@ -83,7 +83,7 @@ def test_row_reports_least(tmp_path, gap_n2, gap_n5, nearest):
     assert code == (0 if summary["pass"] else 1)
 
 
-def test_distance_by_hand(tmp_path):
+def test_distance_matches_hand_calculation(tmp_path):
     # lift N2 by 0.8 um so that the nearest points are the corners of the two Activ shapes
     gds = draw(tmp_path, gaps={"N0": 1.6}, lifts={"N2": 0.8})
 
