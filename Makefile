@@ -23,13 +23,15 @@ $(GDS): $(SIZING) $(wildcard sizer/layout/*.py) sizer/sizing.py
 
 -include mk/*.mk
 
-test: pytest signoff
+CONFIGS := signoff/rsp14t.toml signoff/strongarm.toml
+
+test: pytest placement signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
 
 signoff: all
-	signoff run signoff/rsp14t.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,63 @@
+# fourteen-cell-sizer
+
+fourteen-cell-sizer sizes the RSP-14T radiation-hardened SRAM bitcell and the StrongARM comparator that reads its bitlines, on the IHP SG13G2 process with its 1.2 V devices (`sg13_lv_nmos`, `sg13_lv_pmos`). One sizing file per block drives two views that are made apart: the schematic netlist and the layout. The layout is checked against the separation limits of the specification, and the installed `signoff` command runs DRC, LVS, extraction and the specification's rows on the extracted netlist.
+
+A size is signed off only when `signoff run` ends with the line `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which says what is still open and why.
+
+## Setting up and running
+
+You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, `netgen` and KLayout, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is required, since it is the project's sign-off. The Python package installs into a virtual environment:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e .
+```
+
+Two commands do the rest:
+
+| Command | What it does |
+|---|---|
+| `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and prints where they are |
+| `make test` | runs the pytest tests, the placement check, then `signoff run` on every configuration in `signoff/`, whole |
+
+`.ci/run` installs everything it uses, runs `make test` and prints the pending list.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlist` | the schematic netlist only |
+| `make gds` | the layout only |
+| `make placement` | reads the layout back and checks every separation limit and each device's identity, writing `build/layout/placement.json` |
+| `make signoff` | `signoff run` on every configuration |
+
+## The RSP-14T cell
+
+The cell holds four storage nodes (Q, QB, S0, S1). With a stored 1, Q = S1 = VDD and QB = S0 = 0. Each node has an nMOS pull-down and a pull-up of two stacked pMOS, and two nMOS access devices connect Q and QB to the bitlines.
+
+| Port | Direction | Function |
+|---|---|---|
+| BL | inout | bitline, on the access device N5 to Q |
+| BLB | inout | complementary bitline, on N4 to QB |
+| WL | input | word line, the gates of N4 and N5 |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground and substrate |
+
+The device connections are in `sizer/netlist.py` (`CONNECTIONS`). The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
+
+## Layout
+
+The layout is drawn by `sizer/layout/rsp14t.py` from the same sizing file, with an own MOS primitive (`sizer/layout/mos.py`) under the kit's ordinary logic rules. Every rule value that the generator uses is in `sizer/layout/rules.py` with its rule name. The cell is a block with its substrate and well ties inside.
+
+The devices stand in two rows. The nMOS are at the two ends, and the pMOS in one well in the middle, with P4 to P7 on the side of N0 and N2 and P0 to P3 on the side of N1 and N3. The two rows are at least 1.5 um apart, so the off devices that one strike could reach together are separated as the specification's placement limits ask. Horizontal Metal2 tracks carry Q, QB, S0, S1 and WL across the cell, and Metal1 stubs join each terminal to its track. The VDD rail runs along the top of the well and the VSS rail along the bottom of the cell.
+
+Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`).
+
+## Placement check
+
+`make placement` reads the GDS back, finds each device by its label, and measures the edge-to-edge Activ distance of every pair named in the locked limits `signoff/rsp14t.placement.toml` and in the project's own rows `signoff/rsp14t.placement.project.toml`. It also extracts the devices and their nets from the layout and checks that the device under each label is connected as the connection table says, so a label cannot stand on the wrong device. It fails on any distance below its limit and on any missing or garbled input.
+
+## Sign-off
+
+`signoff/rsp14t.toml` includes the locked limits `signoff/rsp14t.limits.toml` and names the layout and the schematic from `build/`. `signoff/strongarm.toml` does the same for the comparator, which has no layout in this release. Both set one ngspice thread (`set num_threads=1`), because ngspice otherwise starts a second thread that spins and slows pooled runs many times over.
+
+The faults that the specification names are planted as patches in `tests/faults/`, and each must be caught by the check that its `[[fault]]` entry names.
