@@ -1,0 +1,135 @@
+"""RSP-14T layout generator"""
+
+import json
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from sizer.layout import rsp14t
+from sizer.layout.rules import METAL1, METAL2, RULES, TEXT
+from sizer.netlist import CONNECTIONS
+from sizer.sizing import Device, load_sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "sizing" / "rsp14t.toml"
+
+
+def resized(sizing, **sizes):
+    devices = dict(sizing.devices)
+    for name, (w, l) in sizes.items():
+        devices[name] = Device(w, l)
+    return replace(sizing, devices=devices)
+
+
+def labels(cell, layer):
+    return [lab.text for lab in cell.labels if (lab.layer, lab.texttype) == layer]
+
+
+def test_every_device_is_labelled_at_a_gate():
+    print("drawing the committed sizing and reading its device labels")
+    cell = rsp14t.build(load_sizing(SIZING))
+    assert sorted(labels(cell, TEXT)) == sorted(CONNECTIONS)
+
+
+def test_ports_and_storage_nodes_are_labelled_on_metal():
+    print("reading the net labels of the top cell")
+    cell = rsp14t.build(load_sizing(SIZING))
+    names = labels(cell, (8, 25)) + labels(cell, (10, 25))
+    for net in ("BL", "BLB", "WL", "VDD", "VSS", "Q", "QB", "S0", "S1"):
+        assert names.count(net) == 1, net
+
+
+@pytest.mark.parametrize("sizes", [
+    {},
+    {name: (1.0, 0.13) for name in ("N0", "N1", "N2", "N3")},
+    {name: (0.3, 0.5) for name in ("P0", "P1", "P2", "P3", "P4", "P5", "P6", "P7")},
+    {"P1": (0.3, 0.13), "P7": (0.5, 0.2), "N4": (0.45, 0.13)},
+], ids=["committed", "wide_pull_downs", "long_pull_ups", "unequal_stacks"])
+def test_other_sizings_draw_without_a_spacing_fault(sizes):
+    print(f"drawing with {sizes or 'the committed sizes'}")
+    cell = rsp14t.build(resized(load_sizing(SIZING), **sizes))
+    assert sorted(labels(cell, TEXT)) == sorted(CONNECTIONS)
+
+
+def spaced(gap):
+    drawing = rsp14t.Drawing()
+    drawing.rect(METAL1, 0.0, 0.0, 0.21, 1.0, "Q")
+    drawing.rect(METAL1, 0.21 + gap, 0.0, 0.42 + gap, 1.0, "QB")
+    return drawing
+
+
+def test_spacing_check_refuses_two_nets_just_too_close():
+    print("Metal1 of Q and QB 0.175 um apart")
+    with pytest.raises(rsp14t.LayoutError, match="QB"):
+        spaced(0.175).check_spacing()
+
+
+def test_spacing_check_accepts_two_nets_at_the_rule():
+    print("Metal1 of Q and QB 0.18 um apart")
+    spaced(RULES["M1.b"]).check_spacing()
+
+
+def test_spacing_check_refuses_overlap_and_a_corner_gap_in_either_order():
+    for first, second in (("Q", "S1"), ("S1", "Q")):
+        print(f"Metal2 of {first} over {second}, then a diagonal gap under the rule")
+        drawing = rsp14t.Drawing()
+        drawing.rect(METAL2, 0.0, 0.0, 1.0, 0.2, first)
+        drawing.rect(METAL2, 0.5, 0.1, 1.5, 0.3, second)
+        with pytest.raises(rsp14t.LayoutError):
+            drawing.check_spacing()
+        drawing = rsp14t.Drawing()
+        drawing.rect(METAL2, 0.0, 0.0, 1.0, 0.2, first)
+        drawing.rect(METAL2, 1.1, 0.34, 2.0, 0.54, second)
+        with pytest.raises(rsp14t.LayoutError):
+            drawing.check_spacing()
+
+
+def test_spacing_check_lets_one_net_touch_itself():
+    print("two overlapping pieces of VSS")
+    drawing = rsp14t.Drawing()
+    drawing.rect(METAL1, 0.0, 0.0, 1.0, 0.3, "VSS")
+    drawing.rect(METAL1, 0.5, 0.0, 0.71, 2.0, "VSS")
+    drawing.check_spacing()
+
+
+def test_metal_without_a_net_is_refused():
+    print("Metal1 drawn with no net")
+    with pytest.raises(rsp14t.LayoutError, match="without a net"):
+        rsp14t.Drawing().rect(METAL1, 0.0, 0.0, 0.2, 0.2)
+
+
+def test_missing_sizing_file_fails(tmp_path):
+    print("a sizing path that does not exist")
+    result = subprocess.run(
+        [sys.executable, "-m", "sizer.layout.rsp14t", "--sizing", str(tmp_path / "none.toml"),
+         "--out", str(tmp_path / "cell.gds")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "cell.gds").exists()
+
+
+def test_p2_to_p3_distance_matches_a_hand_calculation(tmp_path):
+    print("measuring P2 to P3 in the drawn cell and by hand")
+    gds = tmp_path / "rsp14t.gds"
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(rsp14t.build(load_sizing(SIZING)))
+    lib.write_gds(gds)
+    out = tmp_path / "placement.json"
+    subprocess.run(
+        [sys.executable, "-m", "sizer.layout.placement", "--gds", str(gds),
+         "--limits", str(ROOT / "signoff" / "rsp14t.placement.toml"), "--out", str(out)],
+        cwd=ROOT, check=True, capture_output=True, text=True)
+    report = json.loads(out.read_text())
+    pairs = [p for p in report["pairs"] if p["row"] == "p2_from_p3"]
+
+    # five Metal2 tracks at 0.20 + 0.21 um pitch span 4 x 0.41 = 1.64 um
+    # each row keeps clear its widest gate's pad: N0 at 0.5 um reaches
+    # 0.25 + 0.07 (Gat.d) + 0.07 + 0.16 + 0.07 (pad) = 0.62 um, plus 0.18 um of Metal1 space
+    row_pitch = 1.64 + 2 * (0.62 + 0.18)
+    # P2 and P3 have 0.15 um gates and 0.30 um tall contact diffusions (0.16 + 2 x 0.07)
+    by_hand = row_pitch - 0.15 - 0.15
+    assert len(pairs) == 1
+    assert pairs[0]["distance_um"] == pytest.approx(by_hand, abs=0.001)
