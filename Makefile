@@ -4,8 +4,16 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIZING := sizing/rsp14t.toml
 NETLIST := build/netlist/rsp14t.spice
 GDS := build/gds/rsp14t.gds
+GENERATOR := $(wildcard sizer/layout/*.py) sizer/sizing.py sizer/devices.py
+WRITER := sizer/netlist.py sizer/sizing.py sizer/devices.py
 
-.PHONY: all netlist gds placement test pytest signoff clean
+# other sizings that the layout generator must draw clean
+VARIANTS := min wide long
+VARIANT_VIEWS := $(foreach v,$(VARIANTS),build/gds/rsp14t_$(v).gds build/netlist/rsp14t_$(v).spice)
+
+CONFIGS := signoff/rsp14t.toml signoff/strongarm.toml
+
+.PHONY: all netlist gds variants placement test pytest signoff clean
 
 all: netlist gds
 	@echo "schematic: $(NETLIST)"
@@ -15,22 +23,28 @@ netlist: $(NETLIST)
 
 gds: $(GDS)
 
-$(NETLIST): $(SIZING) sizer/netlist.py sizer/sizing.py sizer/devices.py
+variants: $(VARIANT_VIEWS)
+
+$(NETLIST): $(SIZING) $(WRITER)
 	$(PYTHON) -m sizer.netlist --sizing $(SIZING) --out $@
 
-$(GDS): $(SIZING) $(wildcard sizer/layout/*.py) sizer/sizing.py
+$(GDS): $(SIZING) $(GENERATOR)
 	$(PYTHON) -m sizer.layout.rsp14t --sizing $(SIZING) --out $@
 
--include mk/*.mk
+build/netlist/rsp14t_%.spice: tests/cases/layout/rsp14t_%.toml $(WRITER)
+	$(PYTHON) -m sizer.netlist --sizing $< --cell rsp14t_$* --out $@
 
-CONFIGS := signoff/rsp14t.toml signoff/strongarm.toml
+build/gds/rsp14t_%.gds: tests/cases/layout/rsp14t_%.toml $(GENERATOR)
+	$(PYTHON) -m sizer.layout.rsp14t --sizing $< --cell rsp14t_$* --out $@
+
+-include mk/*.mk
 
 test: pytest placement signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: all variants
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

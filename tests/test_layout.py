@@ -125,10 +125,9 @@ def test_p2_to_p3_distance_matches_a_hand_calculation(tmp_path):
     report = json.loads(out.read_text())
     pairs = [p for p in report["pairs"] if p["row"] == "p2_from_p3"]
 
-    # five Metal2 tracks at 0.20 + 0.21 um pitch span 4 x 0.41 = 1.64 um
-    # each row keeps clear its widest gate's pad: N0 at 0.5 um reaches
-    # 0.25 + 0.07 (Gat.d) + 0.07 + 0.16 + 0.07 (pad) = 0.62 um, plus 0.18 um of Metal1 space
-    row_pitch = 1.64 + 2 * (0.62 + 0.18)
+    # five Metal2 tracks at 0.20 + 0.21 um pitch span 4 x 0.41 = 1.64 um, with 0.2 um to each row;
+    # the separation alone needs 1.5 um plus half of N0 and N2 (0.25 um each), which is less
+    row_pitch = max(1.5 + 0.25 + 0.25, 1.64 + 2 * 0.2)
     # P2 and P3 have 0.15 um gates and 0.30 um tall contact diffusions (0.16 + 2 x 0.07)
     by_hand = row_pitch - 0.15 - 0.15
     assert len(pairs) == 1

@@ -104,7 +104,7 @@ def _check_row(path, index, row):
     return {"name": name, "device": device, "from": list(others), "min_um": float(min_um)}
 
 
-def read_layout(gds_path):
+def read_layout(gds_path, top_cell=TOP_CELL):
     gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise CheckError(f"{gds_path}: GDS not found")
@@ -113,9 +113,9 @@ def read_layout(gds_path):
         layout.read(str(gds_path))
     except RuntimeError as error:
         raise CheckError(f"{gds_path}: unreadable GDS ({error})")
-    top = layout.cell(TOP_CELL)
+    top = layout.cell(top_cell)
     if top is None:
-        raise CheckError(f"{gds_path}: top cell {TOP_CELL} not found")
+        raise CheckError(f"{gds_path}: top cell {top_cell} not found")
 
     # flatten the copy read into memory, never the file
     top.flatten(-1, True)
@@ -387,7 +387,7 @@ def check_identity(layout, top, labels):
     names, label_errors = _net_names(layout, top, l2n, layers)
     errors.extend(label_errors)
 
-    circuit = l2n.netlist().circuit_by_name(TOP_CELL)
+    circuit = l2n.netlist().circuit_by_name(top.name)
     devices = list(circuit.each_device()) if circuit is not None else []
     if not devices:
         errors.append("no MOS device extracted")
@@ -470,15 +470,15 @@ def _um(layout, point):
     return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) um"
 
 
-def run(gds_path, limit_paths):
-    result = {"gds": str(gds_path), "top_cell": TOP_CELL,
+def run(gds_path, limit_paths, top_cell=TOP_CELL):
+    result = {"gds": str(gds_path), "top_cell": top_cell,
               "limits": [str(path) for path in limit_paths],
               "pass": False, "errors": [], "pairs": [], "rows": [], "identity": None}
     try:
         print(f"placement: reading limits {', '.join(result['limits'])}")
         rows = load_limits(limit_paths)
         print(f"placement: reading {gds_path}")
-        layout, top = read_layout(gds_path)
+        layout, top = read_layout(gds_path, top_cell)
     except CheckError as error:
         result["errors"].append(str(error))
         return result
@@ -529,9 +529,10 @@ def main(argv=None):
     parser.add_argument("--limits", required=True, action="append",
                         help="separation limits (TOML); may be given more than once")
     parser.add_argument("--out", required=True, help="JSON report to write")
+    parser.add_argument("--cell", default=TOP_CELL, help="top cell of the layout")
     arguments = parser.parse_args(argv)
 
-    result = run(arguments.gds, arguments.limits)
+    result = run(arguments.gds, arguments.limits, arguments.cell)
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=2) + "\n")

@@ -22,6 +22,7 @@ ROW_GAP = 1.5
 # two above Q, because stubs from the two rows meet at the same x there
 TRACKS = ("S1", "S0", "WL", "QB", "Q")
 TRACK_PITCH = R["Mn.a"] + R["Mn.b"]
+TRACK_MARGIN = 0.2
 
 VIA_HALF = R["V1.a"] / 2
 VIA_REACH = VIA_HALF + R["V1.c1"]
@@ -36,8 +37,8 @@ class LayoutError(RuntimeError):
 class Drawing:
     """Shapes of the cell, with Metal1 and Metal2 kept by net for a spacing check."""
 
-    def __init__(self):
-        self.cell = gdstk.Cell(CELL)
+    def __init__(self, name=CELL):
+        self.cell = gdstk.Cell(name)
         self.metal = {METAL1: [], METAL2: []}
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
@@ -93,8 +94,8 @@ def activ_right(placed):
     return placed.activ_box[2]
 
 
-def build(sizing):
-    d = Drawing()
+def build(sizing, name=CELL):
+    d = Drawing(name)
 
     # draw the chains in local coordinates: top-row chains are mirrored so their pads face down
     n0 = chain("nmos", gates_of(sizing, "N0"))
@@ -124,16 +125,14 @@ def build(sizing):
         max(tie_psd_high + R["pSD.j"] + half_gate(c) for c in (n2n5, n3)),
         max(tie_high + R["NW.f"] + R["NW.c"] + half_height(c) for c in (p4, p2)),
     ))
-    pad_reach = max(max(g.w for g in c.gates) / 2 + R["Gat.d"] + 2 * R["Cnt.d"] + R["Cnt.a"]
-                    for c in top + bottom)
     track_span = (len(TRACKS) - 1) * TRACK_PITCH
     row_pitch = snap_up(max(
         ROW_GAP + max(half_height(c) for c in top) + max(half_height(c) for c in bottom),
-        track_span + 2 * (pad_reach + R["M1.b"]),
+        track_span + 2 * TRACK_MARGIN,
     ))
     y_top = snap(y_bottom + row_pitch)
-    middle = (y_top + y_bottom) / 2
-    track_y = {net: snap(middle + track_span / 2 - i * TRACK_PITCH) for i, net in enumerate(TRACKS)}
+    pitch = (row_pitch - 2 * TRACK_MARGIN) / (len(TRACKS) - 1)
+    track_y = {net: snap(y_top - TRACK_MARGIN - i * pitch) for i, net in enumerate(TRACKS)}
 
     # place the columns from the left
     x1 = snap_up(CONTACT_HALF)
@@ -180,8 +179,9 @@ def build(sizing):
     rail_vdd = (vdd_low, vdd_low + TIE_HEIGHT)
     vias = {}
     links = {}
+    top_row = {id(c) for c in (top_n0, top_p6p7p5, top_p1p0p3, top_n1n4)}
     for placed_chain, what, index, net, where in terminals:
-        is_top = placed_chain in top
+        is_top = id(placed_chain) in top_row
         if what == "d":
             x = placed_chain.diffusion_x[index]
             low, high = placed_chain.contact_span[index]
@@ -205,16 +205,17 @@ def build(sizing):
         elif where == "link":
             links.setdefault(net, []).append((x, low, high))
             continue
-        elif where == "port":
-            # lengthen the port's Metal1 away from the tracks to meet the area rule
-            grow = snap_up(R["M1.d"] / STUB_WIDTH - (high - low))
+        # lengthen a short stub away from the tracks to meet the Metal1 area rule
+        short = snap_up(R["M1.d"] / STUB_WIDTH) - (high - low)
+        if short > 0:
             if is_top:
-                high += max(grow, 0.0)
+                high += short
             else:
-                low -= max(grow, 0.0)
+                low -= short
+        d.rect(METAL1, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, net)
+        if where == "port":
             d.rect(METAL1_PIN, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
             d.label(METAL1_TEXT, net, x, (low + high) / 2)
-        d.rect(METAL1, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, net)
 
     # join the two ends of each internal node straight across the tracks
     for net, ends in links.items():
@@ -281,10 +282,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the RSP-14T cell layout.")
     parser.add_argument("--sizing", default="sizing/rsp14t.toml")
     parser.add_argument("--out", default="build/gds/rsp14t.gds")
+    parser.add_argument("--cell", default=CELL, help="name of the top cell")
     args = parser.parse_args(argv)
 
     sizing = load_sizing(args.sizing)
-    cell = build(sizing)
+    cell = build(sizing, args.cell)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)
     out = Path(args.out)
