@@ -27,7 +27,12 @@ TRACK_MARGIN = 0.2
 VIA_HALF = R["V1.a"] / 2
 VIA_REACH = VIA_HALF + R["V1.c1"]
 RAIL_WIDTH = 0.30
-TIE_HEIGHT = 2 * CONTACT_HALF
+
+# a tie is one contact wide and tall enough for the Activ area rule; the pSD around a
+# substrate tie grows to meet the pSD area rule
+TIE_WIDTH = 2 * CONTACT_HALF
+TIE_HEIGHT = snap_up(R["Act.d"] / TIE_WIDTH)
+TIE_PSD_GROW = 0.10
 
 
 class LayoutError(RuntimeError):
@@ -117,13 +122,16 @@ def build(sizing, name=CELL):
 
     bottom = [n2n5, p4, p2, n3]
     top = [n0, p6p7p5, p1p0p3, n1n4]
-    tie_low = 0.0
-    tie_high = TIE_HEIGHT
-    tie_psd_high = tie_high + R["pSD.c1"]
+
+    def contact_reach(c):
+        return max(max(-span[0], span[1]) for span in c.contact_span if span is not None)
+
+    # keep the bottom row's contacts clear of the VSS rail and its well and gates above the cell edge
+    rail_vss = (0.0, RAIL_WIDTH)
     y_bottom = snap_up(max(
-        max(tie_psd_high + R["pSD.d"] + half_height(c) for c in (n2n5, n3)),
-        max(tie_psd_high + R["pSD.j"] + half_gate(c) for c in (n2n5, n3)),
-        max(tie_high + R["NW.f"] + R["NW.c"] + half_height(c) for c in (p4, p2)),
+        rail_vss[1] + R["M1.b"] + max(contact_reach(c) for c in bottom),
+        max(half_height(c) for c in (p4, p2)) + R["NW.c"],
+        max(half_gate(c) for c in bottom) + R["Gat.c"],
     ))
     track_span = (len(TRACKS) - 1) * TRACK_PITCH
     row_pitch = snap_up(max(
@@ -131,8 +139,8 @@ def build(sizing, name=CELL):
         track_span + 2 * TRACK_MARGIN,
     ))
     y_top = snap(y_bottom + row_pitch)
-    pitch = (row_pitch - 2 * TRACK_MARGIN) / (len(TRACKS) - 1)
-    track_y = {net: snap(y_top - TRACK_MARGIN - i * pitch) for i, net in enumerate(TRACKS)}
+    middle = (y_top + y_bottom) / 2
+    track_y = {net: snap(middle + track_span / 2 - i * TRACK_PITCH) for i, net in enumerate(TRACKS)}
 
     # place the columns from the left
     x1 = snap_up(CONTACT_HALF)
@@ -148,7 +156,7 @@ def build(sizing, name=CELL):
     nwell_right = max(activ_right(top_p1p0p3), activ_right(bot_p2)) + R["NW.c"]
     x4 = snap_up(nwell_right + R["NW.d"])
     top_n1n4 = n1n4.moved(x4, y_top, mirror=True)
-    bot_n3 = n3.moved(top_n1n4.diffusion_x[2] - n3.diffusion_x[0], y_bottom)
+    bot_n3 = n3.moved(top_n1n4.diffusion_x[2] - n3.diffusion_x[1], y_bottom)
     placed = [top_n0, bot_n2n5, top_p6p7p5, bot_p4, top_p1p0p3, bot_p2, top_n1n4, bot_n3]
     for p in placed:
         d.chain(p, None)
@@ -171,12 +179,18 @@ def build(sizing, name=CELL):
         (top_n1n4, "d", 0, "VSS", "strap"), (top_n1n4, "g", 0, "Q", "track"),
         (top_n1n4, "d", 1, "QB", "track"), (top_n1n4, "g", 1, "WL", "track"),
         (top_n1n4, "d", 2, "BLB", "port"),
-        (bot_n3, "d", 0, "S0", "track"), (bot_n3, "g", 0, "Q", "track"), (bot_n3, "d", 1, "VSS", "rail"),
+        (bot_n3, "d", 0, "VSS", "rail"), (bot_n3, "g", 0, "Q", "track"), (bot_n3, "d", 1, "S0", "track"),
     ]
 
-    rail_vss = (tie_low, tie_high)
-    vdd_low = snap_up(y_top + max(half_height(c) for c in (p6p7p5, p1p0p3)) + R["pSD.i"] + R["pSD.d1"])
-    rail_vdd = (vdd_low, vdd_low + TIE_HEIGHT)
+    vdd_low = snap_up(y_top + max(contact_reach(c) for c in top) + R["M1.b"])
+    rail_vdd = (vdd_low, vdd_low + RAIL_WIDTH)
+
+    # place well ties under the top row's VDD contacts and substrate ties on the VSS straps
+    well_tie_y = snap(y_top - max(half_height(c) for c in (p6p7p5, p1p0p3))
+                      - R["pSD.i"] - R["pSD.d1"] - TIE_HEIGHT / 2)
+    substrate_tie_y = snap((y_top + y_bottom) / 2)
+    ties = {id(top_p6p7p5): {1: well_tie_y}, id(top_p1p0p3): {2: well_tie_y},
+            id(top_n0): {0: substrate_tie_y}, id(top_n1n4): {0: substrate_tie_y}}
     vias = {}
     links = {}
     top_row = {id(c) for c in (top_n0, top_p6p7p5, top_p1p0p3, top_n1n4)}
@@ -185,6 +199,10 @@ def build(sizing, name=CELL):
         if what == "d":
             x = placed_chain.diffusion_x[index]
             low, high = placed_chain.contact_span[index]
+            tie_y = ties.get(id(placed_chain), {}).get(index)
+            if tie_y is not None:
+                draw_tie(d, x, tie_y, substrate=(net == "VSS"))
+                low = min(low, tie_y - R["Cnt.a"] / 2 - R["M1.c1"])
         else:
             x = placed_chain.gate_x[index]
             cy = placed_chain.pad_contact_y[index]
@@ -205,13 +223,14 @@ def build(sizing, name=CELL):
         elif where == "link":
             links.setdefault(net, []).append((x, low, high))
             continue
-        # lengthen a short stub away from the tracks to meet the Metal1 area rule
+        # lengthen a short stub towards the tracks to meet the Metal1 area rule, except BLB,
+        # whose contact sits above N3's S0 stub
         short = snap_up(R["M1.d"] / STUB_WIDTH) - (high - low)
         if short > 0:
-            if is_top:
-                high += short
-            else:
+            if is_top and net != "BLB":
                 low -= short
+            else:
+                high += short
         d.rect(METAL1, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, net)
         if where == "port":
             d.rect(METAL1_PIN, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
@@ -238,44 +257,31 @@ def build(sizing, name=CELL):
             d.rect(METAL2_PIN, x0, ty - half, x1, ty + half)
         d.label(METAL2_TEXT, net, label_x, ty)
 
-    # draw the VSS rail over substrate ties outside the well
+    # draw the VSS rail along the bottom and the VDD rail above the well
     d.rect(METAL1, 0.0, rail_vss[0], right, rail_vss[1], "VSS")
     d.rect(METAL1_PIN, 0.0, rail_vss[0], right, rail_vss[1])
     d.label(METAL1_TEXT, "VSS", right / 2, sum(rail_vss) / 2)
-    tie_y = sum(rail_vss) / 2
-    nwell_box = (snap(nwell_left), None, snap(nwell_right), None)
-    for x_lo, x_hi in ((0.0, nwell_box[0] - R["NW.f"]), (nwell_box[2] + R["NW.f"], right)):
-        draw_tie(d, x_lo, x_hi, tie_y, substrate=True)
+    d.rect(METAL1, nwell_left, rail_vdd[0], nwell_right, rail_vdd[1], "VDD")
+    d.rect(METAL1_PIN, nwell_left, rail_vdd[0], nwell_right, rail_vdd[1])
+    d.label(METAL1_TEXT, "VDD", (nwell_left + nwell_right) / 2, sum(rail_vdd) / 2)
 
-    # draw the VDD rail over the well tie
-    d.rect(METAL1, nwell_box[0], rail_vdd[0], nwell_box[2], rail_vdd[1], "VDD")
-    d.rect(METAL1_PIN, nwell_box[0], rail_vdd[0], nwell_box[2], rail_vdd[1])
-    d.label(METAL1_TEXT, "VDD", (nwell_box[0] + nwell_box[2]) / 2, sum(rail_vdd) / 2)
-    draw_tie(d, nwell_box[0] + R["NW.e"], nwell_box[2] - R["NW.e"], sum(rail_vdd) / 2, substrate=False)
-
-    # draw the well over both pMOS rows and the well tie
+    # draw the well over both pMOS rows
     well_low = min(p.activ_box[1] for p in (bot_p4, bot_p2)) - R["NW.c"]
-    well_high = rail_vdd[1] + R["NW.e"]
-    d.rect(NWELL, nwell_box[0], well_low, nwell_box[2], well_high)
+    well_high = max(p.activ_box[3] for p in (top_p6p7p5, top_p1p0p3)) + R["NW.c"]
+    d.rect(NWELL, nwell_left, well_low, nwell_right, well_high)
 
     d.check_spacing()
     return d.cell
 
 
-def draw_tie(d, x_lo, x_hi, y, substrate):
-    """A strip of tie diffusion with a row of contacts between x_lo and x_hi."""
-    x_lo, x_hi = snap_up(x_lo), snap(x_hi)
-    if x_hi - x_lo < TIE_HEIGHT:
-        raise LayoutError(f"no room for a tie between {x_lo} and {x_hi}")
-    d.rect(ACTIV, x_lo, y - TIE_HEIGHT / 2, x_hi, y + TIE_HEIGHT / 2)
+def draw_tie(d, x, y, substrate):
+    """A well or substrate tie with one contact, centred on (x, y)."""
+    d.rect(ACTIV, x - TIE_WIDTH / 2, y - TIE_HEIGHT / 2, x + TIE_WIDTH / 2, y + TIE_HEIGHT / 2)
+    d.contact(x, y)
     if substrate:
-        grow = R["pSD.c1"]
-        d.rect(PSD, x_lo - grow, y - TIE_HEIGHT / 2 - grow, x_hi + grow, y + TIE_HEIGHT / 2 + grow)
-    pitch = R["Cnt.a"] + R["Cnt.b"]
-    count = int((x_hi - x_lo - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch + 1e-9) + 1
-    start = (x_lo + x_hi) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        d.contact(start + k * pitch, y)
+        grow = TIE_PSD_GROW
+        d.rect(PSD, x - TIE_WIDTH / 2 - grow, y - TIE_HEIGHT / 2 - grow,
+               x + TIE_WIDTH / 2 + grow, y + TIE_HEIGHT / 2 + grow)
 
 
 def main(argv=None):
