@@ -105,7 +105,7 @@ def build(sizing, name=CELL):
     # draw the chains in local coordinates: top-row chains are mirrored so their pads face down
     n0 = chain("nmos", gates_of(sizing, "N0"))
     n2n5 = chain("nmos", gates_of(sizing, "N2", "N5"))
-    p6p7p5 = chain("pmos", gates_of(sizing, "P6", "P7", "P5"), [True, True, False, True])
+    p5p7p6 = chain("pmos", gates_of(sizing, "P5", "P7", "P6"), [True, False, True, True])
     p4 = chain("pmos", gates_of(sizing, "P4"))
     p1p0p3 = chain("pmos", gates_of(sizing, "P1", "P0", "P3"), [True, False, True, True])
     p2 = chain("pmos", gates_of(sizing, "P2"))
@@ -121,7 +121,7 @@ def build(sizing, name=CELL):
         return max(g.w for g in c.gates) / 2
 
     bottom = [n2n5, p4, p2, n3]
-    top = [n0, p6p7p5, p1p0p3, n1n4]
+    top = [n0, p5p7p6, p1p0p3, n1n4]
 
     def contact_reach(c):
         return max(max(-span[0], span[1]) for span in c.contact_span if span is not None)
@@ -146,18 +146,23 @@ def build(sizing, name=CELL):
     x1 = snap_up(CONTACT_HALF)
     top_n0 = n0.moved(x1, y_top, mirror=True)
     bot_n2n5 = n2n5.moved(x1, y_bottom)
-    nwell_left = max(activ_right(top_n0), activ_right(bot_n2n5)) + R["NW.d"]
-    x2 = snap_up(nwell_left + R["NW.c"])
-    top_p6p7p5 = p6p7p5.moved(x2, y_top, mirror=True)
-    bot_p4 = p4.moved(top_p6p7p5.diffusion_x[0] - p4.diffusion_x[0], y_bottom)
-    x3 = snap_up(activ_right(top_p6p7p5) + R["Act.b"])
+    # the well steps down round N5, with P4 under the a6 end of the P5-P7-P6 chain
+    well_gap = R["NW.d"] + R["NW.c"]
+    p4_offset = p5p7p6.diffusion_x[3] - p4.diffusion_x[1]
+    x2 = snap_up(max(activ_right(top_n0) + well_gap,
+                     activ_right(bot_n2n5) + well_gap - p4_offset))
+    top_p5p7p6 = p5p7p6.moved(x2, y_top, mirror=True)
+    bot_p4 = p4.moved(x2 + p4_offset, y_bottom)
+    x3 = snap_up(activ_right(top_p5p7p6) + R["Act.b"])
     top_p1p0p3 = p1p0p3.moved(x3, y_top, mirror=True)
     bot_p2 = p2.moved(top_p1p0p3.diffusion_x[3] - p2.diffusion_x[1], y_bottom)
     nwell_right = max(activ_right(top_p1p0p3), activ_right(bot_p2)) + R["NW.c"]
     x4 = snap_up(nwell_right + R["NW.d"])
+    well_left_top = top_p5p7p6.activ_box[0] - R["NW.c"]
+    well_left_bottom = bot_p4.activ_box[0] - R["NW.c"]
     top_n1n4 = n1n4.moved(x4, y_top, mirror=True)
     bot_n3 = n3.moved(top_n1n4.diffusion_x[2] - n3.diffusion_x[1], y_bottom)
-    placed = [top_n0, bot_n2n5, top_p6p7p5, bot_p4, top_p1p0p3, bot_p2, top_n1n4, bot_n3]
+    placed = [top_n0, bot_n2n5, top_p5p7p6, bot_p4, top_p1p0p3, bot_p2, top_n1n4, bot_n3]
     for p in placed:
         d.chain(p, None)
     right = snap_up(max(activ_right(p) for p in placed) + CONTACT_HALF)
@@ -168,10 +173,10 @@ def build(sizing, name=CELL):
         (bot_n2n5, "d", 0, "VSS", "rail"), (bot_n2n5, "g", 0, "QB", "track"),
         (bot_n2n5, "d", 1, "Q", "track"), (bot_n2n5, "g", 1, "WL", "track"),
         (bot_n2n5, "d", 2, "BL", "port"),
-        (top_p6p7p5, "d", 0, "a6", "link"), (top_p6p7p5, "g", 0, "S0", "track"),
-        (top_p6p7p5, "d", 1, "VDD", "rail"), (top_p6p7p5, "g", 1, "QB", "track"),
-        (top_p6p7p5, "g", 2, "S0", "track"), (top_p6p7p5, "d", 3, "S1", "track"),
-        (bot_p4, "d", 0, "a6", "link"), (bot_p4, "g", 0, "QB", "track"), (bot_p4, "d", 1, "Q", "track"),
+        (top_p5p7p6, "d", 0, "S1", "track"), (top_p5p7p6, "g", 0, "S0", "track"),
+        (top_p5p7p6, "g", 1, "QB", "track"), (top_p5p7p6, "d", 2, "VDD", "rail"),
+        (top_p5p7p6, "g", 2, "S0", "track"), (top_p5p7p6, "d", 3, "a6", "link"),
+        (bot_p4, "d", 0, "Q", "track"), (bot_p4, "g", 0, "QB", "track"), (bot_p4, "d", 1, "a6", "link"),
         (top_p1p0p3, "d", 0, "S0", "track"), (top_p1p0p3, "g", 0, "S1", "track"),
         (top_p1p0p3, "g", 1, "Q", "track"), (top_p1p0p3, "d", 2, "VDD", "rail"),
         (top_p1p0p3, "g", 2, "S1", "track"), (top_p1p0p3, "d", 3, "a3", "link"),
@@ -186,14 +191,14 @@ def build(sizing, name=CELL):
     rail_vdd = (vdd_low, vdd_low + RAIL_WIDTH)
 
     # place well ties under the top row's VDD contacts and substrate ties on the VSS straps
-    well_tie_y = snap(y_top - max(half_height(c) for c in (p6p7p5, p1p0p3))
+    well_tie_y = snap(y_top - max(half_height(c) for c in (p5p7p6, p1p0p3))
                       - R["pSD.i"] - R["pSD.d1"] - TIE_HEIGHT / 2)
     substrate_tie_y = snap((y_top + y_bottom) / 2)
-    ties = {id(top_p6p7p5): {1: well_tie_y}, id(top_p1p0p3): {2: well_tie_y},
+    ties = {id(top_p5p7p6): {2: well_tie_y}, id(top_p1p0p3): {2: well_tie_y},
             id(top_n0): {0: substrate_tie_y}, id(top_n1n4): {0: substrate_tie_y}}
     vias = {}
     links = {}
-    top_row = {id(c) for c in (top_n0, top_p6p7p5, top_p1p0p3, top_n1n4)}
+    top_row = {id(c) for c in (top_n0, top_p5p7p6, top_p1p0p3, top_n1n4)}
     for placed_chain, what, index, net, where in terminals:
         is_top = id(placed_chain) in top_row
         if what == "d":
@@ -261,14 +266,18 @@ def build(sizing, name=CELL):
     d.rect(METAL1, 0.0, rail_vss[0], right, rail_vss[1], "VSS")
     d.rect(METAL1_PIN, 0.0, rail_vss[0], right, rail_vss[1])
     d.label(METAL1_TEXT, "VSS", right / 2, sum(rail_vss) / 2)
-    d.rect(METAL1, nwell_left, rail_vdd[0], nwell_right, rail_vdd[1], "VDD")
-    d.rect(METAL1_PIN, nwell_left, rail_vdd[0], nwell_right, rail_vdd[1])
-    d.label(METAL1_TEXT, "VDD", (nwell_left + nwell_right) / 2, sum(rail_vdd) / 2)
+    d.rect(METAL1, well_left_top, rail_vdd[0], nwell_right, rail_vdd[1], "VDD")
+    d.rect(METAL1_PIN, well_left_top, rail_vdd[0], nwell_right, rail_vdd[1])
+    d.label(METAL1_TEXT, "VDD", (well_left_top + nwell_right) / 2, sum(rail_vdd) / 2)
 
-    # draw the well over both pMOS rows
+    # draw the well over both pMOS rows: the upper part reaches left over N5 and
+    # the lower part starts right of it
     well_low = min(p.activ_box[1] for p in (bot_p4, bot_p2)) - R["NW.c"]
-    well_high = max(p.activ_box[3] for p in (top_p6p7p5, top_p1p0p3)) + R["NW.c"]
-    d.rect(NWELL, nwell_left, well_low, nwell_right, well_high)
+    well_high = max(p.activ_box[3] for p in (top_p5p7p6, top_p1p0p3)) + R["NW.c"]
+    well_step = max(bot_n2n5.activ_box[3] + R["NW.d"],
+                    max(p.activ_box[3] for p in (bot_p4, bot_p2)) + R["NW.c"])
+    d.rect(NWELL, well_left_top, well_step, nwell_right, well_high)
+    d.rect(NWELL, well_left_bottom, well_low, nwell_right, well_step)
 
     d.check_spacing()
     return d.cell
