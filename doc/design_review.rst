@@ -87,4 +87,4 @@ Second review
      - The placement check found devices by their TEXT labels, which connect nothing. A generator that swapped the nets of the sites labelled N0 and N3 would pass LVS and every distance, with the real S1 pull-down beside the off pMOS.
      - serious
      - The placement check extracts the layout's devices and nets and checks that the device under each label is connected as the connection table says.
-     - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), and ``make placement`` on the drawn cell.
+     - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), ``make placement`` on the drawn cell, and the planted fault ``labels_n0_n3_swapped``, which swaps the two labels in the generator and passes LVS.

@@ -48,16 +48,39 @@ The device connections are in `sizer/netlist.py` (`CONNECTIONS`). The sizing fil
 
 The layout is drawn by `sizer/layout/rsp14t.py` from the same sizing file, with an own MOS primitive (`sizer/layout/mos.py`) under the kit's ordinary logic rules. Every rule value that the generator uses is in `sizer/layout/rules.py` with its rule name. The cell is a block with its substrate and well ties inside.
 
-The devices stand in two rows. The nMOS are at the two ends, and the pMOS in one well in the middle, with P4 to P7 on the side of N0 and N2 and P0 to P3 on the side of N1 and N3. The two rows are at least 1.5 um apart, so the off devices that one strike could reach together are separated as the specification's placement limits ask. Horizontal Metal2 tracks carry Q, QB, S0, S1 and WL across the cell, and Metal1 stubs join each terminal to its track. The VDD rail runs along the top of the well and the VSS rail along the bottom of the cell.
+The devices stand in two rows, with the nMOS at the two ends and the pMOS in one well in the middle:
 
-Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`).
+| Row | Left nMOS | pMOS, left | pMOS, right | Right nMOS |
+|---|---|---|---|---|
+| top | N0 | P5, P7, P6 on one diffusion | P1, P0, P3 on one diffusion | N1, N4 |
+| bottom | N2, N5 | P4 | P2 | N3, below N4 |
+
+P4 to P7 stand on the side of N0 and N2, and P0 to P3 on the side of N1 and N3. The rows are at least 1.5 um apart, so the devices that one strike must not reach together (N0 and N2, P2 and P3, P4 and P6, N0 and N5, N3 and N1 or N4) are in different rows. P6 and P4, and P3 and P2, are drawn on separate diffusions joined in Metal1 straight across the rows (nodes a6 and a3). The well steps down beside N5, so that the P5-P7-P6 chain stands over it.
+
+Five horizontal Metal2 tracks carry S1, S0, WL, QB and Q (top to bottom) between the rows, and a Metal1 stub joins each terminal to its track. S0 lies two tracks above QB and S1 two above Q, because stubs from the two rows meet at the same place there. The VDD rail runs on Metal1 along the top of the well and the VSS rail along the bottom of the cell. The substrate ties stand between the nMOS rows on the two VSS straps, and the well ties under the VDD contacts of the top row.
+
+| Port | Where |
+|---|---|
+| BL | Metal1 on the drain of N5, bottom left |
+| BLB | Metal1 on the drain of N4, top right |
+| WL | its Metal2 track |
+| VDD | the Metal1 rail along the top of the well |
+| VSS | the Metal1 rail along the bottom of the cell |
+
+Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one.
 
 ## Placement check
 
-`make placement` reads the GDS back, finds each device by its label, and measures the edge-to-edge Activ distance of every pair named in the locked limits `signoff/rsp14t.placement.toml` and in the project's own rows `signoff/rsp14t.placement.project.toml`. It also extracts the devices and their nets from the layout and checks that the device under each label is connected as the connection table says, so a label cannot stand on the wrong device. It fails on any distance below its limit and on any missing or garbled input.
+`make placement` reads the GDS back, finds each device by its label, and measures the edge-to-edge Activ distance of every pair named in the locked limits `signoff/rsp14t.placement.toml` and in the project's own rows `signoff/rsp14t.placement.project.toml`. It also extracts the devices and their nets from the layout and checks that the device under each label is connected as the connection table says, so a label cannot stand on the wrong device. It fails on any distance below its limit and on any missing or garbled input. The same check runs on the three other sizings.
 
 ## Sign-off
 
 `signoff/rsp14t.toml` includes the locked limits `signoff/rsp14t.limits.toml` and names the layout and the schematic from `build/`. `signoff/strongarm.toml` does the same for the comparator, which has no layout in this release. Both set one ngspice thread (`set num_threads=1`), because ngspice otherwise starts a second thread that spins and slows pooled runs many times over.
 
-The faults that the specification names are planted as patches in `tests/faults/`, and each must be caught by the check that its `[[fault]]` entry names.
+Planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project and caught by the check that its `[[fault]]` entry names:
+
+| Fault | Caught by |
+|---|---|
+| P0's gate tied to VSS in the layout | LVS |
+| P2 drawn on one diffusion with P3 | the placement check (`p2_from_p3`) |
+| the labels of N0 and N3 swapped | the placement check (device identity) |
