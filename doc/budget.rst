@@ -1,0 +1,52 @@
+CI budget
+=========
+
+CI must finish within 60 minutes on a machine with two cores. The budget of each sign-off check is its count of runs times one measured run, divided by the cores, with a reserve of a third. Pooled runs slow down about four times from eight cores to two, so every entry is timed on both and the two-core figure is the one that counts.
+
+Each entry names the command that made its figures.
+
+Entry 1: layout sign-off of the RSP-14T cell
+---------------------------------------------
+
+This release signs off DRC, LVS and extraction of the cell at its committed sizing and at three other sizings, and plants three faults. No bench runs yet, so no ngspice run is part of sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Runs
+   * - drc
+     - 4 (the kit's KLayout deck, one for each cell)
+   * - lvs
+     - 4 (Magic extraction and netgen, one for each cell)
+   * - pex
+     - 4 (from the same extraction)
+   * - faults
+     - 3 (each a rebuild of the layout and a rerun of LVS or of the placement check)
+   * - spec
+     - 0 (every row is open on ``signoff/pending``)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Eight cores
+     - Two cores (``taskset -c 0,1``)
+   * - ``signoff run signoff/rsp14t.toml``, whole
+     - 11.7 s and 13.1 s
+     - 15.5 s and 15.5 s
+   * - ``signoff run signoff/strongarm.toml``, whole
+     - under 1 s
+     - under 1 s
+   * - ``.ci/run`` on a clean clone with an empty HOME, with the virtual environment installed
+     - 39 s (before the three extra sizings and the third fault)
+     - 43.2 s
+
+Of the 15.5 s on two cores, DRC takes about 6 s for the four cells and the faults about 6 s.
+
+The whole CI run uses about 0.07% of its 60 minutes. The next entries add the benches: the plan counts about 850 ngspice runs (360 Monte Carlo strikes, 360 offset searches, 120 comparator decisions under mismatch and about 80 corner runs), and their budget is that count times one measured extracted run, which the first bench will time.
+
+One ngspice thread
+------------------
+
+Both configurations give ``set num_threads=1`` in ``[spice] init``. During a ``signoff run --only spec`` of an operating-point bench on a copy of the project (a scratch bench, not committed), ``ps -L -C ngspice`` showed one thread in every ngspice process. With the line taken out of the copy's configuration, the processes also ran one thread, so ``signoff`` seems to keep ngspice to one thread by itself. The line stays, because the benches' own ``.spiceinit`` copies need it when a deck is run alone, and ``tests/test_signoff_config.py`` holds both configurations to it.
