@@ -39,12 +39,12 @@ This release signs off DRC, LVS and extraction of the cell at its committed sizi
      - under 1 s
      - under 1 s
    * - ``.ci/run`` on a clean clone with an empty HOME, with the virtual environment installed
-     - 39 s (before the three extra sizings and the third fault)
+     - 42.6 s
      - 43.2 s
 
 Of the 15.5 s on two cores, DRC takes about 6 s for the four cells and the faults about 6 s.
 
-The whole CI run uses about 0.07% of its 60 minutes. The next entries add the benches: the plan counts about 850 ngspice runs (360 Monte Carlo strikes, 360 offset searches, 120 comparator decisions under mismatch and about 80 corner runs), and their budget is that count times one measured extracted run, which the first bench will time.
+The whole CI run uses about 1.2% of its 60 minutes. The next entries add the benches: the plan counts about 850 ngspice runs (360 Monte Carlo strikes, 360 offset searches, 120 comparator decisions under mismatch and about 80 corner runs), and their budget is that count times one measured extracted run, which the first bench will time.
 
 One ngspice thread
 ------------------
