@@ -2,18 +2,8 @@
 
 import gdstk
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-METAL1_PIN = (8, 2)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_TEXT = (10, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
-TEXT = (63, 0)
+from sizer.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
+                                METAL2_TEXT, NWELL, PSD, TEXT, VIA1)
 
 # size the toy devices in um from the lower left corner of their Activ
 WIDTH = 0.5

@@ -112,7 +112,7 @@ def test_missing_sizing_file_fails(tmp_path):
 
 
 def test_p2_to_p3_distance_matches_a_hand_calculation(tmp_path):
-    print("measuring P2 to P3 in the drawn cell and by hand")
+    print("measuring P2 to P3 in the drawn cell and working it out from the rule values")
     gds = tmp_path / "rsp14t.gds"
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(rsp14t.build(load_sizing(SIZING)))

@@ -9,21 +9,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+from sizer.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
+                                METAL2_PIN, METAL2_TEXT, NWELL, PSD, VIA1)
+from sizer.layout.rules import TEXT as DEVICE_TEXT
 from sizer.netlist import CONNECTIONS, PORTS
 
 TOP_CELL = "rsp14t"
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-DEVICE_TEXT = (63, 0)
-METAL1_LABELS = ((8, 25), (8, 2))
-METAL2_LABELS = ((10, 25), (10, 2))
+METAL1_LABELS = (METAL1_TEXT, METAL1_PIN)
+METAL2_LABELS = (METAL2_TEXT, METAL2_PIN)
 
 STORAGE_NODES = ("Q", "QB", "S0", "S1")
 NAMED_NETS = frozenset(PORTS) | frozenset(STORAGE_NODES)
