@@ -10,6 +10,7 @@ WRITER := sizer/netlist.py sizer/sizing.py sizer/devices.py
 # other sizings that the layout generator must draw clean
 VARIANTS := min wide long
 VARIANT_VIEWS := $(foreach v,$(VARIANTS),build/gds/rsp14t_$(v).gds build/netlist/rsp14t_$(v).spice)
+SHEET_VIEWS := build/gds/mos_sheet.gds build/netlist/mos_sheet.spice
 
 CONFIGS := signoff/rsp14t.toml signoff/strongarm.toml
 
@@ -23,7 +24,7 @@ netlist: $(NETLIST)
 
 gds: $(GDS)
 
-variants: $(VARIANT_VIEWS)
+variants: $(VARIANT_VIEWS) $(SHEET_VIEWS)
 
 $(NETLIST): $(SIZING) $(WRITER)
 	$(PYTHON) -m sizer.netlist --sizing $(SIZING) --out $@
@@ -36,6 +37,9 @@ build/netlist/rsp14t_%.spice: tests/cases/layout/rsp14t_%.toml $(WRITER)
 
 build/gds/rsp14t_%.gds: tests/cases/layout/rsp14t_%.toml $(GENERATOR)
 	$(PYTHON) -m sizer.layout.rsp14t --sizing $< --cell rsp14t_$* --out $@
+
+$(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.py $(WRITER)
+	$(PYTHON) -m sizer.layout.sheet --gds build/gds/mos_sheet.gds --netlist build/netlist/mos_sheet.spice
 
 -include mk/*.mk
 

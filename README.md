@@ -67,7 +67,7 @@ Five horizontal Metal2 tracks carry S1, S0, WL, QB and Q (top to bottom) between
 | VDD | the Metal1 rail along the top of the well |
 | VSS | the Metal1 rail along the bottom of the cell |
 
-Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one.
+Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one. The MOS primitive is also signed off alone, on a test sheet (`sizer/layout/sheet.py`, cell `mos_sheet`) that draws every arrangement the cell uses (single devices, contacted and uncontacted chains, unequal widths) at sizes from 0.15/0.13 um to 1.0 um wide and 0.5 um long.
 
 ## Placement check
 
