@@ -54,8 +54,8 @@ class Drawing:
                 raise LayoutError(f"metal on {layer} drawn without a net")
             self.metal[layer].append((net, box))
 
-    def chain(self, placed, nets):
-        """Draw a placed chain; nets names each contacted diffusion and each gate."""
+    def chain(self, placed):
+        """Draw a placed chain but its Metal1, which the routing draws with its nets."""
         for layer, boxes in placed.rects.items():
             if layer == METAL1:
                 continue
@@ -67,7 +67,7 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
-    def via(self, x, y, net):
+    def via(self, x, y):
         self.rect(VIA1, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
     def contact(self, x, y):
@@ -112,7 +112,7 @@ def build(sizing, name=CELL):
     n1n4 = chain("nmos", gates_of(sizing, "N1", "N4"))
     n3 = chain("nmos", gates_of(sizing, "N3"))
 
-    # stack vertically: VSS rail and substrate ties, bottom row, tracks, top row, VDD rail
+    # stack vertically: VSS rail, bottom row, tracks and ties, top row, VDD rail
     def half_height(c):
         box = c.activ_box
         return (box[3] - box[1]) / 2
@@ -164,7 +164,7 @@ def build(sizing, name=CELL):
     bot_n3 = n3.moved(top_n1n4.diffusion_x[2] - n3.diffusion_x[1], y_bottom)
     placed = [top_n0, bot_n2n5, top_p5p7p6, bot_p4, top_p1p0p3, bot_p2, top_n1n4, bot_n3]
     for p in placed:
-        d.chain(p, None)
+        d.chain(p)
     right = snap_up(max(activ_right(p) for p in placed) + CONTACT_HALF)
 
     # route each terminal: (placed chain, diffusion or gate, index, net, where)
@@ -217,7 +217,7 @@ def build(sizing, name=CELL):
             ty = track_y[net]
             low, high = min(low, ty - VIA_REACH), max(high, ty + VIA_REACH)
             vias.setdefault(net, []).append(x)
-            d.via(x, ty, net)
+            d.via(x, ty)
         elif where == "rail":
             if net == "VSS":
                 low = rail_vss[0]
