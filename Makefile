@@ -53,3 +53,13 @@ signoff: all variants
 
 clean:
 	rm -rf build
+
+# strike shared between two nodes, at tt and 27 C on the schematic
+two-node: netlist
+	mkdir -p build/benches/two_node
+	cp benches/two_node_strike.sp $(NETLIST) build/benches/two_node/
+	$(PYTHON) -c "from sizer.netlist import write_spiceinit; write_spiceinit('build/benches/two_node')"
+	cd build/benches/two_node && PDK=ihp-sg13g2 ngspice -b two_node_strike.sp > two_node.log 2>&1
+	@grep -E "^flip_[a-z0-9_]+ = [01]$$" build/benches/two_node/two_node.log
+	@test "$$(grep -cE '^flip_[a-z0-9_]+ = [01]$$' build/benches/two_node/two_node.log)" = 3 || \
+	    { echo "two-node: the deck did not print its three figures" >&2; exit 1; }

@@ -82,9 +82,11 @@ Second review
      - With a stored 1, N2 and N5 (on Q) and N0 (on S1) are all off. A floorplan that groups N0 with N2 or N5 lets one strike pull Q and S1 down together. No locked separation limit keeps them apart.
      - serious
      - The project's own rows in ``signoff/rsp14t.placement.project.toml`` keep N0 1.5 um from N2 and N5, and N3 1.5 um from N1 and N4 (the mirror case with a stored 0). The floorplan puts N0 in the top row and N2 and N5 in the bottom row, and N1 and N4 in the top row with N3 in the bottom row.
-     - ``make placement`` on the drawn cell, and the limit cases of ``tests/test_placement.py``.
+     - ``make two-node`` (tt, 27 °C, schematic) shows the case: 12 fC pulled from each of Q and S1 flips the cell (``flip_q_s1 = 1``). ``make placement`` on the drawn cell holds the new rows, and ``tests/test_placement.py`` has their limit cases.
    * - C2
      - The placement check found devices by their TEXT labels, which connect nothing. A generator that swapped the nets of the sites labelled N0 and N3 would pass LVS and every distance, with the real S1 pull-down beside the off pMOS.
      - serious
      - The placement check extracts the layout's devices and nets and checks that the device under each label is connected as the connection table says.
      - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), ``make placement`` on the drawn cell, and the planted fault ``labels_n0_n3_swapped``, which swaps the two labels in the generator and passes LVS.
+
+The same run strikes two more pairs. Q pulled down with QB pushed up (N2 beside P2, which the locked limits already separate) flips the cell too (``flip_q_qb = 1``). S0 and QB pushed up together (P1 beside P2, which no limit separates) does not flip it (``flip_s0_qb = 0``), so that pair needs no row of its own.
