@@ -89,4 +89,4 @@ Second review
      - The placement check extracts the layout's devices and nets and checks that the device under each label is connected as the connection table says.
      - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), ``make placement`` on the drawn cell, and the planted fault ``labels_n0_n3_swapped``, which swaps the two labels in the generator and passes LVS.
 
-The same run strikes two more pairs. Q pulled down with QB pushed up (N2 beside P2, which the locked limits already separate) flips the cell too (``flip_q_qb = 1``). S0 and QB pushed up together (P1 beside P2, which no limit separates) does not flip it (``flip_s0_qb = 0``), so that pair needs no row of its own.
+The ``make two-node`` run of case C1 also strikes two more pairs. Q pulled down with QB pushed up (N2 beside P2, which the locked limits already separate) flips the cell too (``flip_q_qb = 1``). S0 and QB pushed up together (P1 beside P2, which no limit separates) does not flip it (``flip_s0_qb = 0``). That pair has no separation row, and it has been run at tt and 27 °C only.

@@ -29,6 +29,8 @@ Other targets:
 | `make gds` | the layout only |
 | `make placement` | reads the layout back and checks every separation limit and each device's identity, writing `build/layout/placement.json` |
 | `make signoff` | `signoff run` on every configuration |
+| `make variants` | the layouts and netlists of the other sizings and of the MOS primitive sheet |
+| `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
 
 ## The RSP-14T cell
 
