@@ -8,7 +8,7 @@ Each entry names the command that made its figures.
 Entry 1: layout sign-off of the RSP-14T cell
 ---------------------------------------------
 
-This release signs off DRC, LVS and extraction of the cell at its committed sizing and at three other sizings, and plants three faults. No bench runs yet, so no ngspice run is part of sign-off.
+This release signs off DRC, LVS and extraction of the cell at its committed sizing, at three other sizings and on the MOS primitive sheet, and plants three faults. No bench runs yet, so no ngspice run is part of sign-off. The pytest suite runs ngspice itself, for the operating points of the schematic and the two-node strike deck.
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +16,11 @@ This release signs off DRC, LVS and extraction of the cell at its committed sizi
    * - Check
      - Runs
    * - drc
-     - 4 (the kit's KLayout deck, one for each cell)
+     - 5 (the kit's KLayout deck, one for each cell)
    * - lvs
-     - 4 (Magic extraction and netgen, one for each cell)
+     - 5 (Magic extraction and netgen, one for each cell)
    * - pex
-     - 4 (from the same extraction)
+     - 5 (from the same extraction)
    * - faults
      - 3 (each a rebuild of the layout and a rerun of LVS or of the placement check)
    * - spec
@@ -33,18 +33,18 @@ This release signs off DRC, LVS and extraction of the cell at its committed sizi
      - Eight cores
      - Two cores (``taskset -c 0,1``)
    * - ``signoff run signoff/rsp14t.toml``, whole
-     - 11.7 s and 13.1 s
-     - 15.5 s and 15.5 s
+     - 13.6 s and 12.1 s
+     - 18.0 s and 18.9 s
    * - ``signoff run signoff/strongarm.toml``, whole
      - under 1 s
      - under 1 s
    * - ``.ci/run`` on a clean clone with an empty HOME, with the virtual environment installed
-     - 42.6 s
-     - 43.2 s
+     - 46.0 s
+     - 54.0 s
 
-Of the 15.5 s on two cores, DRC takes about 6 s for the four cells and the faults about 6 s.
+In the last sign-off run, DRC took 11.8 s of the checks' time for the five cells, LVS and extraction 2.9 s each, and the faults 6.4 s (the checks overlap).
 
-The whole CI run uses about 1.2% of its 60 minutes. The next entries add the benches: the plan counts about 850 ngspice runs (360 Monte Carlo strikes, 360 offset searches, 120 comparator decisions under mismatch and about 80 corner runs), and their budget is that count times one measured extracted run, which the first bench will time.
+The whole CI run on two cores uses about 1.5% of its 60 minutes. The next entries add the benches: the plan counts about 850 ngspice runs (360 Monte Carlo strikes, 360 offset searches, 120 comparator decisions under mismatch and about 80 corner runs), and their budget is that count times one measured extracted run, which the first bench will time.
 
 One ngspice thread
 ------------------
