@@ -10,7 +10,7 @@ from sizer.layout.mos import CONTACT_HALF, STUB_WIDTH, Gate, chain
 from sizer.layout.rules import (ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT,
                                 METAL2, METAL2_PIN, METAL2_TEXT, NWELL, PSD,
                                 RULES, TEXT, VIA1, snap, snap_up)
-from sizer.sizing import load_sizing
+from sizer.sizing import SizingError, load_sizing
 
 R = RULES
 CELL = "rsp14t"
@@ -300,8 +300,11 @@ def main(argv=None):
     parser.add_argument("--cell", default=CELL, help="name of the top cell")
     args = parser.parse_args(argv)
 
-    sizing = load_sizing(args.sizing)
-    cell = build(sizing, args.cell)
+    try:
+        cell = build(load_sizing(args.sizing), args.cell)
+    except (SizingError, LayoutError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)
     out = Path(args.out)
