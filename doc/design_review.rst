@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the RSP-14T cell and its comparator was reviewed before any design work, and a second set of cases was read from the plan and the specification later. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. Where the part that carries the test is not built yet, the table names that part, and the finding stays open on ``signoff/pending`` under that part's row.
+The plan of the RSP-14T cell and its comparator was reviewed before any design work, and a second set of cases was read from the plan and the specification later. Each finding below names the failing case, its severity, the fix, and the test or run that covers it. Where the part that carries the test is not built yet, the table names that part, and the finding stays open on ``signoff/pending`` under that part's row. The figures in the first table come from the review's own ngspice runs on the plan's feasibility sizing at the schematic level, and they have not been run again in this project yet.
 
 First review
 ------------
