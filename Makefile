@@ -14,7 +14,7 @@ SHEET_VIEWS := build/gds/mos_sheet.gds build/netlist/mos_sheet.spice
 
 CONFIGS := signoff/rsp14t.toml signoff/strongarm.toml
 
-.PHONY: all netlist gds variants placement test pytest signoff clean
+.PHONY: all netlist gds variants placement test pytest signoff clean two-node
 
 all: netlist gds
 	@echo "schematic: $(NETLIST)"

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from sizer.netlist import write_netlist, write_spiceinit
 from sizer.sizing import load_sizing
 
@@ -32,18 +34,14 @@ def test_deck_prints_three_flags(tmp_path):
     assert set(flags) == {"flip_q_s1", "flip_q_qb", "flip_s0_qb"}
 
 
-def test_deck_refuses_a_cell_without_its_stored_state(tmp_path):
-    print("running the deck with one cell's initial state left out")
-    text = DECK.read_text().replace(".ic v(xqqb.q)", "* .ic v(xqqb.q)")
+@pytest.mark.parametrize("old, new", [
+    (".ic v(xqqb.q)", "* .ic v(xqqb.q)"),
+    (".ic v(xqs1.q)={vdd} v(xqs1.qb)=0", ".ic v(xqs1.q)=0 v(xqs1.qb)={vdd}"),
+], ids=["state_left_out", "other_state"])
+def test_deck_refuses_a_cell_that_does_not_hold_q_1(tmp_path, old, new):
+    print(f"running the deck with {old!r} changed to {new!r}")
+    text = DECK.read_text().replace(old, new)
     assert text != DECK.read_text()
     result = run_deck(tmp_path, text)
     assert "error: the cells do not hold Q = 1" in result.stdout
     assert not any(FLAG.match(line) for line in result.stdout.splitlines())
-
-
-def test_deck_refuses_a_cell_storing_the_other_state(tmp_path):
-    print("running the deck with one cell set to Q = 0")
-    text = DECK.read_text().replace(".ic v(xqs1.q)={vdd} v(xqs1.qb)=0", ".ic v(xqs1.q)=0 v(xqs1.qb)={vdd}")
-    assert text != DECK.read_text()
-    result = run_deck(tmp_path, text)
-    assert "error: the cells do not hold Q = 1" in result.stdout

@@ -228,11 +228,11 @@ def build(sizing, name=CELL):
         elif where == "link":
             links.setdefault(net, []).append((x, low, high))
             continue
-        # lengthen a short stub towards the tracks to meet the Metal1 area rule, except BLB,
-        # whose contact sits above N3's S0 stub
+        # lengthen a short stub to meet the Metal1 area rule: towards the tracks, but a port
+        # upwards, because BL has the channel free above it and BLB has N3's S0 stub below it
         short = snap_up(R["M1.d"] / STUB_WIDTH) - (high - low)
         if short > 0:
-            if is_top and net != "BLB":
+            if is_top and where != "port":
                 low -= short
             else:
                 high += short
