@@ -32,8 +32,15 @@ iqb3 0 xs0qb.qb exp(0 {i0} {onset} {tau_b} {onset} {tau_a})
 .ic v(xs0qb.q)={vdd} v(xs0qb.qb)=0 v(xs0qb.s0)=0 v(xs0qb.s1)={vdd}
 
 .control
-tran 1p 2.1n
-linearize
+* run 2 ns past the onset, and refuse a run that stopped short of it
+let window = 2.1n
+tran 1p $&window
+let stopped = time[length(time) - 1]
+if stopped lt window - 1p
+  echo "error: the transient stopped at $&stopped s, before the end of its window"
+  quit 1
+end
+linearize v(xqs1.q) v(xqs1.qb) v(xqqb.q) v(xqqb.qb) v(xs0qb.q) v(xs0qb.qb)
 let qs1 = v(xqs1.q) - v(xqs1.qb)
 let qqb = v(xqqb.q) - v(xqqb.qb)
 let s0qb = v(xs0qb.q) - v(xs0qb.qb)

@@ -27,11 +27,29 @@ def run_deck(folder, text):
                           capture_output=True, text=True, timeout=300)
 
 
-def test_deck_prints_three_flags(tmp_path):
+def flags_of(result):
+    return dict(m.groups() for m in map(FLAG.match, result.stdout.splitlines()) if m)
+
+
+def test_deck_gives_the_reviewed_flags(tmp_path):
+    # the design review relies on these three figures at tt and 27 C
     print("running the two-node strike deck at tt")
     result = run_deck(tmp_path, DECK.read_text())
-    flags = dict(m.groups() for m in map(FLAG.match, result.stdout.splitlines()) if m)
-    assert set(flags) == {"flip_q_s1", "flip_q_qb", "flip_s0_qb"}
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "aborted" not in output and "Timestep too small" not in output
+    assert flags_of(result) == {"flip_q_s1": "1", "flip_q_qb": "1", "flip_s0_qb": "0"}
+
+
+def test_deck_refuses_a_run_that_stops_early(tmp_path):
+    # a 1 uC strike in 2 ps stops the transient near 99 ps with "Timestep too small"
+    text = DECK.read_text().replace("charge=12f tau_a=200p tau_b=50p", "charge=1u tau_a=2p tau_b=1p")
+    assert text != DECK.read_text()
+    print("running the deck with a strike that stops the transient")
+    result = run_deck(tmp_path, text)
+    assert result.returncode != 0
+    assert "before the end of its window" in result.stdout
+    assert not flags_of(result)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -43,5 +61,6 @@ def test_deck_refuses_a_cell_that_does_not_hold_q_1(tmp_path, old, new):
     text = DECK.read_text().replace(old, new)
     assert text != DECK.read_text()
     result = run_deck(tmp_path, text)
+    assert result.returncode != 0
     assert "error: the cells do not hold Q = 1" in result.stdout
-    assert not any(FLAG.match(line) for line in result.stdout.splitlines())
+    assert not flags_of(result)
