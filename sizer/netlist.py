@@ -6,26 +6,8 @@ import sys
 from pathlib import Path
 
 from sizer import devices
-
-# name: (kind, drain, gate, source); bulk is VDD for pmos and VSS for nmos
-CONNECTIONS = {
-    "P6": ("pmos", "a6", "S0", "VDD"),
-    "P4": ("pmos", "Q", "QB", "a6"),
-    "P3": ("pmos", "a3", "S1", "VDD"),
-    "P2": ("pmos", "QB", "Q", "a3"),
-    "P0": ("pmos", "a0", "Q", "VDD"),
-    "P1": ("pmos", "S0", "S1", "a0"),
-    "P7": ("pmos", "a7", "QB", "VDD"),
-    "P5": ("pmos", "S1", "S0", "a7"),
-    "N2": ("nmos", "Q", "QB", "VSS"),
-    "N1": ("nmos", "QB", "Q", "VSS"),
-    "N0": ("nmos", "S1", "QB", "VSS"),
-    "N3": ("nmos", "S0", "Q", "VSS"),
-    "N5": ("nmos", "BL", "WL", "Q"),
-    "N4": ("nmos", "BLB", "WL", "QB"),
-}
-
-PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
+from sizer.sizing import SizingError, load_sizing
+from sizer.topology import CONNECTIONS, PORTS
 
 SUBCKT = "rsp14t"
 THREAD_LINE = "set num_threads=1"
@@ -94,9 +76,6 @@ def write_spiceinit(folder):
 
 
 def main(argv=None):
-    # import here, because the sizing loader takes its device names from this module
-    from sizer.sizing import SizingError, load_sizing
-
     parser = argparse.ArgumentParser(prog="python -m sizer.netlist", description="Write the RSP-14T schematic netlist.")
     parser.add_argument("--sizing", required=True, help="sizing file, e.g. sizing/rsp14t.toml")
     parser.add_argument("--out", required=True, help="netlist to write, e.g. build/netlist/rsp14t.spice")

@@ -7,7 +7,7 @@ from pathlib import Path
 from types import MappingProxyType
 
 from sizer import devices
-from sizer.netlist import CONNECTIONS
+from sizer.topology import CONNECTIONS
 
 CELL = "rsp14t"
 TOP_KEYS = ("kit", "cell", "devices")

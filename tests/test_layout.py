@@ -10,8 +10,9 @@ import gdstk
 import pytest
 
 from sizer.layout import rsp14t
+from sizer.layout.mos import Gate, chain
 from sizer.layout.rules import METAL1, METAL2, RULES, TEXT
-from sizer.netlist import CONNECTIONS
+from sizer.topology import CONNECTIONS
 from sizer.sizing import Device, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,6 +103,19 @@ def test_metal_without_a_net_is_refused():
         rsp14t.Drawing().rect(METAL1, 0.0, 0.0, 0.2, 0.2)
 
 
+def test_chain_of_the_wrong_kind_is_refused():
+    print("P0 drawn in an nMOS chain")
+    with pytest.raises(rsp14t.LayoutError, match="P0 is drawn in a nmos chain"):
+        rsp14t.Drawing().chain(chain("nmos", [Gate("P0", 0.15, 0.13)]))
+
+
+def test_port_without_a_label_is_refused(monkeypatch):
+    print("drawing the cell with one more port than it labels")
+    monkeypatch.setattr(rsp14t, "PORTS", rsp14t.PORTS + ("RWL",))
+    with pytest.raises(rsp14t.LayoutError, match="port RWL has no label"):
+        rsp14t.build(load_sizing(SIZING))
+
+
 def test_missing_sizing_file_fails(tmp_path):
     print("a sizing path that does not exist")
     result = subprocess.run(
@@ -132,3 +146,36 @@ def test_p2_to_p3_distance_matches_a_hand_calculation(tmp_path):
     by_hand = row_pitch - 0.15 - 0.15
     assert len(pairs) == 1
     assert pairs[0]["distance_um"] == pytest.approx(by_hand, abs=0.001)
+
+
+# pairs of tracks whose stubs share an x, top row first
+SHARED_X = (("S0", "QB"), ("S1", "Q"), ("WL", "Q"))
+NUMBER_WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
+
+
+def test_tracks_keep_stubs_of_the_two_rows_apart():
+    print(f"reading the track order {rsp14t.TRACKS}")
+    for upper, lower in SHARED_X:
+        assert rsp14t.TRACKS.index(lower) - rsp14t.TRACKS.index(upper) >= 2, (upper, lower)
+
+
+@pytest.mark.parametrize("order", [
+    ("S1", "WL", "S0", "QB", "Q"),
+    ("S1", "QB", "WL", "S0", "Q"),
+    ("Q", "S0", "WL", "QB", "S1"),
+], ids=["s0_next_to_qb", "s0_under_qb", "s1_under_q"])
+def test_other_track_orders_are_refused(monkeypatch, order):
+    print(f"drawing with the tracks {order}")
+    monkeypatch.setattr(rsp14t, "TRACKS", order)
+    with pytest.raises(rsp14t.LayoutError):
+        rsp14t.build(load_sizing(SIZING))
+
+
+def test_readme_gives_the_drawn_track_distances():
+    print("reading the track distances in README.md")
+    text = " ".join((ROOT / "README.md").read_text().split())
+    distance = {pair: rsp14t.TRACKS.index(pair[1]) - rsp14t.TRACKS.index(pair[0]) for pair in SHARED_X}
+    expected = (f"S0 lies {NUMBER_WORDS[distance['S0', 'QB']]} tracks above QB, "
+                f"WL {NUMBER_WORDS[distance['WL', 'Q']]} above Q and "
+                f"S1 {NUMBER_WORDS[distance['S1', 'Q']]} above Q")
+    assert expected in text

@@ -12,14 +12,13 @@ import klayout.db as db
 from sizer.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
                                 METAL2_PIN, METAL2_TEXT, NWELL, PSD, VIA1)
 from sizer.layout.rules import TEXT as DEVICE_TEXT
-from sizer.netlist import CONNECTIONS, PORTS
+from sizer.topology import CONNECTIONS, PORTS, STORAGE_NODES
 
 TOP_CELL = "rsp14t"
 
 METAL1_LABELS = (METAL1_TEXT, METAL1_PIN)
 METAL2_LABELS = (METAL2_TEXT, METAL2_PIN)
 
-STORAGE_NODES = ("Q", "QB", "S0", "S1")
 NAMED_NETS = frozenset(PORTS) | frozenset(STORAGE_NODES)
 INTERNAL_NETS = frozenset(
     net for kind, drain, gate, source in CONNECTIONS.values()

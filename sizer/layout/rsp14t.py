@@ -11,6 +11,7 @@ from sizer.layout.rules import (ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT,
                                 METAL2, METAL2_PIN, METAL2_TEXT, NWELL, PSD,
                                 RULES, TEXT, VIA1, snap, snap_up)
 from sizer.sizing import SizingError, load_sizing
+from sizer.topology import CONNECTIONS, PORTS
 
 R = RULES
 CELL = "rsp14t"
@@ -18,8 +19,10 @@ CELL = "rsp14t"
 # least Activ gap between the rows, from the separation limits
 ROW_GAP = 1.5
 
-# horizontal Metal2 tracks, top to bottom; S0 must lie two tracks above QB and S1
-# two above Q, because stubs from the two rows meet at the same x there
+# horizontal Metal2 tracks, top to bottom. Where stubs of the two rows share an x, the
+# top row's track must lie at least two tracks above the bottom row's, because stubs on
+# neighbouring tracks end closer than the space rule: S0 over QB (P6 over P4), S1 over Q
+# (N0 over N2, P3 over P2) and WL over Q (N4 over N3). S1 ends four tracks above Q.
 TRACKS = ("S1", "S0", "WL", "QB", "Q")
 TRACK_PITCH = R["Mn.a"] + R["Mn.b"]
 TRACK_MARGIN = 0.2
@@ -45,6 +48,7 @@ class Drawing:
     def __init__(self, name=CELL):
         self.cell = gdstk.Cell(name)
         self.metal = {METAL1: [], METAL2: []}
+        self.net_labels = set()
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -56,6 +60,10 @@ class Drawing:
 
     def chain(self, placed):
         """Draw a placed chain but its Metal1, which the routing draws with its nets."""
+        for gate in placed.gates:
+            if CONNECTIONS[gate.name][0] != placed.kind:
+                raise LayoutError(f"{gate.name} is drawn in a {placed.kind} chain, "
+                                  f"but the connection table makes it {CONNECTIONS[gate.name][0]}")
         for layer, boxes in placed.rects.items():
             if layer == METAL1:
                 continue
@@ -66,6 +74,8 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+        if layer in (METAL1_TEXT, METAL2_TEXT):
+            self.net_labels.add(text)
 
     def via(self, x, y):
         self.rect(VIA1, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
@@ -280,6 +290,9 @@ def build(sizing, name=CELL):
     d.rect(NWELL, well_left_bottom, well_low, nwell_right, well_step)
 
     d.check_spacing()
+    missing = [port for port in PORTS if port not in d.net_labels]
+    if missing:
+        raise LayoutError(f"port {', '.join(missing)} has no label on metal")
     return d.cell
 
 

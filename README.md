@@ -44,7 +44,7 @@ The cell holds four storage nodes (Q, QB, S0, S1). With a stored 1, Q = S1 = VDD
 | VDD | supply | 1.2 V |
 | VSS | supply | ground and substrate |
 
-The device connections are in `sizer/netlist.py` (`CONNECTIONS`). The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
+The device connections are in `sizer/topology.py` (`CONNECTIONS`), which the loader, the netlist writer, the layout generator and the placement check all import. The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
 
 ## Layout
 
@@ -59,7 +59,7 @@ The devices stand in two rows, with the nMOS at the two ends and the pMOS in one
 
 P4 to P7 stand on the side of N0 and N2, and P0 to P3 on the side of N1 and N3. The rows are at least 1.5 um apart, so the devices that one strike must not reach together (N0 and N2, P2 and P3, P4 and P6, N0 and N5, N3 and N1 or N4) are in different rows. P6 and P4, and P3 and P2, are drawn on separate diffusions joined in Metal1 straight across the rows (nodes a6 and a3). The well steps down beside N5, so that the P5-P7-P6 chain stands over it.
 
-Five horizontal Metal2 tracks carry S1, S0, WL, QB and Q (top to bottom) between the rows, and a Metal1 stub joins each terminal to its track. S0 lies two tracks above QB and S1 two above Q, because stubs from the two rows meet at the same place there. The VDD rail runs on Metal1 along the top of the well and the VSS rail along the bottom of the cell. The substrate ties stand between the nMOS rows on the two VSS straps, and the well ties under the VDD contacts of the top row.
+Five horizontal Metal2 tracks carry S1, S0, WL, QB and Q (top to bottom) between the rows, and a Metal1 stub joins each terminal to its track. Where a stub from the top row and one from the bottom row stand at the same x, the top row's track must lie at least two tracks above the bottom row's, because stubs on neighbouring tracks end closer than the Metal1 space rule. This holds S0 over QB (P6 over P4), S1 over Q (N0 over N2, and P3 over P2) and WL over Q (N4 over N3). In the drawn order S0 lies two tracks above QB, WL two above Q and S1 four above Q. The VDD rail runs on Metal1 along the top of the well and the VSS rail along the bottom of the cell. The substrate ties stand between the nMOS rows on the two VSS straps, and the well ties under the VDD contacts of the top row.
 
 | Port | Where |
 |---|---|
