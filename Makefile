@@ -1,11 +1,16 @@
 # fourteen-cell-sizer build
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# the package and its dependencies live in a virtual environment that the build makes
+BOOTSTRAP_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
+
 SIZING := sizing/rsp14t.toml
 NETLIST := build/netlist/rsp14t.spice
 GDS := build/gds/rsp14t.gds
-GENERATOR := $(wildcard sizer/layout/*.py) sizer/sizing.py sizer/devices.py
-WRITER := sizer/netlist.py sizer/sizing.py sizer/devices.py
+GENERATOR := $(wildcard sizer/layout/*.py) sizer/sizing.py sizer/devices.py sizer/topology.py
+WRITER := sizer/netlist.py sizer/sizing.py sizer/devices.py sizer/topology.py
 
 # other sizings that the layout generator must draw clean
 VARIANTS := min wide long
@@ -26,26 +31,32 @@ gds: $(GDS)
 
 variants: $(VARIANT_VIEWS) $(SHEET_VIEWS)
 
-$(NETLIST): $(SIZING) $(WRITER)
+$(INSTALLED): pyproject.toml
+	$(BOOTSTRAP_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e .
+	touch $@
+
+$(NETLIST): $(SIZING) $(WRITER) | $(INSTALLED)
 	$(PYTHON) -m sizer.netlist --sizing $(SIZING) --out $@
 
-$(GDS): $(SIZING) $(GENERATOR)
+$(GDS): $(SIZING) $(GENERATOR) | $(INSTALLED)
 	$(PYTHON) -m sizer.layout.rsp14t --sizing $(SIZING) --out $@
 
-build/netlist/rsp14t_%.spice: tests/cases/layout/rsp14t_%.toml $(WRITER)
+build/netlist/rsp14t_%.spice: tests/cases/layout/rsp14t_%.toml $(WRITER) | $(INSTALLED)
 	$(PYTHON) -m sizer.netlist --sizing $< --cell rsp14t_$* --out $@
 
-build/gds/rsp14t_%.gds: tests/cases/layout/rsp14t_%.toml $(GENERATOR)
+build/gds/rsp14t_%.gds: tests/cases/layout/rsp14t_%.toml $(GENERATOR) | $(INSTALLED)
 	$(PYTHON) -m sizer.layout.rsp14t --sizing $< --cell rsp14t_$* --out $@
 
-$(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.py $(WRITER)
+$(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.py $(WRITER) | $(INSTALLED)
 	$(PYTHON) -m sizer.layout.sheet --gds build/gds/mos_sheet.gds --netlist build/netlist/mos_sheet.spice
 
--include mk/*.mk
+include mk/placement.mk
 
 test: pytest placement signoff
 
-pytest: all
+pytest: all | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff: all variants

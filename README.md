@@ -6,20 +6,14 @@ A size is signed off only when `signoff run` ends with the line `SIGNOFF PASS`. 
 
 ## Setting up and running
 
-You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, `netgen` and KLayout, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is required, since it is the project's sign-off. The Python package installs into a virtual environment:
-
-```
-python3 -m venv .venv && .venv/bin/pip install -e .
-```
-
-Two commands do the rest:
+You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, `netgen`, KLayout and `make`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is required, since it is the project's sign-off. Two commands do everything, set-up included:
 
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and prints where they are |
 | `make test` | runs the pytest tests, the placement check, then `signoff run` on every configuration in `signoff/`, whole |
 
-`.ci/run` installs everything it uses, runs `make test` and prints the pending list.
+Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` is newer than the last install. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
 
 Other targets:
 
