@@ -55,6 +55,9 @@ def test_clean_cell_passes(tmp_path):
     ("N0", "n0_from_q_nmos", "N2", 1.495, False),
     ("N0", "n0_from_q_nmos", "N2", 1.5, True),
     ("N0", "n0_from_q_nmos", "N2", 1.505, True),
+    ("N3", "n3_from_qb_nmos", "N1", 1.495, False),
+    ("N3", "n3_from_qb_nmos", "N1", 1.5, True),
+    ("N3", "n3_from_qb_nmos", "N1", 1.505, True),
     ("P3", "p2_from_p3", "P3", 1.495, False),
     ("P3", "p2_from_p3", "P3", 1.505, True),
 ])
@@ -80,6 +83,22 @@ def test_row_reports_least(tmp_path, gap_n2, gap_n5, nearest):
     assert summary["least_other"] == nearest
     assert summary["least_um"] == pytest.approx(min(gap_n2, gap_n5), abs=1e-6)
     assert summary["pass"] is (min(gap_n2, gap_n5) >= 1.5)
+    assert code == (0 if summary["pass"] else 1)
+
+
+@pytest.mark.parametrize("gap_n1, gap_n4, nearest", [
+    (1.8, 2.4, "N1"),
+    (2.4, 1.8, "N4"),
+    (1.4, 2.0, "N1"),
+    (2.0, 1.4, "N4"),
+])
+def test_n3_row_reports_least(tmp_path, gap_n1, gap_n4, nearest):
+    # N1 stands left of N3 and N4 right of it in the toy cell
+    code, report = check(tmp_path, draw(tmp_path, gaps={"N3": gap_n1, "N4": gap_n4}))
+    summary = row_summary(report, "n3_from_qb_nmos")
+    assert summary["least_other"] == nearest
+    assert summary["least_um"] == pytest.approx(min(gap_n1, gap_n4), abs=1e-6)
+    assert summary["pass"] is (min(gap_n1, gap_n4) >= 1.5)
     assert code == (0 if summary["pass"] else 1)
 
 
@@ -166,6 +185,13 @@ def test_missing_gds_fails(tmp_path):
     ("no_rows.toml", "no [[separation]] rows"),
     ("doubled_row.toml", "p2_from_p3 given more than once"),
     ("absent.toml", "limits file not found"),
+    ("zero_min.toml", "min_um 0 must be a positive number"),
+    ("negative_min.toml", "min_um -1.5 must be a positive number"),
+    ("infinite_min.toml", "min_um inf must be a positive number"),
+    ("boolean_min.toml", "min_um True is not a number"),
+    ("empty_from.toml", "from must be a non-empty list"),
+    ("own_from.toml", "from lists N3 itself"),
+    ("repeated_from.toml", "from repeats a device"),
 ])
 def test_bad_limits_fail(tmp_path, case, message):
     code, report = check(tmp_path, draw(tmp_path), limits=(LOCKED, CASES / case))

@@ -86,7 +86,9 @@ def _check_row(path, index, row):
     for other in others:
         if other not in CONNECTIONS:
             raise CheckError(f"{where}: unknown device {other!r}")
-    if device in others or len(set(others)) != len(others):
+    if device in others:
+        raise CheckError(f"{where}: from lists {device} itself")
+    if len(set(others)) != len(others):
         raise CheckError(f"{where}: from repeats a device")
 
     # reject booleans, which TOML keeps apart but Python counts as integers

@@ -1,0 +1,6 @@
+# the device listed in its own list
+[[separation]]
+name = "n3_from_qb_nmos"
+device = "N3"
+from = ["N1", "N3", "N4"]
+min_um = 1.5
