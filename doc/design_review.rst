@@ -87,6 +87,53 @@ Second review
      - The placement check found devices by their TEXT labels, which connect nothing. A generator that swapped the nets of the sites labelled N0 and N3 would pass LVS and every distance, with the real S1 pull-down beside the off pMOS.
      - serious
      - The placement check extracts the layout's devices and nets and checks that the device under each label is connected as the connection table says.
-     - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), ``make placement`` on the drawn cell, and the planted fault ``labels_n0_n3_swapped``, which swaps the two labels in the generator and passes LVS.
+     - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), ``make placement`` on the drawn cell, and two planted faults that pass LVS. ``labels_n1_n4_swapped`` swaps the labels of N1 and N4, which share one diffusion, so every distance row passes and only the identity part catches it. ``labels_n0_n3_swapped`` swaps the labels of N0 and N3, which the identity part catches, but the distance rows ``n0_from_off_pmos`` (1.400 um) and ``n3_from_off_pmos`` (0.620 um) fail on it too, so it does not prove the identity part alone. ``tests/test_label_faults.py`` draws the cell with each patch and holds these outcomes.
 
 The ``make two-node`` run of case C1 also strikes two more pairs. Q pulled down with QB pushed up (N2 beside P2, which the locked limits already separate) flips the cell too (``flip_q_qb = 1``). S0 and QB pushed up together (P1 beside P2, which no limit separates) does not flip it (``flip_s0_qb = 0``). That pair has no separation row, and it has been run at tt and 27 °C only.
+
+Review of the first drawn cell
+------------------------------
+
+The first cell landed clean in DRC, LVS and extraction. Its checks and tests were then read and probed on a copy of the project. Each case below was repaired and is now held by a test or a planted fault. The tests of D1, D2, D5, D6, D7 and D8 fail on the code before the repair and pass after it. D3 adds a fault that the placement check already caught, and D4 adds limit cases that the check already met, with one clearer message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The two-node strike deck read its last sample whatever its time. With ``charge=1u tau_a=2p tau_b=1p`` the transient stops at 99 ps ("Timestep too small"), ngspice exits 1, and the deck still printed three flags of 0, which its test accepted.
+     - The deck refuses a run whose last time point falls short of its 2.1 ns window, and prints no flag then. The test requires exit status 0 and no aborted run, and holds the three figures that case C1 relies on.
+     - ``tests/test_two_node.py``: ``test_deck_holds_the_flags_of_case_c1`` (``flip_q_s1 = 1``, ``flip_q_qb = 1``, ``flip_s0_qb = 0``) and ``test_deck_refuses_a_run_that_stops_early``.
+   * - D2
+     - The Makefile loaded the placement rule with ``-include mk/*.mk``, so with ``mk/placement.mk`` missing ``make placement`` did nothing and exited 0, and ``make test`` ran no placement check.
+     - The Makefile includes ``mk/placement.mk`` by name, so its absence stops make.
+     - ``tests/test_makefile.py::test_missing_placement_rule_fails``.
+   * - D3
+     - With the labels of N0 and N3 swapped, two distance rows fail as well, so the fault was still caught with the identity verdict removed from the check.
+     - A second fault swaps the labels of N1 and N4, which only the identity part can catch. The patch headers and case C2 say what each fault proves.
+     - The ``[[fault]]`` entry ``labels_n1_n4_swapped`` and ``tests/test_label_faults.py``.
+   * - D4
+     - Only ``n0_from_q_nmos`` had cases at its limit, and bad rows that the check refuses (a limit of 0, a negative, infinite or boolean limit, an empty ``from`` list, a device in its own ``from``) had no case.
+     - N3 cases at 1.495, 1.500 and 1.505 um and at unequal gaps to N1 and N4 in both orders, and one case file for each bad row. A device in its own ``from`` now gets its own message instead of "repeats a device".
+     - ``tests/test_placement.py``: ``test_gap_at_limit``, ``test_n3_row_reports_least`` and ``test_bad_limits_fail``.
+   * - D5
+     - ``README.md`` and the comment above ``TRACKS`` said that S1 lies two tracks above Q. The generator puts it four above.
+     - Both now give the rule that sets the order (where stubs of the two rows share an x, the top row's track lies at least two tracks higher) and the distances as drawn.
+     - ``tests/test_layout.py``: ``test_tracks_keep_stubs_of_the_two_rows_apart``, ``test_other_track_orders_are_refused`` and ``test_readme_gives_the_drawn_track_distances``.
+   * - D6
+     - ``sizer/netlist.py`` and ``sizer/sizing.py`` imported each other.
+     - The connection table and the port list live in ``sizer/topology.py``, which the loader, the netlist writer, the layout generator and the placement check import. The generator uses it to refuse a device drawn in a chain of the wrong kind and a port left without a label.
+     - ``tests/test_imports.py`` (no import circle in the package, one connection table) and ``tests/test_layout.py`` (``test_chain_of_the_wrong_kind_is_refused``, ``test_port_without_a_label_is_refused``).
+   * - D7
+     - The RSP-14T cells were extracted with capacitance only, where the specification asks for RC extraction.
+     - ``parasitics = "rc"`` on the four RSP-14T cells of ``signoff/rsp14t.toml``. The primitive sheet keeps capacitance only.
+     - ``tests/test_signoff_config.py::test_cells_are_extracted_with_resistance``, and the ``pex`` check of ``signoff run``.
+   * - D8
+     - On a clean clone with an empty HOME and no ``.venv``, ``make`` fell back to the system ``python3``, which has no gdstk, and stopped with a traceback.
+     - ``make`` and ``make test`` make ``.venv`` and install the package first, through the target ``.venv/installed``. ``.ci/run`` calls ``make`` and ``make test`` and installs no Python package itself.
+     - ``tests/test_makefile.py::test_fresh_tree_installs_the_package_first``, which runs ``make -n`` and ``make -n test`` on a copy without ``.venv``, and ``.ci/run`` on a clean clone.
+

@@ -31,7 +31,7 @@ def flags_of(result):
     return dict(m.groups() for m in map(FLAG.match, result.stdout.splitlines()) if m)
 
 
-def test_deck_gives_the_reviewed_flags(tmp_path):
+def test_deck_holds_the_flags_of_case_c1(tmp_path):
     # the design review relies on these three figures at tt and 27 C
     print("running the two-node strike deck at tt")
     result = run_deck(tmp_path, DECK.read_text())

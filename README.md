@@ -79,4 +79,5 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 |---|---|
 | P0's gate tied to VSS in the layout | LVS |
 | P2 drawn on one diffusion with P3 | the placement check (`p2_from_p3`) |
-| the labels of N0 and N3 swapped | the placement check (device identity) |
+| the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_off_pmos` and `n3_from_off_pmos`) |
+| the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion) |
