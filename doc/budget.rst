@@ -46,6 +46,26 @@ In the last sign-off run, DRC took 11.8 s of the checks' time for the five cells
 
 The whole CI run on two cores uses about 1.5% of its 60 minutes. The next entries add the benches: the plan counts about 850 ngspice runs (360 Monte Carlo strikes, 360 offset searches, 120 comparator decisions under mismatch and about 80 corner runs), and their budget is that count times one measured extracted run, which the first bench will time.
 
+Entry 2: repairs after the first review of the drawn cell
+----------------------------------------------------------
+
+The four RSP-14T cells are now extracted with resistance and capacitance (``parasitics = "rc"``), a fourth fault (``labels_n1_n4_swapped``) reruns the placement check, and ``make`` and ``make test`` make the virtual environment themselves. Still no bench runs under sign-off, so the counts of entry 1 hold but for the faults, which are now 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Eight cores
+     - Two cores (``taskset -c 0,1``)
+   * - ``signoff run signoff/rsp14t.toml``, whole
+     - 9.6 s and 10.1 s
+     - 14.9 s
+   * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - 38.2 s
+     - 43.3 s
+
+The CI times include making the virtual environment and installing the package, which entry 1 did not count. In the two-core sign-off run, DRC took 9 s of the checks' time, LVS and extraction 2 s each, and the faults 5 s. Extraction with resistance gives 58 resistors on the committed cell (62 on the wide sizing) and 14.2 fF of wiring, and it still takes about a second a cell.
+
 One ngspice thread
 ------------------
 
