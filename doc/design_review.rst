@@ -119,7 +119,7 @@ The first cell landed clean in DRC, LVS and extraction. Its checks and tests wer
    * - D4
      - Only ``n0_from_q_nmos`` had cases at its limit, and bad rows that the check refuses (a limit of 0, a negative, infinite or boolean limit, an empty ``from`` list, a device in its own ``from``) had no case.
      - N3 cases at 1.495, 1.500 and 1.505 um and at unequal gaps to N1 and N4 in both orders, and one case file for each bad row. A device in its own ``from`` now gets its own message instead of "repeats a device".
-     - ``tests/test_placement.py``: ``test_gap_at_limit``, ``test_n3_row_reports_least`` and ``test_bad_limits_fail``.
+     - ``tests/test_placement.py``: ``test_gap_at_limit``, ``test_row_reports_least`` and ``test_bad_limits_fail``.
    * - D5
      - ``README.md`` and the comment above ``TRACKS`` said that S1 lies two tracks above Q. The generator puts it four above.
      - Both now give the rule that sets the order (where stubs of the two rows share an x, the top row's track lies at least two tracks higher) and the distances as drawn.

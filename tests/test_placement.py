@@ -71,34 +71,24 @@ def test_gap_at_limit(tmp_path, site, row, other, gap, passes):
     assert code == (0 if passes else 1)
 
 
-@pytest.mark.parametrize("gap_n2, gap_n5, nearest", [
-    (1.8, 2.4, "N2"),
-    (2.4, 1.8, "N5"),
-    (1.4, 2.0, "N2"),
-    (2.0, 1.4, "N5"),
-])
-def test_row_reports_least(tmp_path, gap_n2, gap_n5, nearest):
-    code, report = check(tmp_path, draw(tmp_path, gaps={"N0": gap_n2, "N5": gap_n5}))
-    summary = row_summary(report, "n0_from_q_nmos")
-    assert summary["least_other"] == nearest
-    assert summary["least_um"] == pytest.approx(min(gap_n2, gap_n5), abs=1e-6)
-    assert summary["pass"] is (min(gap_n2, gap_n5) >= 1.5)
-    assert code == (0 if summary["pass"] else 1)
+# rows whose device stands between its two listed devices in the toy cell: (device, left, right)
+BETWEEN = {"n0_from_q_nmos": ("N0", "N2", "N5"), "n3_from_qb_nmos": ("N3", "N1", "N4")}
 
 
-@pytest.mark.parametrize("gap_n1, gap_n4, nearest", [
-    (1.8, 2.4, "N1"),
-    (2.4, 1.8, "N4"),
-    (1.4, 2.0, "N1"),
-    (2.0, 1.4, "N4"),
+@pytest.mark.parametrize("row", sorted(BETWEEN))
+@pytest.mark.parametrize("gap_left, gap_right, nearest", [
+    (1.8, 2.4, "left"),
+    (2.4, 1.8, "right"),
+    (1.4, 2.0, "left"),
+    (2.0, 1.4, "right"),
 ])
-def test_n3_row_reports_least(tmp_path, gap_n1, gap_n4, nearest):
-    # N1 stands left of N3 and N4 right of it in the toy cell
-    code, report = check(tmp_path, draw(tmp_path, gaps={"N3": gap_n1, "N4": gap_n4}))
-    summary = row_summary(report, "n3_from_qb_nmos")
-    assert summary["least_other"] == nearest
-    assert summary["least_um"] == pytest.approx(min(gap_n1, gap_n4), abs=1e-6)
-    assert summary["pass"] is (min(gap_n1, gap_n4) >= 1.5)
+def test_row_reports_least(tmp_path, row, gap_left, gap_right, nearest):
+    device, left, right = BETWEEN[row]
+    code, report = check(tmp_path, draw(tmp_path, gaps={device: gap_left, right: gap_right}))
+    summary = row_summary(report, row)
+    assert summary["least_other"] == (left if nearest == "left" else right)
+    assert summary["least_um"] == pytest.approx(min(gap_left, gap_right), abs=1e-6)
+    assert summary["pass"] is (min(gap_left, gap_right) >= 1.5)
     assert code == (0 if summary["pass"] else 1)
 
 
