@@ -22,7 +22,7 @@ ROW_GAP = 1.5
 # horizontal Metal2 tracks, top to bottom. Where stubs of the two rows share an x, the
 # top row's track must lie at least two tracks above the bottom row's, because stubs on
 # neighbouring tracks end closer than the space rule: S0 over QB (P6 over P4), S1 over Q
-# (N0 over N2, P3 over P2) and WL over Q (N4 over N3). S1 ends four tracks above Q.
+# (N0 over N2, P3 over P2) and WL over Q (N4 over N3). S1 lies four tracks above Q.
 TRACKS = ("S1", "S0", "WL", "QB", "Q")
 TRACK_PITCH = R["Mn.a"] + R["Mn.b"]
 TRACK_MARGIN = 0.2
