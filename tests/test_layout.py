@@ -159,15 +159,15 @@ def test_tracks_keep_stubs_of_the_two_rows_apart():
         assert rsp14t.TRACKS.index(lower) - rsp14t.TRACKS.index(upper) >= 2, (upper, lower)
 
 
-@pytest.mark.parametrize("order", [
-    ("S1", "WL", "S0", "QB", "Q"),
-    ("S1", "QB", "WL", "S0", "Q"),
-    ("Q", "S0", "WL", "QB", "S1"),
+@pytest.mark.parametrize("order, clash", [
+    (("S1", "WL", "S0", "QB", "Q"), "S0 and QB metal"),
+    (("S1", "QB", "WL", "S0", "Q"), "S0 and QB metal"),
+    (("Q", "S0", "WL", "QB", "S1"), "S1 and Q metal"),
 ], ids=["s0_next_to_qb", "s0_under_qb", "s1_under_q"])
-def test_other_track_orders_are_refused(monkeypatch, order):
+def test_other_track_orders_are_refused(monkeypatch, order, clash):
     print(f"drawing with the tracks {order}")
     monkeypatch.setattr(rsp14t, "TRACKS", order)
-    with pytest.raises(rsp14t.LayoutError):
+    with pytest.raises(rsp14t.LayoutError, match=clash):
         rsp14t.build(load_sizing(SIZING))
 
 
