@@ -7,9 +7,10 @@ from pathlib import Path
 from types import MappingProxyType
 
 from sizer import devices
-from sizer.topology import CONNECTIONS
+from sizer.topology import CONNECTIONS, STRONGARM_CONNECTIONS
 
 CELL = "rsp14t"
+CELL_CONNECTIONS = {CELL: CONNECTIONS, "strongarm": STRONGARM_CONNECTIONS}
 TOP_KEYS = ("kit", "cell", "devices")
 DEVICE_KEYS = ("w_um", "l_um")
 GRID_TOLERANCE = 1e-6
@@ -53,8 +54,11 @@ def _check_value(path, name, key, value):
     return float(value)
 
 
-def load_sizing(path):
+def load_sizing(path, cell=CELL):
     path = Path(path)
+    if cell not in CELL_CONNECTIONS:
+        raise SizingError(f"{path}: no connection table for cell {cell!r}")
+    connections = CELL_CONNECTIONS[cell]
 
     # read and parse the file
     try:
@@ -75,22 +79,22 @@ def load_sizing(path):
             raise SizingError(f"{path}: unknown top-level key '{key}'")
     if table["kit"] != devices.KIT:
         raise SizingError(f"{path}: kit is {table['kit']!r}, expected {devices.KIT!r}")
-    if table["cell"] != CELL:
-        raise SizingError(f"{path}: cell is {table['cell']!r}, expected {CELL!r}")
+    if table["cell"] != cell:
+        raise SizingError(f"{path}: cell is {table['cell']!r}, expected {cell!r}")
     if not isinstance(table["devices"], dict):
         raise SizingError(f"{path}: 'devices' must be a table")
 
     # check the device names against the connection table
-    for name in CONNECTIONS:
+    for name in connections:
         if name not in table["devices"]:
             raise SizingError(f"{path}: device {name} is missing")
     for name in table["devices"]:
-        if name not in CONNECTIONS:
-            raise SizingError(f"{path}: device {name} is unknown to the {CELL} cell")
+        if name not in connections:
+            raise SizingError(f"{path}: device {name} is unknown to the {cell} cell")
 
     # check each device's width and length
     sized = {}
-    for name in CONNECTIONS:
+    for name in connections:
         entry = table["devices"][name]
         if not isinstance(entry, dict):
             raise SizingError(f"{path}: device {name}: expected a table with w_um and l_um")

@@ -21,3 +21,24 @@ CONNECTIONS = {
 PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
 
 STORAGE_NODES = ("Q", "QB", "S0", "S1")
+
+# StrongARM comparator: name: (kind, drain, gate, source), bulk as above
+STRONGARM_CONNECTIONS = {
+    "TAIL": ("nmos", "tail", "CLK", "VSS"),      # clocked tail
+    "PAIR_P": ("nmos", "DP", "INP", "tail"),     # input device of INP
+    "PAIR_N": ("nmos", "DN", "INN", "tail"),     # input device of INN
+    "LATCH_NP": ("nmos", "XP", "XN", "DP"),      # latch nMOS above PAIR_P
+    "LATCH_NN": ("nmos", "XN", "XP", "DN"),      # latch nMOS above PAIR_N
+    "LATCH_PP": ("pmos", "XP", "XN", "VDD"),     # latch pMOS on XP
+    "LATCH_PN": ("pmos", "XN", "XP", "VDD"),     # latch pMOS on XN
+    "RESET_XP": ("pmos", "XP", "CLK", "VDD"),    # reset of the latch node XP
+    "RESET_XN": ("pmos", "XN", "CLK", "VDD"),    # reset of the latch node XN
+    "RESET_DP": ("pmos", "DP", "CLK", "VDD"),    # reset of the pair drain DP
+    "RESET_DN": ("pmos", "DN", "CLK", "VDD"),    # reset of the pair drain DN
+    "INV_NP": ("nmos", "OUTP", "XP", "VSS"),     # output inverter of XP, pull-down
+    "INV_PP": ("pmos", "OUTP", "XP", "VDD"),     # output inverter of XP, pull-up
+    "INV_NN": ("nmos", "OUTN", "XN", "VSS"),     # output inverter of XN, pull-down
+    "INV_PN": ("pmos", "OUTN", "XN", "VDD"),     # output inverter of XN, pull-up
+}
+
+STRONGARM_PORTS = ("CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS")
