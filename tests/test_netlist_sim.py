@@ -1,13 +1,13 @@
 """Schematic netlist operating point in ngspice"""
 
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from ngspice_deck import read_figures
 from sizer.netlist import write_netlist, write_spiceinit
 from sizer.sizing import load_sizing
 
@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "sizing" / "rsp14t.toml"
 VDD = 1.2
 NODES = ("q", "qb", "s0", "s1")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 DECK = """\
 * RSP-14T operating point at tt, {state}
@@ -41,26 +40,6 @@ echo s1 = $&v(xdut.s1)
 .endc
 .end
 """
-
-
-def read_figures(text, names):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise ValueError(f"figure {name} printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ValueError(f"figure {name} is not a number: {value!r}") from None
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"figures missing from the output: {', '.join(missing)}")
-    return figures
 
 
 def run_op(folder, state, nodeset):

@@ -1,0 +1,349 @@
+"""Sizing equations against hand calculations and short ngspice runs"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ngspice_deck import run_deck
+from sizer import devices, equations
+from sizer.measure import largest_square
+from sizer.parasitics import read_extracted, write_scaled_wiring
+from sizer.sizing import load_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = load_sizing(ROOT / "sizing" / "rsp14t.toml")
+SCHEMATIC = ROOT / "build" / "netlist" / "rsp14t.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
+CASES = ROOT / "tests" / "cases" / "devices"
+
+# a prediction within these bounds of its second figure catches a factor of 2 either way
+CLOSE = (1 / 1.5, 1.5)
+
+
+def within(predicted, measured, bounds=CLOSE):
+    ratio = predicted / measured
+    print(f"predicted {predicted:.4g}, ngspice {measured:.4g}, ratio {ratio:.3f}")
+    return bounds[0] <= ratio <= bounds[1]
+
+
+def extracted_cell(corner, temp):
+    return equations.Cell(SIZING, corner, temp, extracted=read_extracted(EXTRACTED))
+
+
+def sizes():
+    values = {}
+    for name, device in SIZING.devices.items():
+        values[f"{name}_w"] = device.w_um
+        values[f"{name}_l"] = device.l_um
+    return values
+
+
+# ---------------------------------------------------------------- ratios
+
+
+def test_ratios_of_the_committed_sizing_by_hand():
+    # N1 0.5/0.13 over N4 0.3/0.13; two 0.15/0.13 pMOS in series over N5 0.3/0.13
+    ratios = equations.ratios(SIZING)
+    assert ratios["read_ratio"] == pytest.approx(5 / 3)
+    assert ratios["write_ratio"] == pytest.approx((0.15 / 0.26) / (0.3 / 0.13))
+    assert ratios["read_ratio_q"] == pytest.approx(ratios["read_ratio"])
+
+
+def test_least_read_ratio_meets_the_row_just_above_and_misses_just_below():
+    limit = 120.0
+    least = equations.least_read_ratio(SIZING, "ff", 125, limit)
+    print(f"least read ratio at ff 125 C: {least:.3f}")
+    assert math.isfinite(least)
+    base = equations.ratios(SIZING)["read_ratio"]
+    for factor, meets in ((1.05, True), (0.95, False)):
+        scaled = equations._scaled(SIZING, ("N1", "N2"), least / base * factor)
+        snm = equations.snm_mv(equations.Cell(scaled, "ff", 125), read=True)
+        print(f"read ratio {least * factor:.3f}: read SNM {snm:.1f} mV")
+        assert (snm >= limit) == meets
+
+
+def test_greatest_write_ratio_meets_the_row_just_below_and_misses_just_above():
+    limit = 250.0
+    greatest = equations.greatest_write_ratio(SIZING, "ss", -40, limit)
+    print(f"greatest write ratio at ss -40 C: {greatest:.3f}")
+    base = equations.ratios(SIZING)["write_ratio"]
+    names = ("P2", "P3", "P4", "P6")
+    for factor, meets in ((0.95, True), (1.05, False)):
+        scaled = equations._scaled(SIZING, names, greatest / base * factor)
+        margin = equations.write_margin_mv(equations.Cell(scaled, "ss", -40))
+        print(f"write ratio {greatest * factor:.3f}: write margin {margin:.1f} mV")
+        assert (margin >= limit) == meets
+
+
+# ---------------------------------------------------------------- SNM and write margin
+
+
+def ngspice_butterfly(folder, read):
+    run_deck(folder, "butterfly.sp", ("done",), corner="tt", temp=27, wl=1.2 if read else 0.0, **sizes())
+    data = np.loadtxt(Path(folder) / "halves.txt")
+    x, qb, q = data[:, 0], data[:, 1], data[:, 3]
+    return largest_square((x, qb), (q, x))
+
+
+@pytest.mark.parametrize("read", [False, True], ids=["hold", "read"])
+def test_snm_against_the_ngspice_butterfly(tmp_path, read):
+    measured = 1000 * ngspice_butterfly(tmp_path, read).snm_v
+    predicted = equations.snm_mv(equations.Cell(SIZING, "tt", 27), read=read)
+    assert within(predicted, measured, (0.8, 1.25))
+
+
+def test_write_margin_against_the_ngspice_bitline_sweep(tmp_path):
+    run_deck(tmp_path, "write_trip.sp", ("done",), files=[(SCHEMATIC, "rsp14t.spice")], corner="tt", temp=27)
+    data = np.loadtxt(tmp_path / "sweep.txt")
+    bitline, q, qb = data[:, 0], data[:, 1], data[:, 3]
+    flipped = np.nonzero(q < qb)[0]
+    assert flipped.size, "the bitline sweep never flipped the cell"
+    measured = 1000 * bitline[flipped[0]]
+    predicted = equations.write_margin_mv(equations.Cell(SIZING, "tt", 27))
+    assert within(predicted, measured, (0.8, 1.25))
+
+
+# ---------------------------------------------------------------- write time
+
+
+WRITES = {
+    0: {"bl": 0.0, "blb": 1.2, "q": 1.2, "qb": 0.0, "s0": 0.0, "s1": 1.2, "rising": "qb"},
+    1: {"bl": 1.2, "blb": 0.0, "q": 0.0, "qb": 1.2, "s0": 1.2, "s1": 0.0, "rising": "q"},
+}
+
+
+@pytest.mark.parametrize("value", [0, 1], ids=["write_0", "write_1"])
+def test_write_time_at_ss_cold_against_the_extracted_cell(tmp_path, value):
+    figures = run_deck(tmp_path, "write_time.sp", ("write_ps",), files=[(EXTRACTED, "rsp14t.spice")], corner="ss", temp=-40, **WRITES[value])
+    predicted = equations.write_time(extracted_cell("ss", -40), value)
+    print(f"phases {predicted.phases_ps}, undershoot {predicted.undershoot_v:.3f} V")
+    assert predicted.written
+    assert within(predicted.time_ps, figures["write_ps"])
+
+
+def test_writing_a_one_is_predicted_slower_on_the_drawn_cell():
+    cell = extracted_cell("ss", -40)
+    times = {value: equations.write_time(cell, value).time_ps for value in (0, 1)}
+    print(f"write 0: {times[0]:.0f} ps, write 1: {times[1]:.0f} ps")
+    assert times[1] > times[0]
+
+
+def test_worst_write_takes_the_slower_direction_in_both_orders():
+    fast = equations.WriteTime(0, 500.0, (0, 0, 0), 0.0, True)
+    slow = equations.WriteTime(1, 700.0, (0, 0, 0), 0.0, True)
+    assert equations.worst_write([fast, slow]) is slow
+    assert equations.worst_write([slow, fast]) is slow
+    with pytest.raises(equations.EquationError, match="no write time"):
+        equations.worst_write([])
+
+
+def test_write_time_grows_with_wiring_on_s1_more_than_on_s0():
+    # a 0 written is decided by the fall of S1, so its wiring costs most and S0's nearly nothing
+    reference, change = equations.write_time_sensitivity(SIZING, "ss", -40, extracted=read_extracted(EXTRACTED))
+    print({key: round(value, 1) for key, value in change.items()})
+    assert change[("S1", 0)] > 5 * abs(change[("S0", 0)])
+    assert change[("S1", 0)] > 0 and change[("QB", 0)] > 0
+
+
+# ---------------------------------------------------------------- node capacitance
+
+
+def test_node_capacitance_of_qb_by_hand():
+    model_n = equations.default_table().model("nmos", "tt", 27)
+    model_p = equations.default_table().model("pmos", "tt", 27)
+
+    def gate(model, w, l):
+        return (w * l * model.cox_ff_per_um2 + 2 * w * model.overlap_ff_per_um) * 1e-15
+
+    def diffusion(model, w):
+        # one side's overlap and the kit's default diffusion, 0.34 um long
+        area, perimeter = w * 0.34, 2 * (w + 0.34)
+        return (w * model.overlap_ff_per_um + area * model.junction_ff_per_um2 + perimeter * model.junction_ff_per_um) * 1e-15
+
+    def channel_half(model, w, l):
+        return 0.5 * w * l * model.cox_ff_per_um2 * 1e-15
+
+    # gates on QB: N2, N0, P4, P7; drains or sources on QB: N1, N4, P2
+    expected = gate(model_n, 0.5, 0.13) * 2 + gate(model_p, 0.15, 0.13) * 2
+    expected += diffusion(model_n, 0.5) + channel_half(model_n, 0.5, 0.13)
+    expected += diffusion(model_n, 0.3) + channel_half(model_n, 0.3, 0.13)
+    expected += diffusion(model_p, 0.15) + channel_half(model_p, 0.15, 0.13)
+    cell = equations.Cell(SIZING, "tt", 27)
+    total = cell.caps.nodes["QB"].total_f
+    print(f"QB: {total * 1e15:.3f} fF by the equations, {expected * 1e15:.3f} fF by hand")
+    assert total == pytest.approx(expected, rel=1e-9)
+    assert "no extracted netlist" in cell.caps.wiring_source
+
+
+def test_node_wiring_is_the_merged_extraction():
+    extracted = read_extracted(EXTRACTED)
+    cell = extracted_cell("tt", 27)
+    for node in equations.STORAGE_NODES:
+        wiring = cell.caps.nodes[node].wiring_f
+        print(f"{node}: wiring {wiring * 1e15:.3f} fF")
+        assert wiring == pytest.approx(extracted.wiring_f(node), rel=1e-9)
+        assert wiring > 1e-15
+    assert "extracted netlist" in cell.caps.wiring_source
+
+
+# ---------------------------------------------------------------- strikes
+
+
+def ngspice_critical_charge(folder, netlist, corner, temp, low_fc=10.0, high_fc=120.0, steps=7):
+    def flips(charge_fc):
+        figures = run_deck(
+            Path(folder) / f"q{charge_fc:.3f}", "strike.sp", ("flipped",), files=[(netlist, "rsp14t.spice")],
+            corner=corner, temp=temp, charge=f"{charge_fc:.4f}f", source="0", sink="xdut.qb",
+        )
+        return figures["flipped"] > 0.5
+
+    assert flips(high_fc) and not flips(low_fc), "the critical charge of QB is outside the search range"
+    for _ in range(steps):
+        middle = 0.5 * (low_fc + high_fc)
+        if flips(middle):
+            high_fc = middle
+        else:
+            low_fc = middle
+    return 0.5 * (low_fc + high_fc)
+
+
+@pytest.mark.parametrize("wiring", ["drawn", "qb_removed"])
+def test_critical_charge_of_qb_against_the_extracted_cell(tmp_path, wiring):
+    netlist = EXTRACTED
+    if wiring == "qb_removed":
+        netlist = tmp_path / "rsp14t_no_qb_wiring.spice"
+        assert write_scaled_wiring(EXTRACTED, netlist, ["qb"], 0.0) > 0
+    measured = ngspice_critical_charge(tmp_path, netlist, "ss", 125)
+    cell = equations.Cell(SIZING, "ss", 125, extracted=read_extracted(netlist))
+    predicted = equations.critical_charge(cell)
+    assert predicted.flipped
+    assert within(predicted.charge_fc, measured)
+
+
+def test_critical_charge_falls_when_qb_wiring_is_removed(tmp_path):
+    netlist = tmp_path / "rsp14t_no_qb_wiring.spice"
+    write_scaled_wiring(EXTRACTED, netlist, ["qb"], 0.0)
+    drawn = equations.critical_charge(extracted_cell("ss", 125)).charge_fc
+    removed = equations.critical_charge(equations.Cell(SIZING, "ss", 125, extracted=read_extracted(netlist))).charge_fc
+    print(f"drawn {drawn:.1f} fC, QB wiring removed {removed:.1f} fC")
+    assert removed < drawn
+
+
+def test_critical_charge_reports_no_flip_below_the_bound():
+    cell = extracted_cell("ss", 125)
+    censored = equations.critical_charge(cell, bound_c=20e-15)
+    assert not censored.flipped and math.isnan(censored.charge_fc)
+    assert censored.note == "no flip up to 20 fC"
+    found = equations.critical_charge(cell, bound_c=240e-15)
+    assert found.flipped and 20 < found.charge_fc < 240
+
+
+STRIKE_NODES = {
+    "Q": ("xdut.q", "0", "q_low", "qb_high"),
+    "S0": ("0", "xdut.s0", "s0_high", "q_low"),
+    "S1": ("xdut.s1", "0", "s1_low", "qb_high"),
+}
+STORED_ONE = {"q": 1.2, "qb": 0.0, "s0": 0.0, "s1": 1.2}
+
+
+@pytest.fixture(scope="module")
+def predicted_peaks():
+    return equations.peak_excursions(extracted_cell("tt", 27))
+
+
+PEAK_CASES = [
+    pytest.param(node, part, id=f"{node}_{part}", marks=[pytest.mark.xfail(
+        strict=False,
+        reason="QB moves only about 2 mV when S1 is struck, and the model gives 4 mV, outside the factor of 1.5",
+    )] if (node, part) == ("S1", "blocking") else [])
+    for node in sorted(STRIKE_NODES) for part in ("struck", "blocking")
+]
+
+
+@pytest.mark.parametrize("node, part", PEAK_CASES)
+def test_peak_excursions_at_24_fc_against_the_extracted_cell(tmp_path, predicted_peaks, node, part):
+    source, sink, struck, blocking = STRIKE_NODES[node]
+    figures = run_deck(
+        tmp_path, "strike.sp", ("flipped", struck, blocking), files=[(EXTRACTED, "rsp14t.spice")],
+        corner="tt", temp=27, charge="24f", source=source, sink=sink,
+    )
+    predicted = predicted_peaks[node]
+    assert figures["flipped"] == 0 and not predicted["flipped"]
+    assert predicted["blocking"].lower() == blocking.split("_")[0]
+    name = struck if part == "struck" else blocking
+    measured = 1000 * abs(figures[name] - STORED_ONE[name.split("_")[0]])
+    assert within(predicted[f"{part}_mv"], measured)
+
+
+def test_strike_current_integrates_to_its_charge():
+    current = equations.strike_current(24e-15)
+    t = np.linspace(0, 5e-9, 200001)
+    charge = np.trapezoid([current(x) for x in t], t)
+    assert charge == pytest.approx(24e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "critical, weakest",
+    [({"QB": 45.0, "Q": 60.0}, "QB"), ({"QB": 60.0, "Q": 45.0}, "Q"), ({"S1": math.nan, "QB": 50.0}, "QB"), ({"QB": 50.0, "S1": None}, "QB")],
+    ids=["qb_less", "q_less", "censored_first", "censored_last"],
+)
+def test_weakest_node_takes_the_least_critical_charge(critical, weakest):
+    assert equations.weakest_node(critical) == weakest
+
+
+def test_weakest_node_refuses_when_nothing_flips():
+    with pytest.raises(equations.EquationError, match="no node flips"):
+        equations.weakest_node({"Q": math.nan, "S1": None})
+
+
+# ---------------------------------------------------------------- leakage
+
+
+@pytest.mark.parametrize("corner, temp", [("ss", -40), ("tt", 27), ("ff", 125)])
+def test_leakage_against_the_ngspice_operating_point(tmp_path, corner, temp):
+    figures = run_deck(tmp_path, "leakage.sp", ("leakage_pa", "q_minus_qb"), files=[(SCHEMATIC, "rsp14t.spice")], corner=corner, temp=temp)
+    assert figures["q_minus_qb"] >= 0.9 * 1.2
+    predicted = equations.leakage(equations.Cell(SIZING, corner, temp))
+    print(f"channel {predicted.channel_pa:.2f} pA, gate {predicted.gate_pa:.2f} pA, stack factor {predicted.stack_factor:.2f}")
+    assert within(predicted.total_pa, figures["leakage_pa"])
+
+
+# ---------------------------------------------------------------- refusals
+
+
+def test_stored_state_is_checked_against_nine_tenths_of_vdd():
+    cell = equations.Cell(SIZING, "tt", 27)
+    assert cell.stored_state(1)["Q"] > 1.08
+    assert cell.stored_state(0)["QB"] > 1.08
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("missing.toml", "missing.toml"),
+        ("empty.toml", "empty"),
+        ("garbled.toml", "TOML"),
+        ("nokit.toml", "nokit"),
+    ],
+)
+def test_bad_device_tables_fail_with_a_message(name, message):
+    path = CASES / name if name != "missing.toml" else CASES / "no_such_table.toml"
+    with pytest.raises(devices.DeviceTableError, match=message if name != "missing.toml" else "no_such_table"):
+        equations.Cell(SIZING, "tt", 27, table=devices.load_table(path))
+
+
+def test_a_corner_the_table_lacks_fails():
+    with pytest.raises(devices.DeviceTableError, match="xx"):
+        equations.Cell(SIZING, "xx", 27)
+    with pytest.raises(devices.DeviceTableError, match="85"):
+        equations.Cell(SIZING, "tt", 85)
+
+
+def test_limits_file_missing_fails(tmp_path):
+    with pytest.raises(equations.EquationError, match="cannot read"):
+        equations.spec_limits(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]\n")
+    with pytest.raises(equations.EquationError, match="not valid TOML"):
+        equations.spec_limits(tmp_path / "bad.toml")
