@@ -19,7 +19,13 @@ SHEET_VIEWS := build/gds/mos_sheet.gds build/netlist/mos_sheet.spice
 
 CONFIGS := signoff/rsp14t.toml signoff/strongarm.toml
 
-.PHONY: all netlist gds variants placement test pytest signoff clean two-node
+# the fitted device constants are committed; make devices rebuilds them from the sweeps
+DEVICE_TABLE := sizer/device_table.toml
+EXTRACTED := build/extracted/rsp14t.spice
+PREDICTIONS := build/report/predictions.csv
+JOBS ?= 2
+
+.PHONY: all netlist gds variants placement test pytest signoff clean two-node devices predict
 
 all: netlist gds
 	@echo "schematic: $(NETLIST)"
@@ -54,9 +60,19 @@ $(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.p
 
 include mk/placement.mk
 
-test: pytest placement signoff
+# extract the drawn cell, whose wiring the sizing equations read
+$(EXTRACTED): $(GDS) $(NETLIST)
+	signoff extract signoff/rsp14t.toml rsp14t
 
-pytest: all | $(INSTALLED)
+devices: | $(INSTALLED)
+	$(PYTHON) -m sizer.characterise --jobs $(JOBS) --out $(DEVICE_TABLE)
+
+predict: $(EXTRACTED) | $(INSTALLED)
+	$(PYTHON) -m sizer.predict --jobs $(JOBS) --sizing $(SIZING) --extracted $(EXTRACTED) --out $(PREDICTIONS)
+
+test: pytest placement predict signoff
+
+pytest: all $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff: all variants

@@ -350,7 +350,7 @@ class Cell:
 
     # ---------------------------------------------------------------- transients
 
-    def transient(self, driven_at, start, span_s, injection=None, events=None, max_step=None):
+    def transient(self, driven_at, start, span_s, injection=None, events=None, max_step=None, t0=0.0):
         index = self._index
         drive_names = DRIVEN_NODES
 
@@ -370,7 +370,7 @@ class Cell:
         options = {"method": "BDF", "rtol": 1e-5, "atol": 1e-6, "dense_output": True, "events": events}
         if max_step is not None:
             options["max_step"] = max_step
-        run = integrate.solve_ivp(rhs, (0.0, span_s), v0, **options)
+        run = integrate.solve_ivp(rhs, (t0, span_s), v0, **options)
         if run.status == -1:
             raise EquationError(f"the transient failed at {self.corner} {self.temp} C ({run.message})")
         return run
@@ -607,15 +607,24 @@ def write_time(cell, value):
 
     done.terminal = True
     done.direction = 1
-    run = cell.transient(driven_at, start, WRITE_HORIZON_S, events=[done], max_step=5e-12)
+
+    # follow the word-line edge in short steps, then let the solver stride
+    edge_end = WL_START_S + WL_EDGE_S + 20e-12
+    early = cell.transient(driven_at, start, edge_end, events=[done], max_step=2e-12)
+    runs = [early]
+    if not early.t_events[0].size:
+        rest = dict(zip(FREE_NODES, early.y[:, -1]))
+        runs.append(cell.transient(driven_at, rest, WRITE_HORIZON_S, events=[done], t0=edge_end))
+    run = runs[-1]
     t50 = WL_START_S + WL_EDGE_S / 2
     if not run.t_events[0].size:
-        return WriteTime(value, math.inf, (math.inf, math.inf, math.inf), float(run.y[index[floating]].min()), False)
+        floor = min(float(r.y[index[floating]].min()) for r in runs)
+        return WriteTime(value, math.inf, (math.inf, math.inf, math.inf), floor, False)
     t_end = float(run.t_events[0][0])
 
     # read the phase ends off the trajectory
     times = np.linspace(0.0, t_end, 4001)
-    states = run.sol(times)
+    states = np.where(times <= early.t[-1], early.sol(np.minimum(times, early.t[-1])), run.sol(np.maximum(times, run.t[0])))
     tipping_wave = states[index[tipping]]
     threshold_p = abs(cell.pmos.vt_v)
 

@@ -347,3 +347,60 @@ def test_limits_file_missing_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("[[spec]\n")
     with pytest.raises(equations.EquationError, match="not valid TOML"):
         equations.spec_limits(tmp_path / "bad.toml")
+
+
+@pytest.mark.parametrize("gap, holds", [(1.081, True), (1.079, False)], ids=["just_above", "just_below"])
+def test_stored_state_needs_nine_tenths_of_vdd_between_q_and_qb(monkeypatch, gap, holds):
+    cell = equations.Cell(SIZING, "tt", 27)
+
+    def settle(driven, start, span_s=1e-6):
+        volts = dict(driven)
+        volts.update({"Q": gap, "QB": 0.0, "S0": 0.0, "S1": 1.2, "a6": 1.2, "a3": 1.2, "a0": 1.2, "a7": 1.2})
+        return volts
+
+    monkeypatch.setattr(cell, "settle", settle)
+    if holds:
+        assert cell.stored_state(1)["Q"] == gap
+    else:
+        with pytest.raises(equations.EquationError, match="does not hold a stored 1"):
+            cell.stored_state(1)
+
+
+class EndsAt:
+    def __init__(self, q, qb):
+        index = {node: i for i, node in enumerate(equations.FREE_NODES)}
+        self.y = np.zeros((len(index), 2))
+        self.y[index["Q"], -1] = q
+        self.y[index["QB"], -1] = qb
+
+
+@pytest.mark.parametrize(
+    "q, qb, outcome",
+    [(0.95, 0.35, False), (0.35, 0.95, True), (0.85, 0.35, "undecided"), (0.35, 0.85, "undecided")],
+    ids=["held_past_half", "flipped_past_half", "held_short_of_half", "flipped_short_of_half"],
+)
+def test_strike_is_decided_only_past_half_of_vdd(monkeypatch, q, qb, outcome):
+    cell = equations.Cell(SIZING, "tt", 27)
+    monkeypatch.setattr(cell, "transient", lambda *args, **kwargs: EndsAt(q, qb))
+    if outcome == "undecided":
+        with pytest.raises(equations.EquationError, match="undecided"):
+            equations.strike(cell, "QB", 24e-15, +1)
+    else:
+        assert equations.strike(cell, "QB", 24e-15, +1)[0] == outcome
+
+
+def test_an_extraction_of_another_cell_is_refused():
+    extracted = read_extracted(ROOT / "tests" / "cases" / "parasitics" / "latch_rc.spice")
+    with pytest.raises(equations.EquationError, match="which the cell does not have"):
+        equations.Cell(SIZING, "tt", 27, extracted=extracted)
+
+
+def test_a_cell_that_cannot_be_written_reports_no_write_time():
+    # pull-ups far stronger than the access devices hold the stored value
+    strong = equations._scaled(SIZING, ("P2", "P3", "P4", "P6", "P0", "P1", "P5", "P7"), 40.0)
+    write = equations.write_time(equations.Cell(strong, "ss", -40), 0)
+    print(write)
+    assert not write.written and math.isinf(write.time_ps)
+    done = equations.WriteTime(1, 900.0, (0, 0, 0), 0.0, True)
+    assert equations.worst_write([write, done]) is write
+    assert equations.worst_write([done, write]) is write
