@@ -58,6 +58,7 @@ STRIKES = {
 
 # a conductance from every free node to ground, small beside the least leakage of the cell
 GMIN_S = 1e-15
+RAIL_REACH_V = 1.0
 SENSITIVITY_F = 1e-15
 
 
@@ -291,12 +292,7 @@ class Cell:
             raise EquationError(f"the cell did not settle at {self.corner} {self.temp} C ({run.message})")
         rest = run.y[:, -1]
 
-        def residual(v):
-            volts = dict(driven)
-            volts.update(zip(FREE_NODES, v))
-            currents = self.node_currents(volts)
-            return np.array([currents[node] for node in FREE_NODES]) * 1e6
-
+        residual = self.residual(driven)
         polish = optimize.root(residual, rest, method="hybr", options={"xtol": 1e-10})
         if polish.success and np.max(np.abs(polish.x - rest)) < 0.05:
             rest = polish.x
@@ -320,14 +316,21 @@ class Cell:
                 volts[node] = optimize.brentq(kcl, low, high, xtol=1e-9)
         return volts
 
+    def residual(self, driven):
+        # node currents in uA; a root search that strays past the rails is pulled back by a steep
+        # wall instead of evaluating the devices at absurd voltages
+        def residual(v):
+            inside = np.clip(v, -RAIL_REACH_V, VDD + RAIL_REACH_V)
+            volts = dict(driven)
+            volts.update(zip(FREE_NODES, inside))
+            currents = self.node_currents(volts)
+            return np.array([currents[node] for node in FREE_NODES]) * 1e6 + (v - inside) * 1e3
+
+        return residual
+
     def solve(self, driven, guess):
         # Newton from a nearby solution; None when it does not converge
-        def residual(v):
-            volts = dict(driven)
-            volts.update(zip(FREE_NODES, v))
-            currents = self.node_currents(volts)
-            return np.array([currents[node] for node in FREE_NODES]) * 1e6
-
+        residual = self.residual(driven)
         start = np.array([guess[node] for node in FREE_NODES])
         result = optimize.root(residual, start, method="hybr", options={"xtol": 1e-10})
         if not result.success or np.max(np.abs(residual(result.x))) > 1e-6:
