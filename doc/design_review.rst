@@ -24,17 +24,17 @@ First review
      - Q, S0 and S1 never flip the cell, so they have no critical charge, and an unbounded bisection would loop or return its bound as a number.
      - serious
      - Critical charge only for the weakest node, chosen from simulation. Q, S0 and S1 are compared through peak excursions. The bisection stops at 240 fC and reports "no flip up to 240 fC".
-     - The strike bench and the critical charge study (not built yet).
+     - The equations compute the critical charge of QB alone and report "no flip up to 240 fC" past the bound (``test_critical_charge_reports_no_flip_below_the_bound``), and compare Q, S0 and S1 through peak excursions (``test_peak_excursions_at_24_fc_against_the_extracted_cell``). The strike bench and the critical charge study are not built yet.
    * - R3
      - Near 1 um2 the offset law with and without its area term gives nearly the same sigma, so a dropped area term would pass a test at the design's own pair.
      - serious
      - The law is tested against pair-only Monte Carlo at 0.15/0.13 um and at 4/4 um, 40 samples each, within 30%.
-     - The comparator's offset test and its planted fault (not built yet).
+     - ``tests/test_strongarm.py`` holds the pair's area term to hand calculations at 0.15/0.13 um and 4/4 um and shows that dropping it changes the small pair's share from 52.0 to 32.6 mV. The pair-only Monte Carlo test and its planted fault are not built yet.
    * - R4
      - A write-time estimate of capacitance times swing over mean current gives about 0.3 ns at ss and -40 °C against 1.12 ns, because N4 raises QB as a source follower into subthreshold.
      - serious
      - Each phase integrates C dV / I(V) from the device sweeps, subthreshold included, with S0's undershoot.
-     - The write-time prediction test at ss and -40 °C (equations, not built yet).
+     - ``tests/test_equations.py::test_write_time_at_ss_cold_against_the_extracted_cell``: 3153 ps and 3677 ps predicted against 2500 ps and 2982 ps on the extracted cell, in the two directions.
    * - R5
      - The write-time row misses at every ss temperature, and an unmet row had no way to stand at a release.
      - medium
@@ -44,7 +44,7 @@ First review
      - A leakage prediction from off currents alone is 16 times low at ss and -40 °C and 1.85 times high at ff and 125 °C.
      - medium
      - The prediction adds the gate current of the on devices and a stack factor for two series off devices.
-     - The leakage prediction test at three corners (not built yet).
+     - ``tests/test_equations.py::test_leakage_against_the_ngspice_operating_point`` at ss and -40 °C, tt and 27 °C, and ff and 125 °C, within a factor of 1.5 (ratios 1.41, 1.33 and 1.24).
    * - R7
      - A CI budget scaled by 2.5 from eight cores to two underestimates about 800 independent runs, which scale by four.
      - medium
@@ -59,7 +59,7 @@ First review
      - With the inputs near VDD the latch sets most of the comparator's offset. A first cut had 52 mV of sigma and decided a third of its samples wrongly at 50 mV.
      - serious
      - The latch is sized for offset, the prediction refers the latch to the input with the measured gain, and the ``decides_mismatch`` row holds every mismatch sample.
-     - The ``decides_mismatch`` row and the comparator's prediction test (not built yet).
+     - ``tests/test_strongarm.py`` refers the latch to the input through a gain held to the committed deck ``latch_gain.sp``, and holds the first cut of the plan to its measured shares within a factor of 2 and the committed sizing's offset to a 40-sample ngspice run within a factor of 1.5. The ``decides_mismatch`` row waits for the comparator's schematic and bench.
    * - R10
      - The double exponential's tail is still 2% of the charge 840 ps after onset, so a short window fails the charge check on a correct source.
      - medium
@@ -137,3 +137,48 @@ The first cell landed clean in DRC, LVS and extraction. Its checks and tests wer
      - ``make`` and ``make test`` make ``.venv`` and install the package first, through the target ``.venv/installed``. ``.ci/run`` calls ``make`` and ``make test`` and installs no Python package itself.
      - ``tests/test_makefile.py::test_fresh_tree_installs_the_package_first``, which runs ``make -n`` and ``make -n test`` on a copy without ``.venv``, and ``.ci/run`` on a clean clone.
 
+
+Second round: the wiring of the drawn cell
+------------------------------------------
+
+The plan's second round of review read the extraction of the first drawn cell. Its figures (5.9 fF of wiring on QB, 4.6 fF on Q, 4.2 fF on S0, 2.1 fF on S1, and 2.50 ns and 2.98 ns of write time at ss and -40 °C) were run again here on the committed layout. ``signoff extract`` and ``sizer/parasitics.py`` give 5.94, 4.62, 4.16 and 2.14 fF, with 2.37 fF between Q and QB, and the deck ``tests/cases/decks/write_time.sp`` on the extracted cell gives 2500 ps writing a 0 and 2982 ps writing a 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The five Metal2 tracks across the cell put most of each storage node's capacitance in wiring, so the write time at ss and -40 °C on the extracted cell is 2.50 ns against 0.90 ns without the wiring.
+     - serious
+     - The equations take each node's wiring from the extraction of the current layout, and the next floorplan cuts it.
+     - ``tests/test_equations.py``: ``test_node_wiring_is_the_merged_extraction`` and ``test_write_time_at_ss_cold_against_the_extracted_cell`` (both directions, within a factor of 1.5). ``tests/test_parasitics.py`` holds the wiring to the plan's figures within 10%. The second floorplan is not drawn yet.
+   * - R12
+     - Round wiring targets hid that no layout closes the write-time row at this sizing.
+     - serious
+     - Each node's wiring allowance comes from the equations' sensitivity of write time to 1 fF more on that node, in both directions.
+     - ``make predict`` prints the sensitivity at ss and every temperature, and ``test_write_time_grows_with_wiring_on_s1_more_than_on_s0`` holds its pattern. The write-time study with its three attempts comes with the optimiser (``missing:optimiser``).
+   * - R13
+     - Writing a 1 is slower than writing a 0 on the drawn cell, so a bench that writes one value misses the worse case.
+     - serious
+     - The equations predict both directions from each node's own wiring and report the worse.
+     - ``test_writing_a_one_is_predicted_slower_on_the_drawn_cell``, ``test_worst_write_takes_the_slower_direction_in_both_orders`` and ``test_a_cell_that_cannot_be_written_reports_no_write_time``. The bench's two directions come with the write-time bench.
+   * - R14
+     - Under RC extraction the named storage nets carry no capacitance, so wiring read by net name is zero.
+     - medium
+     - The wiring of a node is summed over the net and its pieces, merged by base name.
+     - ``tests/test_parasitics.py`` extracts the cell with and without resistance into temporary copies and holds the merged totals of Q, QB, S0 and S1 to the capacitance-only ones within 1%.
+   * - R15
+     - The critical charge of QB depends on its wiring about four and a half times more than the plan estimated.
+     - medium
+     - The critical charge is predicted from the restoring current over the strike, integrated with each node's wiring, and held to simulation at two wirings.
+     - ``test_critical_charge_of_qb_against_the_extracted_cell`` at ss and 125 °C, with the drawn wiring and with QB's wiring removed, within a factor of 1.5 of an ngspice bisection on the extracted cell.
+   * - R16
+     - ``signoff extract`` deletes ``build/extracted/rsp14t.spice`` when it fails, and a trial layout that fails the match had no stated outcome.
+     - medium
+     - Every optimiser trial extracts in its own folder under its own cell name.
+     - The optimiser is not built yet (``missing:optimiser``). The tests that extract do so in temporary copies of the project, never over ``build/extracted/``.

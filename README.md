@@ -25,6 +25,10 @@ Other targets:
 | `make signoff` | `signoff run` on every configuration |
 | `make variants` | the layouts and netlists of the other sizings and of the MOS primitive sheet |
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
+| `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (about 40 s with two jobs) |
+| `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (about 2.5 minutes on two cores) |
+
+`make test` runs `make predict` too, so the predictions are made on every CI run. `JOBS` sets the number of worker processes of `make devices` and `make predict` (default 2).
 
 ## The RSP-14T cell
 
@@ -39,6 +43,39 @@ The cell holds four storage nodes (Q, QB, S0, S1). With a stored 1, Q = S1 = VDD
 | VSS | supply | ground and substrate |
 
 The device connections are in `sizer/topology.py` (`CONNECTIONS`), which the loader, the netlist writer, the layout generator and the placement check all import. The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
+
+## Device constants
+
+The sizing equations use a compact model of `sg13_lv_nmos` and `sg13_lv_pmos` fitted to the kit's own models. `make devices` (`python -m sizer.characterise`) runs single-device ngspice sweeps at tt, ss, ff, sf and fs and at -40, 27 and 125 °C, each in its own run folder under `build/devices/` with one ngspice thread, and fits for every kind, corner and temperature:
+
+| Constant | From |
+|---|---|
+| drain current: alpha-power law with a smooth subthreshold join, DIBL, body effect and channel-length modulation | Id against Vgs (-0.3 to 1.2 V) at seven Vds and three source-bulk biases, for four widths (0.15 to 3 um) and five lengths (0.13 to 1 um) |
+| threshold, current factor, alpha, subthreshold slope, DIBL and body coefficient of the reference device (1/0.13 um) | the same sweeps |
+| off current per um, and tunnelling from drain or source into the gate | the sweeps at negative Vgs |
+| gate capacitance per um2, overlap per um, junction capacitance per um2 and per um of perimeter | AC analyses at 10 MHz, the junctions averaged over 0 to 1.2 V |
+| gate tunnelling current per um2 | the gate current at 1.2 V of 1/0.13, 1/1 and 10/10 um devices |
+| Pelgrom A_VT and A_beta with their size-independent floors | 200 instances of each device at 0.15/0.13 um and 4/4 um under `mos_tt_mismatch` at 27 °C, with 1/1 um as a check |
+
+A device between the swept sizes takes the log current per square interpolated in 1/W and 1/L. The table is committed, and its first line names the command that writes it. Two runs of `make devices` write the same file byte for byte.
+
+## Sizing equations and predictions
+
+`sizer/equations.py` predicts every row of both specifications from a sizing, a corner and a temperature, before anything is simulated. It builds the cell's node equations from the fitted devices: the currents of all fourteen devices into Q, QB, S0, S1 and the four stack nodes, and a capacitance matrix of gate, overlap and junction capacitance with the wiring of the drawn cell. The wiring comes from the extracted netlist (`sizer/parasitics.py` sums each storage net and all its pieces by base name, so RC extraction loses nothing). Without an extracted netlist the prediction says that the wiring is left out.
+
+| Figure | Prediction |
+|---|---|
+| read and write ratio | W/L of the pull-down over the access device, and of the pull-up stack in series over the access device. The least read ratio that keeps read SNM at 120 mV and the greatest write ratio that keeps write margin at 250 mV are found by scaling the pull-downs or the pull-ups, at the tightest point of each row |
+| hold and read SNM | the transfer curves of the two tied halves (Q and S1 forced together, QB read; QB and S0 forced together, Q read), solved node by node, then the largest square of `sizer/measure.py`, which the benches share |
+| write margin | BL stepped down from VDD with WL and BLB high, following the stored 1 by Newton's method until it is lost |
+| write time | the node equations integrated from the stored value with WL rising from 20 ps over 20 ps, both values written, from WL at 50% to the rising node at 90%. The three phases of the plan (QB charged through N4 until S1 starts to fall, S1 falling to P3's turn-on, QB pulled up) are read off the trajectory, with the least voltage of the floating S node. The sensitivity to 1 fF more on each storage node is printed for both directions |
+| node capacitance | gate, overlap and junction of every device on the node, plus the extracted wiring |
+| critical charge | the weakest node (QB with a stored 1, from the feasibility runs) struck by the double exponential of the reference paper, bisected to 240 fC, or "no flip up to 240 fC" |
+| peak excursions | a 24 fC strike on Q, S0 and S1 in turn, and how far the struck node and the node that blocks the upset move towards the upset |
+| leakage | the supply and bitline currents of the stored state with every stack node at rest, plus the gate tunnelling of the devices that are on |
+| comparator offset and decision time | `sizer/strongarm.py`: Pelgrom shares of the input pair and of the latch pairs referred to the input, and the reset, fall and regeneration times of the latch |
+
+`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet" until the benches come. Beside each strike row it writes the continuous figures that the 0/1 row is compared through. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
 
 ## Layout
 
