@@ -16,7 +16,7 @@ RC_CASE = CASES / "latch_rc.spice"
 C_CASE = CASES / "latch_c.spice"
 FF = 1e-15
 
-# summed by hand from the lines of latch_c.spice
+# each net's capacitors in latch_c.spice, added up and written out here
 HAND_TOTALS_FF = {"q": 4.25, "qb": 3.75, "wl": 1.25, "a1": 0.1, "vss": 2.25, "vdd": 0.6}
 HAND_COUPLINGS_OF_Q_FF = {"qb": 2.0, "vss": 1.5, "vdd": 0.5, "wl": 0.25}
 
