@@ -70,3 +70,29 @@ One ngspice thread
 ------------------
 
 Both configurations give ``set num_threads=1`` in ``[spice] init``. During a ``signoff run --only spec`` of an operating-point bench on a copy of the project (a scratch bench, not committed), ``ps -L -C ngspice`` showed one thread in every ngspice process. With the line taken out of the copy's configuration, the processes also ran one thread, so ``signoff`` seems to keep ngspice to one thread by itself. The line stays, because the benches' own ``.spiceinit`` copies need it when a deck is run alone, and ``tests/test_signoff_config.py`` holds both configurations to it.
+
+Entry 3: device table, sizing equations and predictions
+--------------------------------------------------------
+
+``make test`` now runs ``make predict`` between the placement check and sign-off, and pytest holds the equations and the device model to short ngspice runs of their own. Sign-off itself runs no bench yet, so its counts are those of entry 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Eight cores
+     - Two cores (``taskset -c 0,1``)
+   * - ``make devices`` (two jobs, 30 sweeps and 6 mismatch decks)
+     - 37 s
+     - not timed
+   * - ``make predict`` (two jobs, 15 corner points of the cell, 15 of the comparator, and the ratio searches in the main process)
+     - 1 min 16 s with four jobs
+     - 2 min 18 s and 2 min 31 s
+   * - pytest, inside the clean-clone CI run below (397 passed, 5 expected failures)
+     - not timed
+     - 193 s
+   * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - not timed
+     - 6 min 13 s
+
+The whole CI run on two cores now uses about a tenth of its 60 minutes. The slowest tests are the 40-sample offset Monte Carlo of the comparator (about 25 s), the critical-charge bisections in ngspice at two wirings (about 7 runs each) and the least-ratio searches of the equations.
