@@ -1,4 +1,4 @@
-"""RSP-14T sizing equations"""
+"""Sizing equations"""
 
 import functools
 import math
@@ -588,13 +588,13 @@ class WriteTime:
 
 # nodes of a write: the rising node, the node whose fall lets the pull-up in, and the node that undershoots
 WRITE_ROLES = {
-    0: ("QB", "S1", "S0", "P3"),
-    1: ("Q", "S0", "S1", "P6"),
+    0: ("QB", "S1", "S0"),
+    1: ("Q", "S0", "S1"),
 }
 
 
 def write_time(cell, value):
-    rising, tipping, floating, pull_up = WRITE_ROLES[value]
+    rising, tipping, floating = WRITE_ROLES[value]
     start = cell.stored_state(1 - value)
     bitlines = (0.0, VDD) if value == 0 else (VDD, 0.0)
 

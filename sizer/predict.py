@@ -96,6 +96,9 @@ def flips_at_row_charge(critical):
     return 1.0 if critical.charge_fc <= 1e15 * equations.STRIKE_CHARGE_C else 0.0
 
 
+COMPARATOR_BENCHES = ("decision", "offset")
+
+
 def cell_point(job):
     # all cell figures at one corner and temperature, in one worker
     sizing_path, extracted_path, corner, temp, kinds = job
@@ -186,8 +189,12 @@ def predict(cell_sizing, comparator_sizing, extracted_path, jobs):
         if corner is None:
             continue
         if block == "rsp14t":
+            if bench not in CELL_KINDS:
+                raise PredictionError(f"row {row['name']}: the equations have no prediction for bench {bench}")
             cell_jobs.setdefault((corner, temp), set()).add(CELL_KINDS[bench])
         else:
+            if bench not in COMPARATOR_BENCHES:
+                raise PredictionError(f"row {row['name']}: the equations have no prediction for bench {bench}")
             comparator_jobs.setdefault((corner, temp), set()).add(bench)
 
     results, extras = {}, {}

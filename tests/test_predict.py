@@ -67,3 +67,14 @@ def test_tightest_point_skips_the_continuous_figures_and_needs_a_row():
 def test_weakest_node_flips_at_the_row_charge_or_less(charge_fc, flipped, expected):
     critical = equations.CriticalCharge("QB", charge_fc, flipped, "")
     assert predict.flips_at_row_charge(critical) == expected
+
+
+def test_a_row_whose_bench_has_no_prediction_fails(tmp_path, monkeypatch):
+    path = tmp_path / "limits.toml"
+    path.write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'
+        '[[spec]]\nname = "noise"\nfigure = "noise.noise_uv"\nmax = 10\ncell = "rsp14t"\n'
+    )
+    monkeypatch.setitem(predict.LIMITS, "rsp14t", path)
+    with pytest.raises(predict.PredictionError, match="no prediction for bench noise"):
+        predict.predict(ROOT / "sizing" / "rsp14t.toml", ROOT / "sizing" / "strongarm.toml", None, 1)
