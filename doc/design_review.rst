@@ -24,7 +24,7 @@ First review
      - Q, S0 and S1 never flip the cell, so they have no critical charge, and an unbounded bisection would loop or return its bound as a number.
      - serious
      - Critical charge only for the weakest node, chosen from simulation. Q, S0 and S1 are compared through peak excursions. The bisection stops at 240 fC and reports "no flip up to 240 fC".
-     - The equations compute the critical charge of QB alone and report "no flip up to 240 fC" past the bound (``test_critical_charge_reports_no_flip_below_the_bound``), and compare Q, S0 and S1 through peak excursions (``test_peak_excursions_at_24_fc_against_the_extracted_cell``). The strike bench and the critical charge study are not built yet.
+     - The equations take QB as the weakest node and report "no flip up to 240 fC" past the bound (``test_critical_charge_reports_no_flip_below_the_bound``). Q, S0 and S1 flip neither the equations' cell nor the extracted cell in ngspice at 240 fC (``test_q_s0_and_s1_do_not_flip_up_to_the_bound``), and they are compared through peak excursions (``test_peak_excursions_at_24_fc_against_the_extracted_cell``). The strike bench and the critical charge study are not built yet.
    * - R3
      - Near 1 um2 the offset law with and without its area term gives nearly the same sigma, so a dropped area term would pass a test at the design's own pair.
      - serious

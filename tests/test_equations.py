@@ -277,6 +277,20 @@ def test_peak_excursions_at_24_fc_against_the_extracted_cell(tmp_path, predicted
     assert within(predicted[f"{part}_mv"], measured)
 
 
+@pytest.mark.parametrize("node", sorted(STRIKE_NODES))
+def test_q_s0_and_s1_do_not_flip_up_to_the_bound(tmp_path, node):
+    # only QB can flip the cell, so the others have no critical charge in either view
+    source, sink, _, _ = STRIKE_NODES[node]
+    figures = run_deck(
+        tmp_path, "strike.sp", ("flipped",), files=[(EXTRACTED, "rsp14t.spice")],
+        corner="tt", temp=27, charge="240f", source=source, sink=sink,
+    )
+    assert figures["flipped"] == 0
+    critical = equations.critical_charge(extracted_cell("tt", 27), node=node, stored=1)
+    print(f"{node}: {critical.note}")
+    assert not critical.flipped and critical.note == "no flip up to 240 fC"
+
+
 def test_strike_current_integrates_to_its_charge():
     current = equations.strike_current(24e-15)
     t = np.linspace(0, 5e-9, 200001)

@@ -25,8 +25,8 @@ Other targets:
 | `make signoff` | `signoff run` on every configuration |
 | `make variants` | the layouts and netlists of the other sizings and of the MOS primitive sheet |
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
-| `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (about 40 s with two jobs) |
-| `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (about 2.5 minutes on two cores) |
+| `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (37 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
+| `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 31 s on two cores, `doc/budget.rst` entry 3) |
 
 `make test` runs `make predict` too, so the predictions are made on every CI run. `JOBS` sets the number of worker processes of `make devices` and `make predict` (default 2).
 
