@@ -30,7 +30,7 @@ CORNERS = devices.CORNERS
 TEMPERATURES = devices.TEMPERATURES
 OFFSET_CORNERS = ("tt", "ss", "ff")
 
-# each clock phase of a 1 GHz clock, for evaluation and for reset
+# allow each clock phase 500 ps (a 1 GHz clock), an assumed figure that the specification does not give
 PHASE_PS = 500.0
 
 # kit mismatch: absolute width and length deviations of every device
@@ -64,7 +64,8 @@ GROUPS = {
     "inverter_p": ("INV_PP", "INV_PN"),
 }
 
-# the first cut of the plan, with the tail, resets and inverters of the reference ngspice runs
+# the plan's first cut (pair 4/0.26 um, latch 1/0.13 um); the plan gives no tail, resets or
+# inverters, so those sizes are assumed
 REFERENCE = {
     "tail": (1.0, 0.13),
     "pair": (4.0, 0.26),
