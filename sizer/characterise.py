@@ -33,6 +33,7 @@ VDS_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2)
 VSB_V = (0.0, 0.3, 0.6)
 BODY_PHI_V = 0.8
 LEAST_CURRENT_A = 1e-13
+FIT_LEAST_CURRENT_A = 1e-14
 LEAKAGE_SHARE = 0.2
 EDGE_LEAST_VDG_V = 0.3
 
@@ -307,7 +308,7 @@ def _starting_point(gate, channel_per_square):
 
 def clean_channel(drain, channel):
     """Points where the channel current stands clear of the floor and of the junction and gate leakage."""
-    return (channel > LEAST_CURRENT_A) & (np.abs(drain - channel) <= LEAKAGE_SHARE * channel)
+    return (channel > FIT_LEAST_CURRENT_A) & (np.abs(drain - channel) <= LEAKAGE_SHARE * channel)
 
 
 def fit_geometry(gate, vds, vsb, drain, channel, squares, thermal_v):
@@ -589,6 +590,7 @@ def table_text(sections, pelgroms, mismatch):
         f"reference_l_um = {format_value(REFERENCE_L_UM)}",
         f"body_phi_v = {format_value(BODY_PHI_V)}",
         f"least_current_a = {format_value(LEAST_CURRENT_A)}",
+        f"fit_least_current_a = {format_value(FIT_LEAST_CURRENT_A)}",
         f"capacitance_frequency_hz = {format_value(CAPACITANCE_FREQUENCY_HZ)}",
         f"gate_leakage_widths_um = {format_list(w for w, _ in GATE_LEAK_SIZES_UM)}",
         f"gate_leakage_lengths_um = {format_list(l for _, l in GATE_LEAK_SIZES_UM)}",

@@ -23,6 +23,9 @@ VDD = 1.2
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 SIZE_TOLERANCE_UM = 1e-9
+CHARGE_ITERATIONS = 3
+DIBL_BODY_POWER = 0.6
+SLOPE_BODY_POWER = 0.7
 
 # fitted constants of one geometry, in the order the channel model takes them
 GEOMETRY_KEYS = (
@@ -84,21 +87,40 @@ def _root_above(value, smoothing=0.05):
     return np.sqrt(0.5 * (value + np.sqrt(value * value + 4 * smoothing * smoothing)))
 
 
+def log_inversion_charge(drive):
+    """Log of the normalised inversion charge q, where 2q + ln q = drive."""
+    # solve x + ln x = drive + ln 2 for x = 2q in the log domain, from a start that holds at both ends
+    target = np.maximum(drive, -600.0) + math.log(2.0)
+    log_x = np.log(np.logaddexp(0.0, target))
+    for _ in range(CHARGE_ITERATIONS):
+        x = np.exp(log_x)
+        log_x = log_x - (x + log_x - target) / (x + 1)
+    return log_x - math.log(2.0)
+
+
 def log_channel_current(params, vgs, vds, vsb, thermal_v, phi):
     """Log of channel current per square over Vds, nMOS sense, Vds >= 0."""
     vt0, k, alpha, slope, dibl, body, clm, vdsat_factor, knee, vdsat_floor, dibl_v, vdsat_power = params
 
-    # shift the threshold with body bias and drain bias
+    # shift the threshold with body bias and drain bias, with DIBL growing under body bias
     root = _root_above(phi + vsb)
-    vt = vt0 + body * (root - _root_above(phi)) - dibl * 1e-3 * vds / (1 + vds / dibl_v)
+    depletion = root / _root_above(phi)
+    drain_shift = dibl * 1e-3 * vds / (1 + vds / dibl_v) * depletion**DIBL_BODY_POWER
+    vt = vt0 + body * (root - _root_above(phi)) - drain_shift
 
-    # weaken the subthreshold slope factor's depletion term as the body bias grows
-    ideality = 1 + (slope / (1000 * thermal_v * math.log(10)) - 1) * math.sqrt(phi) / root
+    # weaken the subthreshold slope factor's depletion term as the body bias grows, more gently than
+    # the square-root law, because the kit's slope falls only about 2 mV/decade from Vsb = 0 to 0.6 V
+    ideality = 1 + (slope / (1000 * thermal_v * math.log(10)) - 1) / depletion**SLOPE_BODY_POWER
 
-    # join subthreshold and strong inversion through a softplus of the overdrive
+    # join subthreshold and strong inversion through the inversion charge, current q^2 + q with 2q + ln q = 2 Vov / width,
+    # because a softplus of the overdrive falls about 20 % short of the kit near threshold
     width = ideality * alpha * thermal_v
-    u = np.maximum((vgs - vt) / width, -600.0)
-    log_overdrive = np.log(width) + np.log(np.logaddexp(0.0, u))
+    log_charge = log_inversion_charge(2 * (vgs - vt) / width)
+    charge = np.exp(log_charge)
+    log_overdrive = np.log(width) + 0.5 * (log_charge + np.log1p(charge))
+
+    # modulate the channel length in inversion only, since the subthreshold current barely rises with Vds past DIBL
+    inversion = charge / (1 + charge)
 
     # saturate smoothly at the saturation voltage, a power of the overdrive
     vdsat = vdsat_factor * np.exp(vdsat_power * log_overdrive) + vdsat_floor * thermal_v
@@ -107,7 +129,7 @@ def log_channel_current(params, vgs, vds, vsb, thermal_v, phi):
     return (
         math.log(k)
         + alpha * log_overdrive
-        + np.log1p(clm * vds)
+        + np.log1p(clm * vds * inversion)
         + log_shape
         - np.log(vdsat)
     )

@@ -35,10 +35,6 @@ POINTS = {
     "nmos_body_weak": ("nmos", (1.2, 0.8, 0.5, 0.0), "weak"),
     "pmos_body_strong": ("pmos", (0.0, 0.0, 0.7, 1.2), "strong"),
 }
-MISSES = {
-    "nmos_body_follower": "the model runs about 12 % high for a source follower at Vsb = 0.5 V and Vgs = 0.7 V,"
-    " near threshold, where the fit is weakest",
-}
 
 
 @pytest.fixture(scope="module")
@@ -360,13 +356,7 @@ def extra_figures(tmp_path_factory):
     return {name: figures[f"id{i}"] for i, name in enumerate(POINTS)} | {key: figures[key] for key in ("cgg", "igate")}
 
 
-@pytest.mark.parametrize(
-    "name",
-    [
-        pytest.param(name, marks=pytest.mark.xfail(strict=False, reason=MISSES[name])) if name in MISSES else name
-        for name in POINTS
-    ],
-)
+@pytest.mark.parametrize("name", list(POINTS))
 def test_extra_point_against_ngspice(table, extra_figures, name):
     kind, volts, region = POINTS[name]
     transistor = table.model(kind, EXTRA_CORNER, EXTRA_TEMP).at(EXTRA_W_UM, EXTRA_L_UM)
