@@ -83,11 +83,11 @@ Entry 3: device table, sizing equations and predictions
      - Eight cores
      - Two cores (``taskset -c 0,1``)
    * - ``make devices`` (two jobs, 30 sweeps and 6 mismatch decks)
-     - 37 s
+     - 49 s
      - not timed
    * - ``make predict`` (two jobs, 15 corner points of the cell, 15 of the comparator, and the ratio searches in the main process)
-     - 1 min 16 s with four jobs
-     - 2 min 18 s and 2 min 31 s
+     - not timed with the current device model
+     - 2 min 39 s
    * - pytest, inside the clean-clone CI run below (397 passed, 5 expected failures)
      - not timed
      - 193 s

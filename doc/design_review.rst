@@ -29,12 +29,12 @@ First review
      - Near 1 um2 the offset law with and without its area term gives nearly the same sigma, so a dropped area term would pass a test at the design's own pair.
      - serious
      - The law is tested against pair-only Monte Carlo at 0.15/0.13 um and at 4/4 um, 40 samples each, within 30%.
-     - ``tests/test_strongarm.py`` holds the pair's area term to hand calculations at 0.15/0.13 um and 4/4 um and shows that dropping it changes the small pair's share from 52.0 to 32.6 mV. The pair-only Monte Carlo test and its planted fault are not built yet.
+     - ``tests/test_strongarm.py`` holds the pair's area term to hand calculations at 0.15/0.13 um and 4/4 um and shows that dropping it changes the small pair's share from 50.7 to 30.4 mV. The pair-only Monte Carlo test and its planted fault are not built yet.
    * - R4
      - A write-time estimate of capacitance times swing over mean current gives about 0.3 ns at ss and -40 °C against 1.12 ns, because N4 raises QB as a source follower into subthreshold.
      - serious
      - Each phase integrates C dV / I(V) from the device sweeps, subthreshold included, with S0's undershoot.
-     - ``tests/test_equations.py::test_write_time_at_ss_cold_against_the_extracted_cell``: 3153 ps and 3677 ps predicted against 2500 ps and 2982 ps on the extracted cell, in the two directions.
+     - ``tests/test_equations.py::test_write_time_at_ss_cold_against_the_extracted_cell``: 3076 ps and 3577 ps predicted against 2500 ps and 2982 ps on the extracted cell, in the two directions.
    * - R5
      - The write-time row misses at every ss temperature, and an unmet row had no way to stand at a release.
      - medium
@@ -44,7 +44,7 @@ First review
      - A leakage prediction from off currents alone is 16 times low at ss and -40 °C and 1.85 times high at ff and 125 °C.
      - medium
      - The prediction adds the gate current of the on devices and a stack factor for two series off devices.
-     - ``tests/test_equations.py::test_leakage_against_the_ngspice_operating_point`` at ss and -40 °C, tt and 27 °C, and ff and 125 °C, within a factor of 1.5 (ratios 1.41, 1.33 and 1.24).
+     - ``tests/test_equations.py::test_leakage_against_the_ngspice_operating_point`` at ss and -40 °C, tt and 27 °C, and ff and 125 °C, within a factor of 1.5 (ratios 1.41, 1.27 and 1.13).
    * - R7
      - A CI budget scaled by 2.5 from eight cores to two underestimates about 800 independent runs, which scale by four.
      - medium

@@ -17,19 +17,19 @@ Device model
      - Strong inversion, worst and rms
      - Subthreshold, worst and rms
    * - nMOS, tt, 27 °C
-     - 17.0%, 4.0%
-     - 30.1%, 7.8%
+     - 14.8%, 3.3%
+     - 34.5%, 5.6%
    * - nMOS, ss, -40 °C
-     - 15.7%, 4.0%
-     - 34.0%, 7.8%
+     - 16.2%, 3.9%
+     - 27.6%, 5.3%
    * - pMOS, tt, 27 °C
-     - 15.1%, 4.5%
-     - 69.2%, 18.3%
+     - 8.9%, 2.9%
+     - 69.2%, 17.9%
    * - pMOS, ss, -40 °C
-     - 16.5%, 4.4%
-     - 66.9%, 15.6%
+     - 8.2%, 3.0%
+     - 66.9%, 14.7%
 
-The worst subthreshold errors of the pMOS lie at negative gate drive with body bias, where the kit's drain leakage depends on the drain-to-bulk voltage and the model's does not. ``tests/test_devices.py`` holds one device outside the sweep (0.6/0.2 um at ss and -40 °C) to ngspice within 10% in strong inversion and a factor of 1.5 in subthreshold.
+The drain current joins weak and strong inversion through the inversion charge of the EKV form, so moderate inversion, where N0 discharges S1 during a write, is fitted as closely as the two ends. The worst subthreshold errors lie near the current floor, where the kit's drain current is mostly junction leakage, and for the pMOS at negative gate drive with body bias, where the kit's drain leakage depends on the drain-to-bulk voltage and the model's does not. ``tests/test_devices.py`` holds one device outside the sweep (0.6/0.2 um at ss and -40 °C) to ngspice within 10% in strong inversion and a factor of 1.5 in subthreshold.
 
 Tunnelling from a drain or a source into the gate is counted only where that terminal stands above the gate (in nMOS sense), and it flows into the gate's node. The gate tunnelling of a device that is on is added to the leakage separately, from the current per um2 at the device's own length.
 
@@ -47,30 +47,30 @@ The cell's node equations are built from the connection table: the channel curre
      - Limit
    * - hold SNM
      - ff, 125 °C
-     - 391 mV
+     - 390 mV
      - at least 200 mV
    * - read SNM
      - ff, 125 °C
-     - 153 mV
+     - 150 mV
      - at least 120 mV
    * - write margin
      - sf, -40 °C
-     - 380 mV
+     - 375 mV
      - at least 250 mV
    * - write time
      - ss, -40 °C, writing a 1
-     - 3677 ps
+     - 3577 ps
      - at most 300 ps
    * - critical charge of QB, stored 1
      - ss, 125 °C
-     - 61.5 fC
+     - 66.4 fC
      - more than 24 fC
    * - leakage
      - ff, 125 °C
-     - 12.6 nA
+     - 11.4 nA
      - at most 50 pA (stretch)
 
-Write time at ss is 3153, 1998 and 1369 ps writing a 0 and 3677, 2271 and 1502 ps writing a 1, at -40, 27 and 125 °C. Writing a 1 is the slower direction at every temperature, as on the extracted cell. The three phases of the write at -40 °C, writing a 0, are 1032 ps (QB charged through N4 until S1 has fallen by a tenth of VDD), 1125 ps (S1 falling to VDD less the pMOS threshold) and 995 ps (QB pulled up to 90%), and S0 undershoots to -220 mV. Writing a 1, S1 undershoots to -353 mV.
+Write time at ss is 3076, 1977 and 1369 ps writing a 0 and 3577, 2245 and 1501 ps writing a 1, at -40, 27 and 125 °C. Writing a 1 is the slower direction at every temperature, as on the extracted cell. The three phases of the write at -40 °C, writing a 0, are 1027 ps (QB charged through N4 until S1 has fallen by a tenth of VDD), 1083 ps (S1 falling to VDD less the pMOS threshold) and 966 ps (QB pulled up to 90%), and S0 undershoots to -220 mV. Writing a 1, S1 undershoots to -356 mV.
 
 The equations' sensitivity of write time to 1 fF more on one storage node, at ss and -40 °C, matches the pattern of the plan: S1 costs most when a 0 is written, S0 and Q when a 1 is written, and the node that floats costs nothing.
 
@@ -83,17 +83,17 @@ The equations' sensitivity of write time to 1 fF more on one storage node, at ss
      - S0
      - S1
    * - 0
-     - 10.6
-     - 145.2
-     - -2.9
-     - 258.9
+     - 10.2
+     - 143.6
+     - -2.3
+     - 252.7
    * - 1
-     - 160.1
-     - 9.5
-     - 233.9
-     - -8.5
+     - 158.0
+     - 9.3
+     - 228.4
+     - -6.7
 
-The least read ratio that keeps read SNM at 120 mV at its tightest point (ff, 125 °C) is 1.10, against 1.67 in the committed sizing. The greatest write ratio that keeps the write margin at 250 mV at its tightest point (sf, -40 °C) is 1.89, against 0.25.
+The least read ratio that keeps read SNM at 120 mV at its tightest point (ff, 125 °C) is 1.09, against 1.67 in the committed sizing. The greatest write ratio that keeps the write margin at 250 mV at its tightest point (sf, -40 °C) is 1.93, against 0.25.
 
 Each kind of prediction against ngspice
 ---------------------------------------
@@ -108,44 +108,44 @@ Each kind of prediction against ngspice
      - Ratio
    * - hold SNM
      - tt, 27 °C, schematic halves
-     - 465.3 mV
+     - 463.6 mV
      - 465.1 mV
      - 1.00
    * - read SNM
      - tt, 27 °C, schematic halves
-     - 224.3 mV
+     - 222.8 mV
      - 223.9 mV
      - 1.00
    * - write margin
      - tt, 27 °C, schematic, BL swept down
-     - 458.2 mV
+     - 475.4 mV
      - 446 mV
-     - 1.03
+     - 1.07
    * - write time, writing a 0
      - ss, -40 °C, extracted
-     - 3153 ps
+     - 3076 ps
      - 2500 ps
-     - 1.26
+     - 1.23
    * - write time, writing a 1
      - ss, -40 °C, extracted
-     - 3677 ps
+     - 3577 ps
      - 2982 ps
-     - 1.23
+     - 1.20
    * - critical charge of QB, drawn wiring
      - ss, 125 °C, extracted
-     - 61.5 fC
+     - 66.4 fC
      - 57.7 fC
-     - 1.07
+     - 1.15
    * - critical charge of QB, its wiring removed
      - ss, 125 °C, extracted
-     - 45.4 fC
+     - 48.6 fC
      - 41.4 fC
-     - 1.10
+     - 1.18
    * - Q struck, Q's excursion
      - tt, 27 °C, extracted, 24 fC
-     - 1233 mV
+     - 1206 mV
      - 1395 mV
-     - 0.88
+     - 0.86
    * - Q struck, QB's excursion
      - tt, 27 °C, extracted, 24 fC
      - 29.7 mV
@@ -153,24 +153,24 @@ Each kind of prediction against ngspice
      - 0.90
    * - S0 struck, S0's excursion
      - tt, 27 °C, extracted, 24 fC
-     - 121.2 mV
+     - 117.4 mV
      - 131.2 mV
-     - 0.92
+     - 0.89
    * - S0 struck, Q's excursion
      - tt, 27 °C, extracted, 24 fC
+     - 2.28 mV
      - 2.35 mV
-     - 2.35 mV
-     - 1.00
+     - 0.97
    * - S1 struck, S1's excursion
      - tt, 27 °C, extracted, 24 fC
-     - 1875 mV
+     - 1871 mV
      - 1870 mV
      - 1.00
    * - S1 struck, QB's excursion
      - tt, 27 °C, extracted, 24 fC
-     - 3.86 mV
+     - 3.78 mV
      - 2.20 mV
-     - 1.75 (outside 1.5, a listed miss)
+     - 1.72 (outside 1.5, a listed miss)
    * - leakage
      - ss, -40 °C, schematic
      - 7.1 pA
@@ -178,16 +178,16 @@ Each kind of prediction against ngspice
      - 1.41
    * - leakage
      - tt, 27 °C, schematic
-     - 76.4 pA
+     - 72.8 pA
      - 57.4 pA
-     - 1.33
+     - 1.27
    * - leakage
      - ff, 125 °C, schematic
-     - 12.6 nA
+     - 11.4 nA
      - 10.1 nA
-     - 1.24
+     - 1.13
 
-The node capacitance of QB without wiring (3.737 fF at tt and 27 °C) is held to a hand sum of the seven devices on the node, and the wiring of each storage node to the merged extraction. Ratios are held to hand calculations. The write time is predicted slow by about a quarter in both directions, and the leakage high by a quarter to two fifths, at every point that was run.
+The node capacitance of QB without wiring (3.737 fF at tt and 27 °C) is held to a hand sum of the seven devices on the node, and the wiring of each storage node to the merged extraction. Ratios are held to hand calculations. The write time is predicted slow by about a fifth in both directions, the critical charge of QB high by about a sixth, and the leakage high by an eighth to two fifths, at the points that were run.
 
 The StrongARM comparator
 ------------------------
@@ -204,36 +204,36 @@ The StrongARM comparator
      - Limit
    * - offset sigma
      - tt, 27 °C, 40 samples
-     - 8.56 mV
+     - 9.11 mV
      - 7.89 mV
      - at most 8 mV (stretch)
    * - offset sigma, worst
      - ff, 125 °C
-     - 11.01 mV
+     - 11.78 mV
      - not run in the tests
      - at most 8 mV (stretch)
    * - decision time
      - tt, 27 °C
-     - 154.2 ps
+     - 149.2 ps
      - 147.7 ps
      - at most 150 ps (stretch)
    * - decision time, worst
      - ss, 125 °C
-     - 201.6 ps
+     - 195.9 ps
      - 194.4 ps
      - at most 150 ps (stretch)
    * - latch gain
      - tt, 27 °C
-     - 0.963
+     - 0.886
      - 0.965
      -
    * - latch gain
      - ff, 125 °C
-     - 0.756
+     - 0.693
      - 0.651
      -
 
-The first cut misses both stretch rows. Offset and decision time trade through the tail current, because the latch nMOS sets most of the offset with the inputs near VDD. A weaker tail lowers the offset and lengthens the decision, which is slowest at ss and 125 °C, while the offset is worst at ff and 125 °C. The binding rows hold by the equations: ``decides`` is 1 at all 15 points, and the probability that all 40 mismatch samples decide right at 50 mV is at least 0.9998 at tt, ss and ff. The pair-only law is held to hand calculations at 0.15/0.13 um and 4/4 um, and the area term changes the 0.15/0.13 um pair's share from 32.6 mV to 52.0 mV, so dropping it is visible there.
+The first cut misses both stretch rows. Offset and decision time trade through the tail current, because the latch nMOS sets most of the offset with the inputs near VDD. A weaker tail lowers the offset and lengthens the decision, which is slowest at ss and 125 °C, while the offset is worst at ff and 125 °C. The binding rows hold by the equations: ``decides`` is 1 at all 15 points, and the probability that all 40 mismatch samples decide right at 50 mV is at least 0.9991 at tt, ss and ff. The pair-only law is held to hand calculations at 0.15/0.13 um and 4/4 um, and the area term changes the 0.15/0.13 um pair's share from 30.4 mV to 50.7 mV, so dropping it is visible there.
 
 Limits of the equations
 -----------------------
@@ -242,4 +242,4 @@ Limits of the equations
 - The write and strike transients drive the bitlines from ideal sources and leave out the wire resistance of the extraction.
 - The strike rows under mismatch (``strike_mc``) are predicted for nominal devices only.
 - The comparator's ``decides`` assumes a clock phase of 500 ps, which the specification does not give.
-- The latch swing constant of the comparator was measured at the committed sizing at tt and 27 °C, so the offset at that point is not an independent check of the model. At ff and 125 °C the latch gain is 1.16 times the measured one.
+- The latch swing constant of the comparator was set from the gain that ``latch_gain.sp`` measures at the committed sizing at tt and 27 °C, so the offset at that point is not an independent check of the model. With the current device table the equations give 0.92 times the measured gain there and 1.06 times at ff and 125 °C.

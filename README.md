@@ -25,8 +25,8 @@ Other targets:
 | `make signoff` | `signoff run` on every configuration |
 | `make variants` | the layouts and netlists of the other sizings and of the MOS primitive sheet |
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
-| `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (37 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
-| `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 31 s on two cores, `doc/budget.rst` entry 3) |
+| `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (49 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
+| `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 39 s on two cores, `doc/budget.rst` entry 3) |
 
 `make test` runs `make predict` too, so the predictions are made on every CI run. `JOBS` sets the number of worker processes of `make devices` and `make predict` (default 2).
 
@@ -50,7 +50,7 @@ The sizing equations use a compact model of `sg13_lv_nmos` and `sg13_lv_pmos` fi
 
 | Constant | From |
 |---|---|
-| drain current: alpha-power law with a smooth subthreshold join, DIBL, body effect and channel-length modulation | Id against Vgs (-0.3 to 1.2 V) at seven Vds and three source-bulk biases, for four widths (0.15 to 3 um) and five lengths (0.13 to 1 um) |
+| drain current: alpha-power law joined to subthreshold through the inversion charge (EKV form), with DIBL, body effect and channel-length modulation | Id against Vgs (-0.3 to 1.2 V) at seven Vds and three source-bulk biases, for four widths (0.15 to 3 um) and five lengths (0.13 to 1 um) |
 | threshold, current factor, alpha, subthreshold slope, DIBL and body coefficient of the reference device (1/0.13 um) | the same sweeps |
 | off current per um, and tunnelling from drain or source into the gate | the sweeps at negative Vgs |
 | gate capacitance per um2, overlap per um, junction capacitance per um2 and per um of perimeter | AC analyses at 10 MHz, the junctions averaged over 0 to 1.2 V |
