@@ -1,5 +1,6 @@
 """Kit limits and the fitted device model"""
 
+import functools
 import math
 import tomllib
 from dataclasses import dataclass
@@ -335,6 +336,12 @@ def _fields(path, where, table, keys):
     if missing:
         raise DeviceTableError(f"{path}: {where}: missing {', '.join(missing)}")
     return {key: _number(path, where, key, table[key]) for key in keys}
+
+
+@functools.lru_cache(maxsize=1)
+def default_table():
+    # load the committed table once for each process
+    return load_table()
 
 
 def load_table(path=TABLE_PATH):

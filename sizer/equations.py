@@ -1,6 +1,5 @@
 """Sizing equations"""
 
-import functools
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -11,6 +10,7 @@ import numpy as np
 from scipy import integrate, optimize
 
 from sizer import devices
+from sizer.devices import default_table
 from sizer.measure import largest_square
 from sizer.sizing import Device, Sizing
 
@@ -64,11 +64,6 @@ SENSITIVITY_F = 1e-15
 
 class EquationError(ValueError):
     pass
-
-
-@functools.lru_cache(maxsize=1)
-def default_table():
-    return devices.load_table()
 
 
 def spec_limits(path=LIMITS_PATH):

@@ -11,6 +11,7 @@ from types import MappingProxyType
 import numpy as np
 
 from sizer import devices
+from sizer.devices import default_table
 from sizer.netlist import format_um
 from sizer.sizing import Device, Sizing, SizingError, load_sizing
 from sizer.topology import STRONGARM_CONNECTIONS, STRONGARM_PORTS
@@ -93,9 +94,6 @@ SEARCH_GRID = {
 }
 SEARCH_LIMIT = 20000
 
-_default_table = None
-
-
 class StrongArmError(ValueError):
     pass
 
@@ -168,13 +166,6 @@ class Verdict:
     decision_ps: float
     reset_ps: float
     least_input_mv: float
-
-
-def default_table():
-    global _default_table
-    if _default_table is None:
-        _default_table = devices.load_table()
-    return _default_table
 
 
 def snap(value_um):

@@ -493,3 +493,9 @@ def test_garbled_figure_fails(value):
 def test_table_numbers_are_valid_toml(value, text):
     assert characterise.format_value(value) == text
     assert tomllib.loads(f"x = {text}")["x"] == pytest.approx(value, rel=5e-6)
+
+
+def test_default_table_is_loaded_once_and_shared():
+    first = devices.default_table()
+    assert first is devices.default_table()
+    assert first.kit == devices.KIT
