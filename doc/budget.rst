@@ -88,11 +88,11 @@ Entry 3: device table, sizing equations and predictions
    * - ``make predict`` (two jobs, 15 corner points of the cell, 15 of the comparator, and the ratio searches in the main process)
      - not timed with the current device model
      - 2 min 39 s
-   * - pytest, inside the clean-clone CI run below (402 passed, 4 expected failures)
+   * - pytest, inside the clean-clone CI run below (403 passed, 4 expected failures)
      - not timed
-     - 188 s
+     - 195 s
    * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
      - not timed
-     - 6 min 22 s
+     - 6 min 28 s
 
 The whole CI run on two cores now uses about a tenth of its 60 minutes. The slowest tests are the 40-sample offset Monte Carlo of the comparator (about 25 s), the critical-charge bisections in ngspice at two wirings (about 7 runs each) and the least-ratio searches of the equations.
