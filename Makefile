@@ -25,7 +25,7 @@ EXTRACTED := build/extracted/rsp14t.spice
 PREDICTIONS := build/report/predictions.csv
 JOBS ?= 2
 
-.PHONY: all netlist gds variants placement test pytest signoff clean two-node devices predict
+.PHONY: all netlist gds variants placement test pytest signoff clean two-node devices predict predictions benches
 
 all: netlist gds
 	@echo "schematic: $(NETLIST)"
@@ -70,7 +70,18 @@ devices: | $(INSTALLED)
 predict: $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m sizer.predict --jobs $(JOBS) --sizing $(SIZING) --extracted $(EXTRACTED) --out $(PREDICTIONS)
 
-test: pytest placement predict signoff
+# write the cell's benches at one corner into build/benches/, for running by hand
+BENCHES := snm write_trip write_time leakage
+CORNER ?= tt
+TEMP ?= 27
+benches: $(EXTRACTED) | $(INSTALLED)
+	for bench in $(BENCHES); do $(PYTHON) -m sizer.benches write $$bench --corner $(CORNER) --temp $(TEMP) || exit 1; done
+
+# set each predicted figure beside the last sign-off run's figure
+predictions: | $(INSTALLED)
+	$(PYTHON) -m sizer.predictions
+
+test: pytest placement predict signoff predictions
 
 pytest: all $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -19,7 +19,7 @@ First review
      - A bench without a stored state reads the metastable point (all nodes near 0.52 V at tt), which passes the write margin silently at 1200 mV and shortens the write time at ss and -40 °C from 1122 ps to 313 ps.
      - serious
      - Every bench sets Q, QB, S0 and S1 (``.ic`` without ``uic`` in a transient, ``.nodeset`` in a DC sweep or operating point) and prints no figure unless Q - QB is at least 0.9 VDD before the stimulus.
-     - ``tests/test_netlist_sim.py`` holds the schematic to both stored states from a ``.nodeset``. The benches (not built yet) carry the test that removes the state from each bench and must see it fail.
+     - ``tests/test_netlist_sim.py`` holds the schematic to both stored states from a ``.nodeset``. ``tests/test_benches.py::test_each_bench_fails_with_its_state_removed`` removes the ``.ic`` and ``.nodeset`` lines from each of the four benches and runs it on the extracted cell at tt and 27 °C, where none prints its figure. At ss and 125 °C the write-time bench without its ``.ic`` lands on the intended states and prints a right figure, which the state check cannot tell from a set state. That case stays as an expected failure.
    * - R2
      - Q, S0 and S1 never flip the cell, so they have no critical charge, and an unbounded bisection would loop or return its bound as a number.
      - serious
@@ -166,7 +166,7 @@ The plan's second round of review read the extraction of the first drawn cell. I
      - Writing a 1 is slower than writing a 0 on the drawn cell, so a bench that writes one value misses the worse case.
      - serious
      - The equations predict both directions from each node's own wiring and report the worse.
-     - ``test_writing_a_one_is_predicted_slower_on_the_drawn_cell``, ``test_worst_write_takes_the_slower_direction_in_both_orders`` and ``test_a_cell_that_cannot_be_written_reports_no_write_time``. The bench's two directions come with the write-time bench.
+     - ``test_writing_a_one_is_predicted_slower_on_the_drawn_cell``, ``test_worst_write_takes_the_slower_direction_in_both_orders`` and ``test_a_cell_that_cannot_be_written_reports_no_write_time``. The ``write_time`` bench writes both values in one run and reports the worse, by ``.meas`` and by numpy. ``tests/test_benches.py`` holds both methods and the choice of the worse to hand-computed crossings of a stand-in cell whose nodes ramp, once with the 1 slower and once with the 0 slower. On the extracted cell the 1 is slower at all fifteen points (``doc/benches.rst``).
    * - R14
      - Under RC extraction the named storage nets carry no capacitance, so wiring read by net name is zero.
      - medium

@@ -129,7 +129,8 @@ def largest_square(curve_a, curve_b):
     )
 
 
-def crossing(t, v, level, edge):
+def crossing(t, v, level, edge, after=-math.inf, before=math.inf):
+    """First time in [after, before] at which v reaches level on the given edge."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if edge not in ("rise", "fall"):
@@ -142,13 +143,18 @@ def crossing(t, v, level, edge):
         raise MeasureError("NaN or infinite values in the waveform or the level")
     if not np.all(np.diff(t) > 0):
         raise MeasureError("sample times do not increase")
+    if math.isnan(after) or math.isnan(before) or not after < before:
+        raise MeasureError(f"the window from {after} to {before} is empty")
 
-    # take the first pair of samples that reaches the level from the far side
+    # take the first pair of samples that reaches the level from the far side inside the window
     if edge == "rise":
         hits = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     else:
         hits = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    if len(hits) == 0:
-        raise MeasureError(f"the waveform never crosses {level} on a {edge}")
-    i = hits[0]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    for i in hits:
+        time = float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+        if time > before:
+            break
+        if time >= after:
+            return time
+    raise MeasureError(f"the waveform never crosses {level} on a {edge} between {after} and {before}")

@@ -212,3 +212,57 @@ def test_bad_waveforms_are_refused(t, v, level, edge, message):
     print(f"refusing a waveform for {message!r}")
     with pytest.raises(MeasureError, match=message):
         crossing(t, v, level, edge)
+
+
+# a read SNM row of 120 mV, and a lobe whose square lies just under and just over it
+@pytest.mark.parametrize("side, meets", [(0.1199, False), (0.1201, True)])
+def test_square_just_under_and_just_over_a_row(side, meets):
+    # step inverters at trip points 1.2 - side and side leave a square of exactly that side in the low lobe
+    result = largest_square(*butterfly(step_inverter(VDD - 0.6), step_inverter(side)))
+    print(f"square of {side * 1000:.1f} mV: SNM {result.snm_v * 1000:.3f} mV")
+    assert result.snm_v == pytest.approx(side, abs=1e-12)
+    assert (result.snm_v >= 0.120) == meets
+
+
+def test_one_sided_curve_is_refused():
+    print("a half that stays at VDD, so no butterfly forms")
+    flat = ([0.0, 0.6, VDD], [VDD, VDD, VDD])
+    with pytest.raises(MeasureError):
+        largest_square(flat, (flat[1], flat[0]))
+
+
+# window from 1.0 to 3.0 around a rise through 0.6 V
+@pytest.mark.parametrize("edge_at, inside", [(0.999, False), (1.001, True), (2.999, True), (3.001, False)])
+def test_edge_just_outside_and_just_inside_the_window(edge_at, inside):
+    t = [0.0, edge_at - 0.001, edge_at + 0.001, 4.0]
+    v = [0.0, 0.0, 1.2, 1.2]
+    print(f"rise at {edge_at} against a window from 1.0 to 3.0")
+    if inside:
+        assert crossing(t, v, 0.6, "rise", after=1.0, before=3.0) == pytest.approx(edge_at)
+    else:
+        with pytest.raises(MeasureError, match="never crosses"):
+            crossing(t, v, 0.6, "rise", after=1.0, before=3.0)
+
+
+def test_window_skips_an_earlier_edge():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 1.0, 0.0, 1.0, 0.0]
+    print("two rises, the window starts after the first")
+    assert crossing(t, v, 0.5, "rise", after=1.0) == pytest.approx(2.5)
+
+
+def test_swapped_edge_is_not_taken():
+    # a rising waveform has no falling crossing, so asking for the wrong edge must fail
+    t = [0.0, 1.0, 2.0]
+    v = [0.0, 0.6, 1.2]
+    print("a rise asked for as a fall, and a fall asked for as a rise")
+    with pytest.raises(MeasureError, match="never crosses"):
+        crossing(t, v, 0.9, "fall")
+    with pytest.raises(MeasureError, match="never crosses"):
+        crossing(t, v[::-1], 0.9, "rise")
+
+
+@pytest.mark.parametrize("after, before", [(2.0, 1.0), (1.0, 1.0), (math.nan, 1.0)])
+def test_empty_window_is_refused(after, before):
+    with pytest.raises(MeasureError, match="window"):
+        crossing([0.0, 1.0, 2.0], [0.0, 0.6, 1.2], 0.3, "rise", after=after, before=before)

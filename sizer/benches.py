@@ -1,0 +1,267 @@
+"""RSP-14T bench writer and post scripts"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sizer.measure import MeasureError, crossing, largest_square
+from sizer.netlist import KitError, write_spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "benches"
+BUILD = ROOT / "build" / "benches"
+EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
+NAMES = ("snm", "write_trip", "write_time", "leakage")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CELL_FILE = "rsp14t.spice"
+DECK_FILE = "deck.sp"
+LOG_FILE = "run.log"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# ngspice lines that void a run, as they void it under sign-off
+FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def template_path(name):
+    if name not in NAMES:
+        raise BenchError(f"no bench {name!r}; the benches are {', '.join(NAMES)}")
+    return TEMPLATES / f"{name}.sp"
+
+
+def deck_text(template_text, corner, temp):
+    if corner not in CORNERS:
+        raise BenchError(f"no corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    lines = template_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("a bench template begins with its title line")
+    if any(re.match(r"\s*\.(lib|temp)\b", line, re.I) for line in lines):
+        raise BenchError("a bench template holds no .lib or .temp line, because the corner supplies them")
+
+    # put the corner, the cell and the temperature under the title's comment block
+    end = 1
+    while end < len(lines) and lines[end].startswith("*"):
+        end += 1
+    setup = [f".lib cornerMOSlv.lib mos_{corner}", f".include {CELL_FILE}", f".temp {float(temp):g}"]
+    return "\n".join(lines[:end] + setup + lines[end:]) + "\n"
+
+
+def write_bench(name, corner, temp, cell=EXTRACTED, folder=None, template=None):
+    template = Path(template) if template else template_path(name)
+    folder = Path(folder) if folder else BUILD / name
+    cell = Path(cell)
+    if not cell.is_file():
+        raise BenchError(f"the cell's netlist is missing: {cell}")
+    if not template.is_file():
+        raise BenchError(f"the bench template is missing: {template}")
+    text = deck_text(template.read_text(), corner, temp)
+
+    # start from an empty folder, so that no file of an earlier run is read as this run's
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(cell, folder / CELL_FILE)
+    write_spiceinit(folder)
+    (folder / DECK_FILE).write_text(text)
+    return folder / DECK_FILE
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+        except ValueError:
+            continue
+    return figures
+
+
+def run_bench(name, folder, timeout_s=900):
+    folder = Path(folder)
+    if not shutil.which("ngspice"):
+        raise BenchError("ngspice is not on the PATH")
+
+    # run in the deck's folder, so that ngspice reads the one-thread .spiceinit beside it
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", DECK_FILE], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout_s
+        )
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {timeout_s} s") from None
+    output = result.stdout + result.stderr
+    (folder / LOG_FILE).write_text(output)
+    failures = [line.strip() for line in output.splitlines() if FAILURES.search(line)]
+    if result.returncode != 0 or failures:
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(failures[:3])}")
+
+    figures = read_figures(result.stdout)
+    if name in POSTS:
+        for key, value in POSTS[name](folder):
+            figures.setdefault(key, []).append(value)
+    return figures
+
+
+# ---------------------------------------------------------------- post scripts
+
+
+def _read_columns(path, columns):
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing, so the deck printed no figure (see its log)")
+    if not path.read_text().strip():
+        raise BenchError(f"{path.name}: no rows")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: cannot read the numbers ({error})") from None
+    if data.shape[1] < columns or data.shape[0] < 3:
+        raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns, too few")
+    return data
+
+
+def butterfly_mv(path):
+    # wrdata gives (x, QB of the first half, x, Q of the second half)
+    data = _read_columns(path, 4)
+    x, qb, q = data[:, 0], data[:, 1], data[:, 3]
+    try:
+        square = largest_square((x, qb), (q, x))
+    except MeasureError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    return square
+
+
+def post_snm(folder):
+    figures = []
+    for mode in ("hold", "read"):
+        square = butterfly_mv(Path(folder) / f"snm_{mode}.txt")
+        figures += [
+            (f"{mode}_snm_mv", 1000 * square.snm_v),
+            (f"{mode}_lobe_high_mv", 1000 * square.lobe_high_v),
+            (f"{mode}_lobe_low_mv", 1000 * square.lobe_low_v),
+        ]
+    return figures
+
+
+def worse_of_two(first, second):
+    if not all(np.isfinite([first, second])):
+        raise BenchError(f"a write time is not a number: {first}, {second}")
+    return max(first, second)
+
+
+def read_raw(path, names):
+    from spicelib import RawRead
+
+    if not Path(path).is_file():
+        raise BenchError(f"{Path(path).name} is missing, so the deck wrote no waveform")
+    try:
+        raw = RawRead(str(path), traces_to_read=["time", *names], verbose=False)
+        traces = {name: np.abs(raw.get_trace(name).get_wave()) if name == "time" else raw.get_trace(name).get_wave()
+                  for name in ("time", *names)}
+    except Exception as error:
+        raise BenchError(f"{Path(path).name}: cannot read the waveform ({error})") from None
+    return {name: np.asarray(wave, dtype=float) for name, wave in traces.items()}
+
+
+def printed_figure(text, name):
+    values = read_figures(text).get(name, [])
+    if len(values) != 1:
+        raise BenchError(f"the log holds {len(values)} values of {name}, not one")
+    return values[0]
+
+
+def write_times_ps(waves):
+    # time each rising node from WL at 50% to 90% of VDD, after WL's crossing
+    supply = float(waves["v(vdd)"][0])
+    t = waves["time"]
+    try:
+        t_wl = crossing(t, waves["v(wl)"], 0.5 * supply, "rise")
+        t_qb = crossing(t, waves["v(xdut.qb)"], 0.9 * supply, "rise", after=t_wl)
+        t_q = crossing(t, waves["v(xdut_w1.q)"], 0.9 * supply, "rise", after=t_wl)
+    except MeasureError as error:
+        raise BenchError(f"write time: {error}") from None
+    return 1e12 * (t_qb - t_wl), 1e12 * (t_q - t_wl)
+
+
+def post_write_time(folder):
+    folder = Path(folder)
+    log = folder / LOG_FILE
+    if not log.is_file():
+        raise BenchError(f"{LOG_FILE} is missing beside the deck")
+    text = log.read_text()
+    measured = {name: printed_figure(text, name) for name in ("write_0_ps", "write_1_ps", "write_time_ps")}
+
+    # take the same crossings again from the raw file
+    waves = read_raw(folder / "write_time.raw", ["v(vdd)", "v(wl)", "v(xdut.qb)", "v(xdut_w1.q)"])
+    write_0, write_1 = write_times_ps(waves)
+    worse = worse_of_two(write_0, write_1)
+    difference = max(abs(write_0 - measured["write_0_ps"]), abs(write_1 - measured["write_1_ps"]),
+                     abs(worse - measured["write_time_ps"]))
+    return [
+        ("write_0_numpy_ps", write_0),
+        ("write_1_numpy_ps", write_1),
+        ("write_time_numpy_ps", worse),
+        ("write_time_difference_ps", difference),
+    ]
+
+
+POSTS = {"snm": post_snm, "write_time": post_write_time}
+
+
+def post(name, folder):
+    if name not in POSTS:
+        raise BenchError(f"bench {name!r} has no post script")
+    for key, value in POSTS[name](folder):
+        print(f"{key} = {value:.6g}")
+
+
+# ---------------------------------------------------------------- command line
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sizer.benches", description="Write, run and post-process the RSP-14T benches.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for command in ("write", "run"):
+        sub = commands.add_parser(command, help=f"{command} a bench at one corner and temperature")
+        sub.add_argument("name", choices=NAMES)
+        sub.add_argument("--corner", default="tt", choices=CORNERS)
+        sub.add_argument("--temp", type=float, default=27.0)
+        sub.add_argument("--cell", default=str(EXTRACTED), help="the cell's netlist (default: the extracted cell)")
+        sub.add_argument("--folder", help="the run folder (default: build/benches/NAME)")
+    sub = commands.add_parser("post", help="print a bench's figures from the files of its run")
+    sub.add_argument("name", choices=sorted(POSTS))
+    sub.add_argument("--folder", help="the run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "post":
+            folder = args.folder or os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise BenchError("give --folder, or run under sign-off, which sets SIGNOFF_DIR")
+            post(args.name, folder)
+            return 0
+
+        deck = write_bench(args.name, args.corner, args.temp, args.cell, args.folder)
+        print(f"{args.name}: {deck}")
+        if args.command == "run":
+            for key, values in run_bench(args.name, deck.parent).items():
+                for value in values:
+                    print(f"{key} = {value:.6g}")
+    except (BenchError, KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

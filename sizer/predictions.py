@@ -1,0 +1,354 @@
+"""Predictions beside the sign-off figures"""
+
+import argparse
+import csv
+import fnmatch
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from sizer.predict import COLUMNS, LIMITS, MISMATCH, NOT_MEASURED, PredictionError, read_rows
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+OUT_COLUMNS = COLUMNS + ("ratio", "verdict")
+MISS_KEYS = ("block", "row", "figure", "corner", "temp", "reason")
+
+AGREE = "agree"
+LISTED = "listed miss"
+MISS = "miss"
+PENDING = "pending"
+NO_BENCH = "no bench yet"
+MISSING = "missing"
+STALE = "listed but agrees"
+ERROR = "error"
+VERDICTS = (AGREE, LISTED, MISS, PENDING, NO_BENCH, MISSING, STALE, ERROR)
+FAILING = (MISS, MISSING, STALE, ERROR)
+
+
+class InputError(RuntimeError):
+    pass
+
+
+@dataclass
+class Line:
+    fields: dict
+    predicted: float
+    ngspice: str = NOT_MEASURED
+    ratio: str = ""
+    verdict: str = ""
+    why: str = ""
+
+    @property
+    def point(self):
+        f = self.fields
+        return (f["block"], f["row"], f["figure"], f["corner"], f["temp"])
+
+    def name(self):
+        block, row, figure, corner, temp = self.point
+        where = f"{corner} {temp} C" if corner else "layout"
+        return f"{block} {row} {figure} at {where}"
+
+
+def _number(text, path, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise InputError(f"{path}: {what}: '{text}' is not a number") from None
+
+
+def _text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text file") from None
+
+
+def _toml(path):
+    try:
+        return tomllib.loads(_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+
+
+def _read_csv(path, header):
+    text = _text(path)
+    if not text.strip():
+        raise InputError(f"{path}: the file is empty")
+    rows = list(csv.reader(text.splitlines()))
+    if tuple(rows[0]) != header:
+        raise InputError(f"{path}: the header is '{','.join(rows[0])}', not '{','.join(header)}'")
+
+    # refuse a short or long line rather than pad it
+    body = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise InputError(f"{path}: line {number} has {len(row)} fields, not {len(header)}")
+        body.append((number, dict(zip(header, row))))
+    return body
+
+
+def read_predictions(path):
+    lines = []
+    for number, fields in _read_csv(path, COLUMNS):
+        if not fields["block"] or not fields["row"] or not fields["figure"]:
+            raise InputError(f"{path}: line {number} lacks a block, row or figure")
+        if bool(fields["corner"]) != bool(fields["temp"]):
+            raise InputError(f"{path}: line {number} gives a corner without a temperature or the reverse")
+        if fields["temp"]:
+            try:
+                fields["temp"] = str(int(fields["temp"]))
+            except ValueError:
+                raise InputError(f"{path}: line {number}: temperature '{fields['temp']}' is not a whole number") from None
+        predicted = _number(fields["predicted"], path, f"line {number} predicted")
+        lines.append(Line(fields, predicted))
+    if not lines:
+        raise InputError(f"{path}: the file has a header and no lines")
+    return lines
+
+
+def read_values(path):
+    values = {}
+    for number, fields in _read_csv(path, VALUE_COLUMNS):
+        key = (fields["row"], fields["where"])
+        if key in values:
+            raise InputError(f"{path}: line {number} repeats row {fields['row']} at {fields['where']}")
+        values[key] = (fields["value"], _number(fields["value"], path, f"line {number} value"), fields["unit"])
+    return values
+
+
+def read_pending(path):
+    keys = []
+    for number, line in enumerate(_text(path).splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise InputError(f"{path}: line {number} gives key {parts[0]} without a reason")
+        keys.append(parts[0])
+    return keys
+
+
+def read_misses(path):
+    table = _toml(path)
+    entries = table.get("miss", [])
+    if set(table) - {"miss"} or not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise InputError(f"{path}: only [[miss]] entries belong here")
+
+    # key each entry as predictions.csv names its point
+    misses = {}
+    for index, entry in enumerate(entries, start=1):
+        if set(entry) != set(MISS_KEYS):
+            raise InputError(f"{path}: entry {index} has keys {', '.join(sorted(entry))}, not {', '.join(MISS_KEYS)}")
+        if not str(entry["reason"]).strip():
+            raise InputError(f"{path}: entry {index} gives no reason")
+        key = tuple(str(entry[name]) for name in MISS_KEYS[:-1])
+        if key in misses:
+            raise InputError(f"{path}: entry {index} repeats {' '.join(key)}")
+        misses[key] = entry["reason"]
+    return misses
+
+
+def read_benches(path):
+    benches = _toml(path).get("bench", [])
+    if not isinstance(benches, list) or not all(isinstance(bench, dict) and isinstance(bench.get("name"), str) for bench in benches):
+        raise InputError(f"{path}: a [[bench]] entry has no name")
+    return {bench["name"] for bench in benches}
+
+
+def read_log_figure(folder, name):
+    # a figure may come from the deck or from the post script; both must agree if both print it
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(\s.*)?$")
+    found = []
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for number, text in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+            match = pattern.match(text)
+            if match:
+                found.append((match.group(1), _number(match.group(1), path, f"line {number} {name}"), path))
+    if len({value for _, value, _ in found}) > 1:
+        printed = ", ".join(f"{text} in {path}" for text, _, path in found)
+        raise InputError(f"{folder}: {name} is printed with different values: {printed}")
+    return found[0][:2] if found else None
+
+
+def compare(predicted, measured, binary):
+    if not all(math.isfinite(value) and value >= 0 for value in (predicted, measured)):
+        return ERROR, "", f"a negative or non-finite value: predicted {predicted:g}, ngspice {measured:g}"
+    ratio = f"{predicted / measured:.6g}" if measured else ""
+    if binary:
+        return (AGREE if predicted == measured else MISS), ratio, ""
+
+    # a zero on the ngspice side agrees only with a zero prediction
+    if measured == 0:
+        return (AGREE if predicted == 0 else MISS), ratio, ""
+    return (AGREE if 0.5 < predicted / measured < 2 else MISS), ratio, ""
+
+
+def is_binary(row):
+    return row.get("max") == 0 or row.get("min") == 1
+
+
+class Signoff:
+    def __init__(self, folder, configs, pending, misses):
+        self.folder = Path(folder)
+        self.configs = Path(configs)
+        self.pending = read_pending(pending)
+        self.misses = misses
+        self.values, self.benches, self.rows = {}, {}, {}
+
+    def load(self, block):
+        if block in self.rows:
+            return
+        if block not in LIMITS:
+            raise InputError(f"predictions name block {block}, which has no specification")
+        try:
+            self.rows[block] = {row["name"]: row for _, row, _, _ in read_rows(block, LIMITS[block])}
+        except PredictionError as error:
+            raise InputError(str(error)) from None
+        self.benches[block] = read_benches(self.configs / f"{block}.toml")
+        path = self.folder / block / "spec" / "values.csv"
+        self.values[block] = read_values(path) if path.exists() else None
+
+    def is_pending(self, block, row):
+        return any(fnmatch.fnmatchcase(f"{block}:spec:{row}", key) for key in self.pending)
+
+    def find(self, line):
+        # the row's own figure stands in values.csv; the others only in the run's logs
+        block, row, figure, corner, temp = line.point
+        spec = self.rows[block].get(row)
+        if spec is None:
+            raise InputError(f"predictions name row {row}, which the {block} specification does not hold")
+        base = figure.removesuffix(MISMATCH)
+        values = self.values[block] or {}
+        if not corner:
+            found = [entry for (name, _), entry in values.items() if name == row]
+            if len(found) > 1:
+                raise InputError(f"values.csv of {block} gives row {row} {len(found)} times")
+            return (found[0][0], found[0][1], found[0][2]) if found else None
+        if base == spec["figure"]:
+            return values.get((row, f"{corner} temp={temp}"))
+        bench, _, name = base.partition(".")
+        found = read_log_figure(self.folder / block / "spec" / bench / f"{corner}_temp_{temp}", name)
+        return (found[0], found[1], None) if found else None
+
+    def judge(self, line):
+        block, row, figure, corner, _ = line.point
+        spec = self.rows[block].get(row, {})
+        found = self.find(line)
+        listed = line.point in self.misses
+
+        # judge a missing figure: pending, no bench yet, or missing
+        if found is None:
+            if self.is_pending(block, row):
+                return PENDING, ""
+            bench = figure.removesuffix(MISMATCH).split(".")[0]
+            if corner and bench not in self.benches[block]:
+                return NO_BENCH, ""
+            return MISSING, "no ngspice figure, and the row is not pending"
+
+        text, measured, unit = found
+        line.ngspice = text
+        if unit is not None and unit != line.fields["unit"]:
+            return ERROR, f"the unit is {unit!r} in values.csv and {line.fields['unit']!r} in predictions.csv"
+        binary = is_binary(spec) and figure.removesuffix(MISMATCH) == spec["figure"] and "samples" not in spec
+        if binary and not {line.predicted, measured} <= {0.0, 1.0}:
+            return ERROR, f"a 0/1 figure reads predicted {line.predicted:g}, ngspice {measured:g}"
+        verdict, line.ratio, why = compare(line.predicted, measured, binary)
+        if verdict == MISS and listed:
+            return LISTED, self.misses[line.point]
+        if verdict == AGREE and listed:
+            return STALE, "listed as a miss but agrees: remove it from the list"
+        return verdict, why
+
+
+def run(predictions, signoff, pending, misses_path, configs, out):
+    lines = read_predictions(predictions)
+    misses = read_misses(misses_path)
+    board = Signoff(signoff, configs, pending, misses)
+    for line in lines:
+        board.load(line.fields["block"])
+
+    # check that each listed miss names a predicted point
+    points = {line.point for line in lines}
+    for key in misses:
+        if key not in points:
+            raise InputError(f"{misses_path}: the listed miss {' '.join(key)} names no line of {predictions}")
+
+    # allow a block without values.csv only while none of its figures can be there
+    for block in sorted({line.fields["block"] for line in lines}):
+        if board.values[block] is not None:
+            continue
+        for line in (line for line in lines if line.fields["block"] == block):
+            verdict, _ = board.judge(line)
+            if verdict not in (PENDING, NO_BENCH):
+                path = board.folder / block / "spec" / "values.csv"
+                raise InputError(f"{path}: missing, yet {line.name()} is neither pending nor without a bench")
+
+    for line in lines:
+        line.verdict, line.why = board.judge(line)
+
+    # write the joined table
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(OUT_COLUMNS)
+        for line in lines:
+            writer.writerow([line.fields[name] for name in COLUMNS[:8]] + [line.ngspice, line.fields["note"], line.ratio, line.verdict])
+    return lines, out
+
+
+def print_table(lines):
+    print(f"{'block':<9} {'row':<16} {'figure':<44} {'corner':<6} {'temp':>5} {'predicted':>10} {'ngspice':>10} {'unit':<4} {'ratio':>7}  verdict")
+    for line in lines:
+        f = line.fields
+        ngspice = line.ngspice if line.ngspice != NOT_MEASURED else "-"
+        ratio = f"{float(line.ratio):.3g}" if line.ratio else "-"
+        print(
+            f"{f['block']:<9} {f['row']:<16} {f['figure']:<44} {f['corner']:<6} {f['temp']:>5} "
+            f"{f['predicted']:>10} {ngspice:>10} {f['unit']:<4} {ratio:>7}  {line.verdict}"
+        )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sizer.predictions", description="Set the predicted figures beside the sign-off figures.")
+    parser.add_argument("--predictions", default=str(ROOT / "build" / "report" / "predictions.csv"))
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"), help="folder holding each configuration's sign-off run")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--misses", default=str(ROOT / "sizer" / "prediction_misses.toml"))
+    parser.add_argument("--configs", default=str(ROOT / "signoff"), help="folder of the configurations, one BLOCK.toml each")
+    parser.add_argument("--out", default=str(ROOT / "build" / "report" / "predictions_vs_ngspice.csv"))
+    args = parser.parse_args(argv)
+
+    try:
+        lines, out = run(args.predictions, args.signoff, args.pending, args.misses, args.configs, args.out)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print_table(lines)
+
+    # name every point that fails or is listed
+    print()
+    for line in lines:
+        if line.verdict in FAILING or line.verdict == LISTED:
+            why = f"; {line.why}" if line.why else ""
+            print(f"{line.verdict}: {line.name()}: predicted {line.fields['predicted']}, ngspice {line.ngspice}, ratio {line.ratio or '-'}{why}")
+
+    counts = {verdict: sum(line.verdict == verdict for line in lines) for verdict in VERDICTS}
+    failed = any(counts[verdict] for verdict in FAILING)
+    summary = ", ".join(f"{verdict} {counts[verdict]}" for verdict in VERDICTS)
+    print(f"wrote {out}: {len(lines)} lines")
+    print(f"predictions beside ngspice: {summary}: {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,309 @@
+"""Cell benches: writer, stored state, post scripts and hand checks"""
+
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sizer import benches
+from sizer.benches import BenchError, run_bench, write_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
+SCHEMATIC = ROOT / "build" / "netlist" / "rsp14t.spice"
+
+# the figure of each bench that a specification row reads
+ROW_FIGURES = {
+    "snm": "read_snm_mv",
+    "write_trip": "write_margin_mv",
+    "write_time": "write_time_ps",
+    "leakage": "leakage_pa",
+}
+
+
+# ---------------------------------------------------------------- writer
+
+
+def test_deck_puts_corner_cell_and_temperature_under_the_title():
+    text = benches.deck_text("* a title\n* what it does\n\nvdd vdd 0 {vdd}\n.end\n", "ss", -40)
+    lines = text.splitlines()
+    assert lines[:5] == ["* a title", "* what it does", ".lib cornerMOSlv.lib mos_ss", ".include rsp14t.spice", ".temp -40"]
+    assert lines[5:7] == ["", "vdd vdd 0 {vdd}"]
+
+
+@pytest.mark.parametrize(
+    "template, corner, message",
+    [
+        ("* title\n.end\n", "nokit", "no corner"),
+        ("vdd vdd 0 1.2\n.end\n", "tt", "title line"),
+        ("", "tt", "title line"),
+        ("* title\n.lib cornerMOSlv.lib mos_tt\n.end\n", "tt", "no .lib or .temp"),
+        ("* title\n.temp 27\n.end\n", "tt", "no .lib or .temp"),
+    ],
+    ids=["unknown_corner", "no_title", "empty", "own_lib", "own_temp"],
+)
+def test_bad_templates_and_corners_are_refused(template, corner, message):
+    with pytest.raises(BenchError, match=message):
+        benches.deck_text(template, corner, 27)
+
+
+def test_missing_cell_or_template_is_refused(tmp_path):
+    with pytest.raises(BenchError, match="netlist is missing"):
+        write_bench("leakage", "tt", 27, cell=tmp_path / "none.spice", folder=tmp_path / "run")
+    with pytest.raises(BenchError, match="template is missing"):
+        write_bench("leakage", "tt", 27, cell=SCHEMATIC, folder=tmp_path / "run", template=tmp_path / "none.sp")
+    with pytest.raises(BenchError, match="no bench"):
+        benches.template_path("strike")
+
+
+def test_writer_empties_the_run_folder_and_sets_one_thread(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "snm_hold.txt").write_text("left from an earlier run\n")
+    deck = write_bench("snm", "tt", 27, cell=SCHEMATIC, folder=folder)
+    assert not (folder / "snm_hold.txt").exists()
+    assert (folder / "rsp14t.spice").read_text() == SCHEMATIC.read_text()
+    assert (folder / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+    assert deck.read_text().startswith("* RSP-14T static noise margin")
+
+
+@pytest.mark.parametrize("name", benches.NAMES)
+def test_every_template_follows_the_deck_rules(name):
+    text = benches.template_path(name).read_text()
+    assert text.startswith("* RSP-14T ")
+    assert re.search(r"(?m)^xdut bl\w* blb\w* wl vdd 0 rsp14t$", text), "the cell is instantiated as xdut"
+    assert re.search(r"(?m)^vdd vdd 0 \{vdd\}$", text), "the cell is fed from {vdd}"
+    assert ".control" in text and ".endc" in text
+    assert not re.search(r"(?im)^\s*\.(lib|temp)\b", text)
+
+    # set the state of the cell that stores a 1 on all four nodes
+    state = ".ic" if "tran " in text else ".nodeset"
+    line = next(line for line in text.splitlines() if line.startswith(state) and "xdut.q)" in line)
+    for node in ("q", "qb", "s0", "s1"):
+        assert f"v(xdut.{node})=" in line
+
+
+def test_every_bench_of_the_configuration_is_a_template():
+    config = tomllib.loads((ROOT / "signoff" / "rsp14t.toml").read_text())
+    configured = {bench["name"]: bench for bench in config["bench"]}
+    assert sorted(configured) == sorted(benches.NAMES)
+    for name, bench in configured.items():
+        assert bench["deck"] == f"benches/{name}.sp"
+        if name in benches.POSTS:
+            assert bench["post"] == f".venv/bin/python -m sizer.benches post {name}"
+        else:
+            assert "post" not in bench
+
+
+# ---------------------------------------------------------------- stored state
+
+
+def without_state(name, folder):
+    # drop the .ic and .nodeset lines from a copy of the template
+    text = benches.template_path(name).read_text()
+    kept = [line for line in text.splitlines() if not re.match(r"\s*\.(ic|nodeset)\b", line, re.I)]
+    assert len(kept) < len(text.splitlines()), f"{name} sets no state to remove"
+    path = Path(folder) / f"{name}_without_state.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("name", benches.NAMES)
+def test_each_bench_prints_its_figure_with_the_state_set(tmp_path, name):
+    corner, temp = ("ss", 125) if name == "write_time" else ("tt", 27)
+    deck = write_bench(name, corner, temp, cell=EXTRACTED, folder=tmp_path / name)
+    figures = run_bench(name, deck.parent)
+    print(f"{name} at {corner} {temp} C: {ROW_FIGURES[name]} = {figures[ROW_FIGURES[name]]}")
+    assert len(figures[ROW_FIGURES[name]]) == 1
+    assert figures["q_minus_qb_v"][0] >= 0.9 * 1.2
+
+
+LUCKY_STATE = pytest.mark.xfail(
+    strict=True,
+    reason="at ss and 125 C the operating point without .ic lands on the intended state of both instances "
+    "(Q - QB = 1.2 V), so the write-time bench prints a figure; the state check cannot tell a lucky state from a set one",
+)
+
+
+@pytest.mark.parametrize(
+    "name, corner, temp",
+    [*((name, "tt", 27) for name in benches.NAMES), pytest.param("write_time", "ss", 125, marks=LUCKY_STATE)],
+)
+def test_each_bench_fails_with_its_state_removed(tmp_path, name, corner, temp):
+    template = without_state(name, tmp_path)
+    deck = write_bench(name, corner, temp, cell=EXTRACTED, folder=tmp_path / name, template=template)
+    try:
+        figures = run_bench(name, deck.parent)
+    except BenchError as error:
+        print(f"{name} without its state: {error}")
+        return
+    print(f"{name} without its state: Q - QB = {figures.get('q_minus_qb_v')}")
+    assert ROW_FIGURES[name] not in figures, f"{name} printed its figure from the metastable point"
+    assert "state lost" in (deck.parent / benches.LOG_FILE).read_text()
+
+
+# ---------------------------------------------------------------- snm post script
+
+
+def write_halves(path, x, qb, q):
+    np.savetxt(path, np.column_stack((x, qb, x, q)))
+
+
+def inverter(x, trip, gain=20.0):
+    return 1.2 / (1.0 + np.exp(gain * (x - trip)))
+
+
+def test_snm_post_reads_both_files(tmp_path):
+    x = np.linspace(0, 1.2, 241)
+    for mode in ("hold", "read"):
+        write_halves(tmp_path / f"snm_{mode}.txt", x, inverter(x, 0.6), inverter(x, 0.6))
+    figures = dict(benches.post_snm(tmp_path))
+    print(figures)
+    assert figures["hold_snm_mv"] == pytest.approx(figures["read_snm_mv"])
+    assert figures["hold_lobe_high_mv"] == pytest.approx(figures["hold_lobe_low_mv"], rel=1e-6)
+
+
+def test_snm_post_fails_without_its_files(tmp_path):
+    with pytest.raises(BenchError, match="snm_hold.txt is missing"):
+        benches.post_snm(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "content, message",
+    [
+        ("0 1.2 0\n0.6 0.6 0.6\n1.2 0 1.2\n", "columns"),
+        ("0 1.2 0 1.2\nnan-ish 0.6 0.6 0.6\n1.2 0 1.2 0\n", "cannot read"),
+        ("", "rows"),
+    ],
+    ids=["three_columns", "garbled", "empty"],
+)
+def test_snm_post_refuses_garbled_files(tmp_path, content, message):
+    (tmp_path / "snm_hold.txt").write_text(content)
+    with pytest.raises(BenchError, match=message):
+        benches.post_snm(tmp_path)
+
+
+def test_snm_post_refuses_a_one_sided_curve(tmp_path):
+    # both halves read high everywhere, so the curves never form a butterfly
+    x = np.linspace(0, 1.2, 121)
+    write_halves(tmp_path / "snm_hold.txt", x, np.full_like(x, 1.2), np.full_like(x, 1.2))
+    with pytest.raises(BenchError):
+        benches.post_snm(tmp_path)
+
+
+# ---------------------------------------------------------------- write time
+
+
+@pytest.mark.parametrize("first, second, worse", [(2511.5, 2996.1, 2996.1), (2996.1, 2511.5, 2996.1)])
+def test_worse_of_two_takes_the_longer_in_both_orders(first, second, worse):
+    assert benches.worse_of_two(first, second) == worse
+
+
+@pytest.mark.parametrize("first, second", [(float("nan"), 100.0), (100.0, float("inf"))])
+def test_worse_of_two_refuses_a_missing_time(first, second):
+    with pytest.raises(BenchError, match="not a number"):
+        benches.worse_of_two(first, second)
+
+
+def pwl_cell(folder, start_0, end_0, start_1, end_1):
+    text = (CASES / "pwl_cell.spice").read_text().format(start_0=start_0, end_0=end_0, start_1=start_1, end_1=end_1)
+    path = Path(folder) / "pwl_cell.spice"
+    path.write_text(text)
+    return path
+
+
+# WL crosses 50% at 110 ps; each node crosses 90% of 1.2 V at start + 0.9 (end - start)
+@pytest.mark.parametrize(
+    "ramps, write_0, write_1",
+    [
+        (("500p", "1500p", "300p", "2300p"), 500 + 900 - 110, 300 + 1800 - 110),
+        (("300p", "2300p", "500p", "1500p"), 300 + 1800 - 110, 500 + 900 - 110),
+    ],
+    ids=["one_slower", "zero_slower"],
+)
+def test_write_time_bench_against_hand_crossings_of_ramps(tmp_path, ramps, write_0, write_1):
+    cell = pwl_cell(tmp_path, *ramps)
+    deck = write_bench("write_time", "tt", 27, cell=cell, folder=tmp_path / "run")
+    figures = run_bench("write_time", deck.parent)
+    print({name: values for name, values in figures.items() if name.startswith("write")})
+    assert figures["write_0_ps"][0] == pytest.approx(write_0, abs=0.01)
+    assert figures["write_1_ps"][0] == pytest.approx(write_1, abs=0.01)
+    assert figures["write_0_numpy_ps"][0] == pytest.approx(write_0, abs=0.01)
+    assert figures["write_1_numpy_ps"][0] == pytest.approx(write_1, abs=0.01)
+    assert figures["write_time_ps"][0] == pytest.approx(max(write_0, write_1), abs=0.01)
+    assert figures["write_time_numpy_ps"][0] == pytest.approx(max(write_0, write_1), abs=0.01)
+    assert figures["write_time_difference_ps"][0] < 0.01
+
+
+def test_numpy_write_times_of_a_hand_waveform():
+    t = np.array([0.0, 100e-12, 120e-12, 1000e-12, 2000e-12])
+    waves = {
+        "time": t,
+        "v(vdd)": np.full(5, 1.2),
+        "v(wl)": np.array([0.0, 0.0, 1.2, 1.2, 1.2]),
+        "v(xdut.qb)": np.array([0.0, 0.0, 0.0, 0.6, 1.2]),
+        "v(xdut_w1.q)": np.array([0.0, 0.0, 0.0, 0.0, 1.2]),
+    }
+    write_0, write_1 = benches.write_times_ps(waves)
+    # QB reaches 1.08 V at 1000 + 1000 (0.48 / 0.6) ps; Q at 1000 + 1000 (1.08 / 1.2) ps
+    assert write_0 == pytest.approx(1800 - 110)
+    assert write_1 == pytest.approx(1900 - 110)
+
+
+def test_numpy_write_time_fails_when_a_node_never_rises():
+    t = np.linspace(0, 1e-9, 11)
+    waves = {"time": t, "v(vdd)": np.full(11, 1.2), "v(wl)": np.linspace(0, 1.2, 11),
+             "v(xdut.qb)": np.zeros(11), "v(xdut_w1.q)": np.linspace(0, 1.2, 11)}
+    with pytest.raises(BenchError, match="never crosses"):
+        benches.write_times_ps(waves)
+
+
+def test_write_time_post_fails_without_its_log_or_raw_file(tmp_path):
+    with pytest.raises(BenchError, match="run.log is missing"):
+        benches.post_write_time(tmp_path)
+    (tmp_path / "run.log").write_text("write_0_ps = 1\nwrite_1_ps = 2\nwrite_time_ps = 2\n")
+    with pytest.raises(BenchError, match="write_time.raw is missing"):
+        benches.post_write_time(tmp_path)
+    (tmp_path / "write_time.raw").write_text("not a raw file\n")
+    with pytest.raises(BenchError, match="cannot read the waveform"):
+        benches.post_write_time(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "log, message",
+    [("write_0_ps = 1\nwrite_1_ps = 2\n", "0 values of write_time_ps"),
+     ("write_0_ps = 1\nwrite_0_ps = 3\nwrite_1_ps = 2\nwrite_time_ps = 2\n", "2 values of write_0_ps")],
+    ids=["missing", "twice"],
+)
+def test_write_time_post_needs_each_measure_once(tmp_path, log, message):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(BenchError, match=message):
+        benches.post_write_time(tmp_path)
+
+
+def fixed_state_cell(folder, difference_v):
+    text = (CASES / "fixed_state_cell.spice").read_text().format(high=1.2, low=1.2 - difference_v)
+    path = Path(folder) / "fixed_state_cell.spice"
+    path.write_text(text)
+    return path
+
+
+# the state check needs Q - QB of at least 0.9 VDD, 1.080 V
+@pytest.mark.parametrize("name", benches.NAMES)
+@pytest.mark.parametrize("difference_v, held", [(1.068, False), (1.092, True)], ids=["0.89_vdd", "0.91_vdd"])
+def test_state_check_just_under_and_just_over_its_limit(tmp_path, name, difference_v, held):
+    deck = write_bench(name, "tt", 27, cell=fixed_state_cell(tmp_path, difference_v), folder=tmp_path / name)
+
+    # the stand-in cell cannot be written or swept, so only the state check's verdict is read
+    try:
+        run_bench(name, deck.parent)
+    except BenchError as error:
+        print(f"{name}: the run after the check ended with: {str(error)[:80]}")
+    log = (deck.parent / benches.LOG_FILE).read_text()
+    printed = benches.read_figures(log)["q_minus_qb_v"][0]
+    print(f"{name}: Q - QB = {printed:.4f} V, state lost: {'state lost' in log}")
+    assert printed == pytest.approx(difference_v, abs=1e-4)
+    assert ("state lost" in log) != held

@@ -1,0 +1,471 @@
+"""Predictions beside the sign-off figures"""
+
+import csv
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sizer import predictions
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "predictions"
+FIXTURE = ROOT / "tests" / "fixtures" / "predictions"
+HEADER = "block,row,figure,corner,temp,predicted,unit,limit,ngspice,note\n"
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+WRITE_LOG = "t_wl                =  1.100000e-10\nwrite_0_ps = 1400\n"
+
+
+def tree(tmp_path, log=WRITE_LOG):
+    # copy the hand-written case and write the write_time run log beside it
+    root = tmp_path / "case"
+    shutil.copytree(CASE, root)
+    if log is not None:
+        folder = root / "signoff" / "rsp14t" / "spec" / "write_time" / "ss_temp_-40"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(log)
+    return root
+
+
+def run(root, capsys, **paths):
+    arguments = {
+        "predictions": root / "predictions.csv",
+        "signoff": root / "signoff",
+        "pending": root / "pending",
+        "misses": root / "misses.toml",
+        "configs": root / "configs",
+        "out": root / "out" / "predictions_vs_ngspice.csv",
+    }
+    arguments.update(paths)
+    argv = [item for name, path in arguments.items() for item in (f"--{name}", str(path))]
+    code = predictions.main(argv)
+    out, err = capsys.readouterr()
+    print(out + err)
+    print(f"exit {code}")
+    return code, out, err
+
+
+def verdicts(root):
+    with (root / "out" / "predictions_vs_ngspice.csv").open() as handle:
+        return {(line["row"], line["figure"], line["corner"], line["temp"]): line for line in csv.DictReader(handle)}
+
+
+def set_read_snm(root, predicted, measured):
+    text = (root / "predictions.csv").read_text().replace("read_snm,snm.read_snm_mv,tt,27,220,", f"read_snm,snm.read_snm_mv,tt,27,{predicted},")
+    (root / "predictions.csv").write_text(text)
+    values = (root / "signoff" / "rsp14t" / "spec" / "values.csv").read_text().replace("read_snm,tt temp=27,200,", f"read_snm,tt temp=27,{measured},")
+    (root / "signoff" / "rsp14t" / "spec" / "values.csv").write_text(values)
+
+
+def test_the_case_agrees(tmp_path, capsys):
+    root = tree(tmp_path)
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    table = verdicts(root)
+    assert {line["verdict"] for line in table.values()} == {"agree"}
+    assert "agree 5, listed miss 0, miss 0, pending 0, no bench yet 0" in out
+    assert out.rstrip().endswith("PASS")
+
+
+@pytest.mark.parametrize("predicted, measured", [(199, 100), (51, 100)], ids=["1.99", "0.51"])
+def test_ratios_inside_a_factor_of_two_agree(tmp_path, capsys, predicted, measured):
+    root = tree(tmp_path)
+    set_read_snm(root, predicted, measured)
+    code, _, _ = run(root, capsys)
+    line = verdicts(root)[("read_snm", "snm.read_snm_mv", "tt", "27")]
+    assert code == 0
+    assert line["verdict"] == "agree"
+    assert float(line["ratio"]) == pytest.approx(predicted / measured)
+
+
+@pytest.mark.parametrize(
+    "predicted, measured", [(201, 100), (49, 100), (200, 100), (50, 100)], ids=["2.01", "0.49", "2.0", "0.5"]
+)
+def test_ratios_at_or_past_a_factor_of_two_miss(tmp_path, capsys, predicted, measured):
+    root = tree(tmp_path)
+    set_read_snm(root, predicted, measured)
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert f"miss: rsp14t read_snm snm.read_snm_mv at tt 27 C: predicted {predicted}, ngspice {measured}" in out
+    assert verdicts(root)[("read_snm", "snm.read_snm_mv", "tt", "27")]["verdict"] == "miss"
+    assert out.rstrip().endswith("FAIL")
+
+
+@pytest.mark.parametrize(
+    "predicted, measured, verdict, code",
+    [(0, 0, "agree", 0), (1, 1, "agree", 0), (0, 1, "miss", 1), (1, 0, "miss", 1)],
+    ids=["0_0", "1_1", "0_1", "1_0"],
+)
+def test_a_flip_figure_is_compared_by_equality(tmp_path, capsys, predicted, measured, verdict, code):
+    root = tree(tmp_path)
+    path = root / "predictions.csv"
+    path.write_text(path.read_text().replace("strike.flip_q,tt,27,0,", f"strike.flip_q,tt,27,{predicted},"))
+    path = root / "signoff" / "rsp14t" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("strike_q,tt temp=27,0,", f"strike_q,tt temp=27,{measured},"))
+    result, _, _ = run(root, capsys)
+    assert result == code
+    assert verdicts(root)[("strike_q", "strike.flip_q", "tt", "27")]["verdict"] == verdict
+
+
+def test_a_flip_figure_that_is_neither_0_nor_1_is_an_error(tmp_path, capsys):
+    root = tree(tmp_path)
+    path = root / "signoff" / "rsp14t" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("strike_q,tt temp=27,0,", "strike_q,tt temp=27,0.5,"))
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "error: rsp14t strike_q strike.flip_q at tt 27 C" in out
+    assert "a 0/1 figure reads predicted 0, ngspice 0.5" in out
+
+
+@pytest.mark.parametrize(
+    "predicted, measured, verdict, code",
+    [(5, 0, "miss", 1), (0, 0, "agree", 0), (0, 5, "miss", 1)],
+    ids=["zero_ngspice", "both_zero", "zero_prediction"],
+)
+def test_a_zero_on_either_side_of_a_continuous_figure(tmp_path, capsys, predicted, measured, verdict, code):
+    root = tree(tmp_path)
+    set_read_snm(root, predicted, measured)
+    result, _, _ = run(root, capsys)
+    assert result == code
+    assert verdicts(root)[("read_snm", "snm.read_snm_mv", "tt", "27")]["verdict"] == verdict
+
+
+@pytest.mark.parametrize(
+    "predicted, measured", [(-220, 200), (220, -200), ("inf", 200), (220, "nan")], ids=["negative_predicted", "negative_ngspice", "inf", "nan"]
+)
+def test_a_negative_or_non_finite_value_is_an_error(tmp_path, capsys, predicted, measured):
+    root = tree(tmp_path)
+    set_read_snm(root, predicted, measured)
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "a negative or non-finite value" in out
+    assert verdicts(root)[("read_snm", "snm.read_snm_mv", "tt", "27")]["verdict"] == "error"
+
+
+def test_units_that_differ_are_an_error(tmp_path, capsys):
+    root = tree(tmp_path)
+    path = root / "signoff" / "rsp14t" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("read_snm,tt temp=27,200,mV,", "read_snm,tt temp=27,0.2,V,"))
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "the unit is 'V' in values.csv and 'mV' in predictions.csv" in out
+
+
+def add_line(root, line):
+    with (root / "predictions.csv").open("a") as handle:
+        handle.write(line + "\n")
+
+
+def test_a_missing_figure_of_a_configured_bench_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,hold_snm,snm.hold_snm_mv,tt,27,460,mV,>= 200,not measured yet,")
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "missing: rsp14t hold_snm snm.hold_snm_mv at tt 27 C" in out
+    assert "missing 1" in out
+
+
+def test_a_missing_figure_of_a_pending_row_is_pending(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,strike_s0,strike.flip_s0,tt,27,0,,<= 0,not measured yet,")
+    add_line(root, "rsp14t,strike_s0,strike.s0_excursion_mv,tt,27,117.4,mV,,not measured yet,")
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    table = verdicts(root)
+    assert table[("strike_s0", "strike.flip_s0", "tt", "27")]["verdict"] == "pending"
+    assert table[("strike_s0", "strike.s0_excursion_mv", "tt", "27")]["verdict"] == "pending"
+    assert "pending 2" in out
+
+
+def test_a_missing_figure_without_a_bench_is_no_bench_yet(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,leakage,leakage.leakage_pa,tt,27,72.75,pA,<= 50 stretch,not measured yet,")
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    assert verdicts(root)[("leakage", "leakage.leakage_pa", "tt", "27")]["verdict"] == "no bench yet"
+    assert "no bench yet 1" in out
+
+
+def test_a_missing_run_folder_of_a_configured_bench_fails(tmp_path, capsys):
+    root = tree(tmp_path, log=None)
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "missing: rsp14t write_time write_time.write_0_ps at ss -40 C" in out
+
+
+def test_a_missing_area_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    path = root / "signoff" / "rsp14t" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if not line.startswith("area,")))
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "missing: rsp14t area rsp14t.area_um2 at layout" in out
+
+
+def test_a_figure_from_the_run_log_is_compared(tmp_path, capsys):
+    root = tree(tmp_path)
+    code, _, _ = run(root, capsys)
+    line = verdicts(root)[("write_time", "write_time.write_0_ps", "ss", "-40")]
+    print(f"write_0_ps: predicted {line['predicted']}, ngspice {line['ngspice']}, ratio {line['ratio']}")
+    assert code == 0
+    assert line["ngspice"] == "1400"
+    assert float(line["ratio"]) == pytest.approx(1500 / 1400, rel=1e-5)
+
+
+def test_a_figure_from_the_post_log_is_compared(tmp_path, capsys):
+    root = tree(tmp_path, log="t_wl = 1.1e-10\n")
+    (root / "signoff" / "rsp14t" / "spec" / "write_time" / "ss_temp_-40" / "post.log").write_text("write_0_ps = 700\n")
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "miss: rsp14t write_time write_time.write_0_ps at ss -40 C: predicted 1500, ngspice 700" in out
+
+
+@pytest.mark.parametrize(
+    "run_log, post_log", [("write_0_ps = 1400\n", "write_0_ps = 1450\n"), ("write_0_ps = 1450\n", "write_0_ps = 1400\n")], ids=["run_first", "post_first"]
+)
+def test_a_figure_printed_twice_with_different_values_fails(tmp_path, capsys, run_log, post_log):
+    root = tree(tmp_path, log=run_log)
+    (root / "signoff" / "rsp14t" / "spec" / "write_time" / "ss_temp_-40" / "post.log").write_text(post_log)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "write_0_ps is printed with different values" in err
+
+
+def test_a_garbled_log_figure_fails(tmp_path, capsys):
+    root = tree(tmp_path, log="write_0_ps = failed\n")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "run.log: line 1 write_0_ps: 'failed' is not a number" in err
+
+
+def test_a_listed_miss_does_not_fail(tmp_path, capsys):
+    root = tree(tmp_path)
+    set_read_snm(root, 500, 200)
+    (root / "misses.toml").write_text(
+        '[[miss]]\nblock = "rsp14t"\nrow = "read_snm"\nfigure = "snm.read_snm_mv"\ncorner = "tt"\ntemp = 27\n'
+        'reason = "predicted 500 mV against 200 mV"\n'
+    )
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    assert "listed miss: rsp14t read_snm snm.read_snm_mv at tt 27 C: predicted 500, ngspice 200, ratio 2.5" in out
+    assert "listed miss 1, miss 0" in out
+
+
+def test_a_listed_miss_that_agrees_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "misses.toml").write_text(
+        '[[miss]]\nblock = "rsp14t"\nrow = "read_snm"\nfigure = "snm.read_snm_mv"\ncorner = "tt"\ntemp = 27\n'
+        'reason = "predicted 500 mV against 200 mV"\n'
+    )
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert "listed but agrees: rsp14t read_snm snm.read_snm_mv at tt 27 C" in out
+    assert "remove it from the list" in out
+
+
+def test_a_listed_miss_of_an_unpredicted_point_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "misses.toml").write_text(
+        '[[miss]]\nblock = "rsp14t"\nrow = "read_snm"\nfigure = "snm.read_snm_mv"\ncorner = "ff"\ntemp = 125\nreason = "none"\n'
+    )
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "the listed miss rsp14t read_snm snm.read_snm_mv ff 125 names no line" in err
+
+
+def test_a_listed_miss_without_a_reason_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "misses.toml").write_text('[[miss]]\nblock = "rsp14t"\nrow = "read_snm"\nfigure = "snm.read_snm_mv"\ncorner = "tt"\ntemp = 27\n')
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "misses.toml: entry 1 has keys" in err
+
+
+ENTRY = '[[miss]]\nblock = "rsp14t"\nrow = "read_snm"\nfigure = "snm.read_snm_mv"\ncorner = "tt"\ntemp = 27\nreason = "wide"\n'
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("[[miss]\n", "misses.toml: "),
+        ("miss = 3\n", "only [[miss]] entries belong here"),
+        ("[limits]\nratio = 3\n", "only [[miss]] entries belong here"),
+        (ENTRY + ENTRY, "entry 2 repeats rsp14t read_snm snm.read_snm_mv tt 27"),
+        (ENTRY.replace('"wide"', '" "'), "entry 1 gives no reason"),
+    ],
+    ids=["syntax", "not_a_table", "other_table", "repeat", "blank_reason"],
+)
+def test_a_garbled_list_of_misses_fails(tmp_path, capsys, text, message):
+    root = tree(tmp_path)
+    (root / "misses.toml").write_text(text)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert message in err
+
+
+def test_a_bench_without_a_name_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "configs" / "rsp14t.toml").write_text('[[bench]]\ndeck = "benches/snm.sp"\n')
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "rsp14t.toml: a [[bench]] entry has no name" in err
+
+
+@pytest.mark.parametrize("measured, verdict, code", [("0", "agree", 0), ("0.05", "miss", 1)], ids=["none_flipped", "some_flipped"])
+def test_a_mismatch_figure_that_is_not_pending_is_compared(tmp_path, capsys, measured, verdict, code):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,strike_mc,strike_mc.flip_weakest#mismatch,tt,27,0,,<= 0.1,not measured yet,nominal devices")
+    with (root / "signoff" / "rsp14t" / "spec" / "values.csv").open("a") as handle:
+        handle.write(f"strike_mc,tt temp=27,{measured},,layout\n")
+    result, _, _ = run(root, capsys)
+    assert result == code
+    assert verdicts(root)[("strike_mc", "strike_mc.flip_weakest#mismatch", "tt", "27")]["verdict"] == verdict
+
+
+def test_a_pending_mismatch_figure_is_pending(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,strike_mc,strike_mc.flip_weakest#mismatch,tt,27,0,,<= 0.1,not measured yet,nominal devices")
+    with (root / "pending").open("a") as handle:
+        handle.write("rsp14t:spec:strike_mc*         the Monte Carlo strike bench is not built yet\n")
+    code, _, _ = run(root, capsys)
+    assert code == 0
+    assert verdicts(root)[("strike_mc", "strike_mc.flip_weakest#mismatch", "tt", "27")]["verdict"] == "pending"
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("block,row,figure\nrsp14t,read_snm,snm.read_snm_mv\n", "the header is 'block,row,figure'"),
+        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,27,220,mV\n", "line 2 has 7 fields, not 10"),
+        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,27,lots,mV,>= 120,not measured yet,\n", "line 2 predicted: 'lots' is not a number"),
+        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,warm,220,mV,>= 120,not measured yet,\n", "temperature 'warm' is not a whole number"),
+        ("", "the file is empty"),
+        (HEADER, "the file has a header and no lines"),
+    ],
+    ids=["header", "fields", "value", "temp", "empty", "header_only"],
+)
+def test_a_garbled_or_empty_predictions_file_fails(tmp_path, capsys, text, message):
+    root = tree(tmp_path)
+    (root / "predictions.csv").write_text(text)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "predictions.csv" in err and message in err
+    assert len(err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (VALUES_HEADER + "read_snm,tt temp=27,high,mV,layout\n", "line 2 value: 'high' is not a number"),
+        (VALUES_HEADER + "read_snm,tt temp=27,200,mV\n", "line 2 has 4 fields, not 5"),
+        ("row,where,value\nread_snm,tt temp=27,200\n", "the header is 'row,where,value'"),
+        (VALUES_HEADER + "read_snm,tt temp=27,200,mV,layout\nread_snm,tt temp=27,210,mV,layout\n", "line 3 repeats row read_snm"),
+        ("", "the file is empty"),
+    ],
+    ids=["value", "fields", "header", "repeat", "empty"],
+)
+def test_a_garbled_values_file_fails(tmp_path, capsys, text, message):
+    root = tree(tmp_path)
+    (root / "signoff" / "rsp14t" / "spec" / "values.csv").write_text(text)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "values.csv" in err and message in err
+
+
+def test_a_missing_values_file_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "signoff" / "rsp14t" / "spec" / "values.csv").unlink()
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "values.csv: missing, yet rsp14t read_snm snm.read_snm_mv at tt 27 C is neither pending nor without a bench" in err
+
+
+def test_a_missing_values_file_is_allowed_while_nothing_can_be_measured(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "predictions.csv").write_text(
+        HEADER
+        + "strongarm,decides,decision.correct,tt,27,1,,>= 1,not measured yet,\n"
+        + "strongarm,decision_time,decision.decision_ps,tt,27,149.2,ps,<= 150 stretch,not measured yet,\n"
+    )
+    (root / "configs" / "strongarm.toml").write_text('name = "strongarm"\n')
+    (root / "pending").write_text("strongarm:spec:decides         the decision bench is not built yet\n")
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    assert "agree 0, listed miss 0, miss 0, pending 1, no bench yet 1" in out
+
+
+@pytest.mark.parametrize("name", ["pending", "misses", "configs"])
+def test_a_missing_input_fails(tmp_path, capsys, name):
+    root = tree(tmp_path)
+    code, _, err = run(root, capsys, **{name: tmp_path / "none"})
+    assert code == 2
+    assert "none" in err and "cannot read" in err
+
+
+def test_a_pending_key_without_a_reason_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "pending").write_text("rsp14t:spec:strike_s0*\n")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "pending: line 1 gives key rsp14t:spec:strike_s0* without a reason" in err
+
+
+def test_a_block_without_a_specification_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "nokit,read_snm,snm.read_snm_mv,tt,27,220,mV,>= 120,not measured yet,")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "block nokit, which has no specification" in err
+
+
+def fixture_tree(tmp_path):
+    # restore the run.log and post.log names, which the repository ignores
+    root = tmp_path / "fixture"
+    shutil.copytree(FIXTURE, root)
+    for path in root.rglob("*.log.txt"):
+        path.rename(path.with_name(path.name.removesuffix(".txt")))
+    (root / "misses.toml").write_text("# no point is listed as a miss\n")
+    return root
+
+
+def test_the_real_run_has_a_figure_for_every_measured_row(tmp_path, capsys):
+    root = fixture_tree(tmp_path)
+    code, out, _ = run(root, capsys)
+    summary = out.rstrip().splitlines()[-1]
+    print(f"summary: {summary}")
+    assert summary.startswith("predictions beside ngspice: agree ")
+    assert code == 0
+
+    table = verdicts(root)
+    measured = [line for line in table.values() if line["row"] in ("hold_snm", "read_snm", "write_margin", "leakage")]
+    measured += [line for line in table.values() if line["row"] == "write_time" and line["figure"] == "write_time.write_time_ps"]
+    measured += [table[("write_time", f"write_time.write_{value}_ps", "ss", "-40")] for value in (0, 1)]
+    print(f"{len(measured)} lines of the measured rows")
+    assert len(measured) == 15 * 4 + 3 + 2
+    for line in measured:
+        assert line["ngspice"] != predictions.NOT_MEASURED, line
+        assert line["verdict"] == "agree", line
+    assert table[("write_time", "write_time.write_0_ps", "ss", "-40")]["ngspice"] == "2511.52"
+
+
+def test_hand_check_of_read_snm_at_ff_125(tmp_path, capsys):
+    root = fixture_tree(tmp_path)
+    run(root, capsys)
+    with (FIXTURE / "predictions.csv").open() as handle:
+        predicted = next(
+            float(line["predicted"]) for line in csv.DictReader(handle) if (line["row"], line["corner"], line["temp"]) == ("read_snm", "ff", "125")
+        )
+    with (FIXTURE / "signoff" / "rsp14t" / "spec" / "values.csv").open() as handle:
+        measured = next(float(line["value"]) for line in csv.DictReader(handle) if (line["row"], line["where"]) == ("read_snm", "ff temp=125"))
+    reported = verdicts(root)[("read_snm", "snm.read_snm_mv", "ff", "125")]["ratio"]
+    print(f"read_snm at ff 125 C: predicted {predicted} mV, ngspice {measured} mV, ratio {predicted / measured:.6g}, reported {reported}")
+    assert reported == f"{predicted / measured:.6g}"
+
+
+def test_make_predictions_runs_the_module():
+    assert shutil.which("make"), "make is not on the PATH"
+    result = subprocess.run(["make", "-n", "predictions"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip().splitlines()[-1].endswith("-m sizer.predictions")

@@ -11,7 +11,7 @@ You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, 
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and prints where they are |
-| `make test` | runs the pytest tests, the placement check, then `signoff run` on every configuration in `signoff/`, whole |
+| `make test` | runs the pytest tests, the placement check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
 
 Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` is newer than the last install. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
 
@@ -27,8 +27,10 @@ Other targets:
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
 | `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (49 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
 | `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 39 s on two cores, `doc/budget.rst` entry 3) |
+| `make benches` | writes the four cell benches into `build/benches/` at one corner (`CORNER=ss TEMP=-40`, default tt and 27 °C) on the extracted cell, for running by hand |
+| `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 
-`make test` runs `make predict` too, so the predictions are made on every CI run. `JOBS` sets the number of worker processes of `make devices` and `make predict` (default 2).
+`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices` and `make predict` (default 2).
 
 ## The RSP-14T cell
 
@@ -75,7 +77,19 @@ A device between the swept sizes takes the log current per square interpolated i
 | leakage | the supply and bitline currents of the stored state with every stack node at rest, plus the gate tunnelling of the devices that are on |
 | comparator offset and decision time | `sizer/strongarm.py`: Pelgrom shares of the input pair and of the latch pairs referred to the input, and the reset, fall and regeneration times of the latch |
 
-`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet" until the benches come. Beside each strike row it writes the continuous figures that the 0/1 row is compared through. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
+`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet". Beside each strike row it writes the continuous figures that the 0/1 row is compared through. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
+
+### Predictions beside ngspice
+
+`make predictions` (`python -m sizer.predictions`) sets every figure of `build/report/predictions.csv` beside the figure of the last sign-off run of its configuration, and writes `build/report/predictions_vs_ngspice.csv` with the ngspice figure, the ratio predicted/ngspice and a verdict. It reads a row's own figure from `build/signoff/BLOCK/spec/values.csv`, and the other figures (such as `write_time.write_0_ps`) from the `name = number` lines of that run's `run.log` and `post.log`. It neither remakes the predictions nor reruns sign-off, so run `make predict` and `signoff run` first. `make test` does so in that order.
+
+A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides figures agree only when both sides are equal. A factor of 2 or more is a miss and fails the command, unless the point is listed in `sizer/prediction_misses.toml` with its figures and a reason. A listed point that agrees again also fails, so that the list cannot go stale. A figure that has not been measured reads `pending` if `signoff/pending` lists its row, or `no bench yet` if its configuration has no such bench. Otherwise a missing figure fails. A missing or garbled input file stops the command with exit code 2 and a one-line message naming the file. The last line counts each verdict and ends in PASS or FAIL.
+
+## Benches
+
+The cell's static and write rows are measured by four ngspice decks under `benches/`: `snm` (hold and read SNM from the butterfly of the two tied halves), `write_trip` (write margin from a bitline sweep), `write_time` (a 0 and a 1 written through bitline drivers with 20 fF, the worse reported) and `leakage` (supply and bitline current in hold). `signoff run signoff/rsp14t.toml` runs them on the extracted cell at every corner and temperature of the locked rows, and the `snm` and `write_time` benches finish in a post script, `python -m sizer.benches post NAME`. Every bench sets the stored state and prints no figure unless Q - QB is at least 0.9 VDD before its stimulus.
+
+To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp -40` (add `--cell build/netlist/rsp14t.spice` for the schematic). The deck, the cell, the corner's library line and the one-thread `.spiceinit` are written into `build/benches/NAME/`, where `ngspice -b deck.sp` runs it again by hand. `doc/benches.rst` describes each bench, its second method and its figures at every corner.
 
 ## Layout
 
@@ -118,3 +132,4 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | P2 drawn on one diffusion with P3 | the placement check (`p2_from_p3`) |
 | the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_off_pmos` and `n3_from_off_pmos`) |
 | the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion) |
+| N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (108.3 mV at ff and 125 °C) |
