@@ -96,3 +96,50 @@ Entry 3: device table, sizing equations and predictions
      - 6 min 28 s
 
 The whole CI run on two cores now uses about a tenth of its 60 minutes. The slowest tests are the 40-sample offset Monte Carlo of the comparator (about 25 s), the critical-charge bisections in ngspice at two wirings (about 7 runs each) and the least-ratio searches of the equations.
+
+Entry 4: cell benches on the extracted cell
+-------------------------------------------
+
+Sign-off now runs the four cell benches on the extracted cell at every point of their rows, and the fault ``n4_wide`` reruns the read SNM row on a widened copy. Each bench runs at five corners and three temperatures. The write-time bench runs at all fifteen points, because the project's row ``write_time_twice`` judges the agreement of its two methods everywhere, although the locked row reads only ss.
+
+The time of one run is that of ``python -m sizer.benches run NAME`` on the extracted cell, pinned to one core with ``taskset``, at its slowest point, and includes starting Python and the post script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ngspice runs
+     - One run
+     - Run time
+   * - ``snm`` (post script)
+     - 15
+     - 1.2 s (tt, 27 °C and ss, -40 °C)
+     - 18 s
+   * - ``write_trip``
+     - 15
+     - 0.8 s (ss, -40 °C)
+     - 12 s
+   * - ``write_time`` (post script)
+     - 15
+     - 7.0 s (ss, -40 °C; 5.5 s at ff, 125 °C)
+     - 105 s
+   * - ``leakage``
+     - 15
+     - 0.25 s
+     - 4 s
+   * - fault ``n4_wide``, read SNM rerun
+     - 15, with a rebuild and an extraction
+     - 1.2 s
+     - 18 s and about 5 s
+
+That is 75 ngspice runs and about 160 CPU-seconds, or 80 s on two cores, and 107 s with a reserve of a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Eight cores
+     - Two cores (``taskset -c 0,1``)
+   * - ``signoff run signoff/rsp14t.toml``, whole
+     - 32.9 s (spec 22 s, faults 10 s before ``n4_wide`` was added)
+     - 1 min 33 s (spec 65 s, faults 27 s)

@@ -54,7 +54,7 @@ First review
      - ngspice starts two OpenMP threads and the second spins, so pooled runs stall (157 s for two runs that take 1.7 s alone).
      - serious
      - The copied ``.spiceinit`` ends with ``set num_threads=1``, and both sign-off configurations set the same line in ``[spice] init``.
-     - ``tests/test_netlist.py`` (the written ``.spiceinit``), ``tests/test_signoff_config.py`` (both configurations), and a thread count of running ngspice processes recorded in ``doc/budget.rst``.
+     - ``tests/test_netlist.py`` (the written ``.spiceinit``), ``tests/test_benches.py::test_writer_empties_the_run_folder_and_sets_one_thread`` (the copy beside each bench), ``tests/test_signoff_config.py`` (both configurations), and a thread count of running ngspice processes recorded in ``doc/budget.rst``.
    * - R9
      - With the inputs near VDD the latch sets most of the comparator's offset. A first cut had 52 mV of sigma and decided a third of its samples wrongly at 50 mV.
      - serious

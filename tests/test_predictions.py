@@ -1,6 +1,7 @@
 """Predictions beside the sign-off figures"""
 
 import csv
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -465,7 +466,10 @@ def test_hand_check_of_read_snm_at_ff_125(tmp_path, capsys):
 
 def test_make_predictions_runs_the_module():
     assert shutil.which("make"), "make is not on the PATH"
-    result = subprocess.run(["make", "-n", "predictions"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    # drop the flags of a make that runs pytest, which would print directory lines around the command
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    result = subprocess.run(["make", "--no-print-directory", "-n", "predictions"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip().splitlines()[-1].endswith("-m sizer.predictions")
