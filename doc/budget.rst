@@ -143,3 +143,11 @@ That is 75 ngspice runs and about 160 CPU-seconds, or 80 s on two cores, and 107
    * - ``signoff run signoff/rsp14t.toml``, whole
      - 32.9 s (spec 22 s, faults 10 s before ``n4_wide`` was added)
      - 1 min 33 s (spec 65 s, faults 27 s)
+   * - pytest, inside the clean-clone CI run below (543 passed, 5 expected failures)
+     - not timed
+     - 244 s
+   * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - not timed
+     - 8 min 50 s
+
+The whole CI run on two cores uses about 15% of its 60 minutes. The benches add about 75 s of sign-off on two cores, within the budget above.
