@@ -166,8 +166,7 @@ def read_raw(path, names):
         raise BenchError(f"{Path(path).name} is missing, so the deck wrote no waveform")
     try:
         raw = RawRead(str(path), traces_to_read=["time", *names], verbose=False)
-        traces = {name: np.abs(raw.get_trace(name).get_wave()) if name == "time" else raw.get_trace(name).get_wave()
-                  for name in ("time", *names)}
+        traces = {name: raw.get_trace(name).get_wave() for name in ("time", *names)}
     except Exception as error:
         raise BenchError(f"{Path(path).name}: cannot read the waveform ({error})") from None
     return {name: np.asarray(wave, dtype=float) for name, wave in traces.items()}

@@ -3,6 +3,8 @@
 import re
 from dataclasses import dataclass
 
+from sizer.parasitics import base_name
+
 # kit devices, each a subcircuit around one PSP instance named N<model>
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
@@ -62,10 +64,6 @@ class Probe:
         # take the partner's current when the model ran with drain and source swapped
         flag = values[self.interchange]
         return self.sign * (values[self.vector] if flag > 0 else values[self.swapped])
-
-
-def base_name(piece):
-    return piece.lower().split("__", 1)[0]
 
 
 def logical_lines(text):

@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from sizer.device_currents import CellNetlistError, base_name, read_cell
+from sizer.device_currents import CellNetlistError, read_cell
+from sizer.parasitics import base_name
 from sizer.topology import STORAGE_NODES
 
 NOISE_PORT = "NOISE"

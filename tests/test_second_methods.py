@@ -9,6 +9,7 @@ import pytest
 from sizer import device_currents, seevinck
 from sizer.benches import run_bench, write_bench
 from sizer.netlist import write_spiceinit
+from sizer.parasitics import base_name
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "build" / "netlist" / "rsp14t.spice"
@@ -81,7 +82,7 @@ def test_extracted_cell_gets_twelve_sources_and_none_on_wl():
     sources = seevinck.noise_sources(text)
     by_net = {}
     for source in sources:
-        net = device_currents.base_name(source.gate)
+        net = base_name(source.gate)
         by_net.setdefault(net, set()).add(source.sign)
     print(f"{len(sources)} sources; signs by net: {by_net}")
     assert len(sources) == 12

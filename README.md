@@ -132,4 +132,4 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | P2 drawn on one diffusion with P3 | the placement check (`p2_from_p3`) |
 | the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_off_pmos` and `n3_from_off_pmos`) |
 | the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion) |
-| N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (108.3 mV at ff and 125 °C) |
+| N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (108.3 mV at ff and 125 °C in the `signoff run signoff/rsp14t.toml` of 23 December 2026) |
