@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -24,6 +25,7 @@ EXTRA_TEMP = -40
 STRONG_TOLERANCE = 0.10
 WEAK_FACTOR = 1.5
 GATE_LEAKAGE_TOLERANCE = 0.25
+ON_GATE_FACTOR = 1.5
 
 # terminal voltages (drain, gate, source, bulk) of the points held to ngspice
 POINTS = {
@@ -70,17 +72,83 @@ def test_committed_table_is_small():
     assert COMMITTED.stat().st_size < 100_000
 
 
+def written_unit(value):
+    # one unit in the last of the six significant digits that the table writes
+    if value == 0:
+        return 0.0
+    return 10.0 ** (math.floor(math.log10(abs(value))) - 5)
+
+
+def differences_past_last_digit(fresh, committed, name=""):
+    # name every value that differs by more than one unit in the last written digit
+    if isinstance(committed, (list, tuple)):
+        if not isinstance(fresh, (list, tuple)) or len(fresh) != len(committed):
+            return [f"{name}: {fresh!r} against {committed!r}"]
+        return [item for i, pair in enumerate(zip(fresh, committed)) for item in differences_past_last_digit(*pair, f"{name}[{i}]")]
+    if not isinstance(fresh, (int, float)) or not math.isfinite(fresh):
+        return [f"{name}: {fresh!r} is not a finite number"]
+    written = float(characterise.format_value(fresh))
+    unit = max(written_unit(written), written_unit(committed))
+    if abs(written - committed) > unit * (1 + 1e-9):
+        return [f"{name}: {characterise.format_value(fresh)} against {committed!r}"]
+    return []
+
+
+def section_differences(fresh, committed):
+    found = []
+    for key in devices.SECTION_KEYS:
+        found += differences_past_last_digit(fresh.get(key), committed[key], key)
+    for key in devices.GEOMETRY_KEYS:
+        found += differences_past_last_digit(fresh["geometry"].get(key), committed["geometry"][key], key)
+    return found
+
+
+@pytest.mark.parametrize(
+    "fresh, committed, differs",
+    [
+        (19.5223, 19.5224, False),
+        (19.5224, 19.5223, False),
+        (19.5222, 19.5224, True),
+        (19.5224, 19.5222, True),
+        (9.99999, 10.0000, False),
+        (10.0001, 9.99999, True),
+        (1.23456e-12, 1.23457e-12, False),
+        (1.23455e-12, 1.23457e-12, True),
+        (0.0, 0.0, False),
+        (1e-30, 0.0, True),
+        (float("nan"), 1.0, True),
+        ([1.0, 2.00001], [1.0, 2.00002], False),
+        ([1.0, 2.00001], [1.0, 2.00003], True),
+        ([1.0], [1.0, 2.0], True),
+        (None, 1.0, True),
+    ],
+)
+def test_last_digit_comparison(fresh, committed, differs):
+    found = differences_past_last_digit(fresh, committed, "value")
+    print(f"{fresh!r} against {committed!r}: {found or 'within one unit'}")
+    assert bool(found) == differs
+
+
 def test_one_section_reruns_to_the_committed_values(tmp_path):
-    # rerun one corner and compare it value for value with the committed table
+    # rerun one corner and compare it with the committed table to one unit in its last written digit;
+    # the last digit of a fit moves with the BLAS kernels of the processor, so it is not held exactly
     print("rerunning nmos tt 27 C")
     write_spiceinit(tmp_path)
-    result = characterise.characterise_section("nmos", "tt", 27, tmp_path)
-    fresh = result["section"]
+    fresh = characterise.characterise_section("nmos", "tt", 27, tmp_path)["section"]
     committed = tomllib.loads(COMMITTED.read_text())["nmos"]["tt"]["27"]
-    for key in devices.SECTION_KEYS:
-        assert fresh[key] == committed[key], key
-    for key in devices.GEOMETRY_KEYS:
-        assert fresh["geometry"][key] == committed["geometry"][key], key
+    assert section_differences(fresh, committed) == []
+
+
+def test_one_section_reruns_exactly_on_one_machine(tmp_path):
+    # two runs on one machine write the same digits
+    runs = []
+    for name in ("first", "second"):
+        folder = tmp_path / name
+        write_spiceinit(folder)
+        print(f"running nmos tt 27 C in {folder}")
+        section = characterise.characterise_section("nmos", "tt", 27, folder)["section"]
+        runs.append({key: repr(section[key]) for key in devices.SECTION_KEYS} | {key: repr(section["geometry"][key]) for key in devices.GEOMETRY_KEYS})
+    assert runs[0] == runs[1]
 
 
 # ---------------------------------------------------------------- loader failures
@@ -163,6 +231,74 @@ def test_short_geometry_list_fails(tmp_path):
         devices.load_table(path)
 
 
+def replace_key(text, header, key, line):
+    # replace one key's line in the section under the header, or drop it when line is None
+    start = text.index(header)
+    at = text.index(f"\n{key} = ", start)
+    end = text.index("\n", at + 1)
+    return text[:at] + ("" if line is None else f"\n{line}") + text[end:]
+
+
+def on_gate_list(last):
+    # a full list of on-state gate currents that ends in the given item
+    count = len(characterise.on_gate_devices())
+    return "on_gate_current_pa_per_um2 = [" + ", ".join(["16.5"] * (count - 1) + [last]) + "]"
+
+
+def test_missing_on_gate_current_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(replace_key(COMMITTED.read_text(), '[pmos.sf."-40"]', "on_gate_current_pa_per_um2", None))
+    with pytest.raises(devices.DeviceTableError, match=r'\[pmos.sf."-40"\]: missing on_gate_current_pa_per_um2'):
+        devices.load_table(path)
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("on_gate_current_pa_per_um2 = [16.5, 20.0]", f"has 2 values, expected {len(characterise.on_gate_devices())}"),
+        ('on_gate_current_pa_per_um2 = "16.5"', "on_gate_current_pa_per_um2 is not a list of numbers"),
+        (on_gate_list('"high"'), "on_gate_current_pa_per_um2 = 'high' is not a number"),
+        (on_gate_list("nan"), "on_gate_current_pa_per_um2 = nan is not a number"),
+        (on_gate_list("true"), "on_gate_current_pa_per_um2 = True is not a number"),
+        (on_gate_list("0.0"), "on_gate_current_pa_per_um2 must be positive"),
+        (on_gate_list("1e-6"), None),
+    ],
+    ids=["short", "text_list", "text_item", "nan", "boolean", "zero", "just_positive"],
+)
+def test_garbled_on_gate_current_fails(tmp_path, line, message):
+    path = tmp_path / "table.toml"
+    path.write_text(replace_key(COMMITTED.read_text(), '[nmos.tt."27"]', "on_gate_current_pa_per_um2", line))
+    print(line)
+    if message is None:
+        assert devices.load_table(path).model("nmos", "tt", 27).on_gate_current_pa_per_um2[-1] == 1e-6
+        return
+    with pytest.raises(devices.DeviceTableError, match=re.escape(message)):
+        devices.load_table(path)
+
+
+@pytest.mark.parametrize(
+    "key, line, message",
+    [
+        ("on_gate_widths_um", None, "[sweep]: missing on_gate_widths_um"),
+        ("on_gate_lengths_um", "on_gate_lengths_um = [1.0, 0.13]", "on_gate_lengths_um must be positive and rising"),
+        ("on_gate_widths_um", "on_gate_widths_um = [0.0, 0.3, 0.5, 1.0]", "on_gate_widths_um must be positive and rising"),
+        ("on_gate_pre_layout", 'on_gate_pre_layout = ["1", 0]', "on_gate_pre_layout = '1' is not a number"),
+        ("on_gate_pre_layout", "on_gate_pre_layout = [1, 0, 0]", "on_gate_pre_layout must hold 1 and 0 once each"),
+    ],
+    ids=["missing", "falling", "zero_width", "text", "three_layouts"],
+)
+def test_garbled_on_gate_sweep_fails(tmp_path, key, line, message):
+    path = tmp_path / "table.toml"
+    path.write_text(replace_key(COMMITTED.read_text(), "[sweep]", key, line))
+    with pytest.raises(devices.DeviceTableError, match=re.escape(message)):
+        devices.load_table(path)
+
+
+def test_on_gate_case_file_fails():
+    with pytest.raises(devices.DeviceTableError, match="on_gate_pre_layout must hold 1 and 0 once each"):
+        devices.load_table(CASES / "on_gate_layout.toml")
+
+
 @pytest.mark.parametrize(
     "kind, corner, temp",
     [("nfet", "tt", 27), ("nmos", "tf", 27), ("nmos", "tt", 0), ("pmos", "ss", 126), ("nmos", "tt", True)],
@@ -220,6 +356,54 @@ def test_junction_and_leakage_scale(table):
     assert long.gate_leakage_a == pytest.approx(100.0 * model.gate_leakage_a_per_um2, rel=1e-12)
     short = model.at(0.5, 0.13)
     assert short.gate_leakage_a == pytest.approx(0.5 * 0.13 * model.gate_leakage_by_length_a_per_um2[0], rel=1e-12)
+
+
+def swept_on_gate_a(model, w_um, l_um, extracted):
+    # the table's figure for a swept size, in A
+    widths, lengths = model.on_gate_widths_um, model.on_gate_lengths_um
+    block = model.on_gate_pre_layout.index(0 if extracted else 1) * len(widths) * len(lengths)
+    index = block + widths.index(w_um) * len(lengths) + lengths.index(l_um)
+    return w_um * l_um * model.on_gate_current_pa_per_um2[index] * 1e-12
+
+
+@pytest.mark.parametrize("extracted", [False, True], ids=["schematic", "extracted"])
+def test_on_gate_current_takes_each_swept_size(table, extracted):
+    for kind in ("nmos", "pmos"):
+        model = table.model(kind, "sf", -40)
+        for w_um in model.on_gate_widths_um:
+            for l_um in model.on_gate_lengths_um:
+                expected = swept_on_gate_a(model, w_um, l_um, extracted)
+                print(f"{kind} {w_um}/{l_um} um: {expected:.4g} A")
+                assert model.at(w_um, l_um).on_gate_current_a(extracted) == pytest.approx(expected, rel=1e-12)
+
+
+def test_on_gate_current_of_the_two_layouts_differs(table):
+    # the pMOS at 0.15/0.13 um loses more than a fifth with the extracted devices' shorter overlap
+    transistor = table.model("pmos", "tt", 27).at(0.15, 0.13)
+    schematic, extracted = transistor.on_gate_current_a(False), transistor.on_gate_current_a(True)
+    print(f"schematic {schematic:.4g} A, extracted {extracted:.4g} A")
+    assert extracted < 0.8 * schematic
+
+
+@pytest.mark.parametrize("extracted", [False, True], ids=["schematic", "extracted"])
+def test_on_gate_current_between_widths_by_hand(table, extracted):
+    # 0.2 um lies halfway between 0.15 and 0.3 um in 1/W
+    model = table.model("nmos", "tt", 27)
+    per_area = [swept_on_gate_a(model, w, 0.13, extracted) / (w * 0.13) for w in (0.15, 0.3)]
+    expected = 0.2 * 0.13 * 0.5 * sum(per_area)
+    assert model.at(0.2, 0.13).on_gate_current_a(extracted) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "w_um, l_um, scaled",
+    [(1.0, 1.0, True), (1.05, 1.0, True), (1.0, 1.05, True), (4.0, 10.0, True), (0.95, 1.0, False), (1.0, 0.95, False)],
+)
+def test_on_gate_current_scales_as_area_past_the_widest_and_longest(table, w_um, l_um, scaled):
+    model = table.model("pmos", "ff", 125)
+    per_area = model.at(w_um, l_um).on_gate_current_a() / (w_um * l_um)
+    corner = swept_on_gate_a(model, 1.0, 1.0, False)
+    print(f"{w_um}/{l_um} um: {per_area:.5g} A/um2, the 1/1 um device {corner:.5g} A/um2")
+    assert (per_area == pytest.approx(corner, rel=1e-12)) == scaled
 
 
 # ---------------------------------------------------------------- shape of the current
@@ -382,6 +566,55 @@ def test_extra_gate_leakage_against_ngspice(table, extra_figures):
     assert transistor.gate_leakage_a == pytest.approx(extra_figures["igate"], rel=GATE_LEAKAGE_TOLERANCE)
 
 
+def extra_on_gate_deck():
+    lines = [
+        f"* on-state gate current of W={EXTRA_W_UM} L={EXTRA_L_UM} um at {EXTRA_CORNER} and {EXTRA_TEMP} C",
+        f".lib cornerMOSlv.lib mos_{EXTRA_CORNER}",
+        f".temp {EXTRA_TEMP}",
+        "vdd vdd 0 1.2",
+    ]
+
+    # feed each gate through its own 0 V source, with drain, source and body at the rail
+    names = []
+    for kind in ("nmos", "pmos"):
+        for layout in (1, 0):
+            name = f"{kind}{layout}"
+            if kind == "nmos":
+                lines += [f"v{name} vdd g{name} 0", f"x{name} 0 g{name} 0 0 {devices.NMOS_MODEL}"]
+            else:
+                lines += [f"v{name} 0 g{name} 0", f"x{name} vdd g{name} vdd vdd {devices.PMOS_MODEL}"]
+            lines[-1] += f" w={EXTRA_W_UM}u l={EXTRA_L_UM}u pre_layout={layout}"
+            names.append(name)
+    lines += [".control", "op"]
+    for name in names:
+        sign = "" if name.startswith("nmos") else "-"
+        lines += [f"let current = {sign}i(v{name})", f"echo on_{name} = $&current"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [f"on_{name}" for name in names]
+
+
+@pytest.fixture(scope="module")
+def extra_on_gate_figures(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    folder = tmp_path_factory.mktemp("extra_on_gate")
+    write_spiceinit(folder)
+    print("running the extra on-state gate currents in ngspice")
+    deck, names = extra_on_gate_deck()
+    return characterise.read_figures(characterise.run_deck(folder, "extra_on_gate", deck), names, "extra_on_gate")
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("extracted", [False, True], ids=["schematic", "extracted"])
+def test_extra_on_gate_current_against_ngspice(table, extra_on_gate_figures, kind, extracted):
+    # a size between the swept widths and lengths, held within a factor of 1.5
+    transistor = table.model(kind, EXTRA_CORNER, EXTRA_TEMP).at(EXTRA_W_UM, EXTRA_L_UM)
+    predicted = transistor.on_gate_current_a(extracted)
+    simulated = extra_on_gate_figures[f"on_{kind}{0 if extracted else 1}"]
+    print(f"{kind} extracted={extracted}: ngspice {simulated:.4g} A, model {predicted:.4g} A, ratio {predicted / simulated:.3f}")
+    assert simulated > 0
+    assert 1 / ON_GATE_FACTOR <= predicted / simulated <= ON_GATE_FACTOR
+
+
 def test_failed_deck_fails(tmp_path):
     write_spiceinit(tmp_path)
     deck = "* deck with a device that has no model\nx1 d g 0 0 no_such_device w=1u l=1u\nvd d 0 1\nvg g 0 1\n.end\n"
@@ -481,6 +714,56 @@ def test_bad_data_file_fails(tmp_path, text, message):
 def test_missing_figure_fails():
     with pytest.raises(characterise.CharacteriseError, match="cgg"):
         characterise.read_figures("id0 = 1e-6\n", ["id0", "cgg"], "deck")
+
+
+def on_gate_output(scale=1.0, last=None):
+    # echoed gate currents of every on-state device, the 1 um wide schematic ones at the sweep's figures
+    figures = {"gate_current0": 1.2e-12, "gate_current1": 1.5e-11}
+    lines = []
+    for i, (layout, w, l) in enumerate(characterise.on_gate_devices()):
+        current = 1e-12 * w * (1 + l)
+        for j, size in enumerate(characterise.GATE_LEAK_SIZES_UM[:2]):
+            if (layout, w, l) == (1, *size):
+                current = figures[f"gate_current{j}"] * scale
+        lines.append(f"on_gate{i} = {current!r}")
+    if last is not None:
+        lines[-1] = f"on_gate{len(lines) - 1} = {last}"
+    return "\n".join(lines), figures
+
+
+def test_on_gate_reader_gives_current_per_um2():
+    output, figures = on_gate_output()
+    per_area = characterise.read_on_gate(output, "on_gate", figures)
+    first = characterise.on_gate_devices()[0]
+    assert len(per_area) == len(characterise.on_gate_devices())
+    assert per_area[0] == pytest.approx(1e-12 * first[1] * (1 + first[2]) / (first[1] * first[2]) * 1e12, rel=1e-12)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.0005, False), (0.9995, False), (1.002, True), (0.998, True)])
+def test_on_gate_reader_holds_the_1_um_devices_to_the_sweep(scale, fails):
+    output, figures = on_gate_output(scale)
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="the sweep's"):
+            characterise.read_on_gate(output, "on_gate", figures)
+    else:
+        characterise.read_on_gate(output, "on_gate", figures)
+
+
+@pytest.mark.parametrize(
+    "last, message",
+    [("-1e-13", "draws"), ("0.0", "draws"), ("abc", "not a number"), ("nan", "not a number")],
+)
+def test_on_gate_reader_refuses_a_bad_current(last, message):
+    output, figures = on_gate_output(last=last)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_on_gate(output, "on_gate", figures)
+
+
+def test_on_gate_reader_refuses_a_missing_current():
+    output, figures = on_gate_output()
+    output = "\n".join(output.splitlines()[:-1])
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        characterise.read_on_gate(output, "on_gate", figures)
 
 
 @pytest.mark.parametrize("value", ["abc", "nan"])

@@ -1,7 +1,10 @@
 """Build rules"""
 
+import re
 import shutil
 import subprocess
+import sys
+from importlib import metadata
 from pathlib import Path
 
 import pytest
@@ -29,9 +32,61 @@ def test_fresh_tree_installs_the_package_first(tmp_path, targets):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     venv = next(i for i, line in enumerate(lines) if line.endswith("-m venv .venv"))
-    install = next(i for i, line in enumerate(lines) if line.endswith("pip install -q -e ."))
+    upgrade = next(i for i, line in enumerate(lines) if line.endswith("--upgrade pip setuptools"))
+    install = next(i for i, line in enumerate(lines) if line.endswith(" -e ."))
     first_python_run = next(i for i, line in enumerate(lines) if "-m sizer." in line)
-    assert venv < install < first_python_run
+    assert venv < upgrade < install < first_python_run
+    assert "-c constraints.txt" in lines[upgrade]
+    assert "-c constraints.txt --build-constraint constraints.txt" in lines[install]
+
+
+def read_constraints(text):
+    pins = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"([A-Za-z0-9][A-Za-z0-9._-]*)==([0-9][0-9A-Za-z.+!-]*)", line.strip())
+        if not match:
+            raise ValueError(f"line {number} is not NAME==VERSION: {line!r}")
+        name = re.sub(r"[-_.]+", "-", match.group(1)).lower()
+        if name in pins:
+            raise ValueError(f"line {number} pins {name} a second time")
+        pins[name] = match.group(2)
+    return pins
+
+
+def unpinned(pins, installed):
+    # name every installed distribution that the constraints leave out or pin at another version
+    return sorted(f"{name} {version} (pinned {pins.get(name, 'nowhere')})" for name, version in installed.items() if pins.get(name) != version)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [("numpy>=2\n", "not NAME==VERSION"), ("numpy==2.4.6\nNumPy==2.4.6\n", "a second time"), ("numpy\n", "not NAME==VERSION")],
+)
+def test_a_loose_or_repeated_pin_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_constraints(text)
+
+
+def test_an_unpinned_or_other_version_is_named():
+    pins = {"numpy": "2.4.6", "scipy": "1.17.1"}
+    assert unpinned(pins, {"numpy": "2.4.6", "scipy": "1.17.1"}) == []
+    assert unpinned(pins, {"numpy": "2.4.7", "scipy": "1.17.1"}) == ["numpy 2.4.7 (pinned 2.4.6)"]
+    assert unpinned(pins, {"numpy": "2.4.6", "gdstk": "1.0.2"}) == ["gdstk 1.0.2 (pinned nowhere)"]
+
+
+def test_every_installed_package_is_pinned():
+    # the environment that runs the tests holds exactly the pinned versions, the project aside
+    pins = read_constraints((ROOT / "constraints.txt").read_text())
+    installed = {}
+    for distribution in metadata.distributions():
+        name = re.sub(r"[-_.]+", "-", distribution.metadata["Name"]).lower()
+        if name != "fourteen-cell-sizer":
+            installed[name] = distribution.version
+    print(f"{len(installed)} distributions in {sys.prefix}, {len(pins)} pins")
+    assert "pip" in installed and "numpy" in installed
+    assert unpinned(pins, installed) == []
 
 
 def test_missing_placement_rule_fails(tmp_path):
