@@ -31,7 +31,7 @@ Device model
 
 The drain current joins weak and strong inversion through the inversion charge of the EKV form, so moderate inversion, where N0 discharges S1 during a write, is fitted as closely as the two ends. The worst subthreshold errors lie near the current floor, where the kit's drain current is mostly junction leakage, and for the pMOS at negative gate drive with body bias, where the kit's drain leakage depends on the drain-to-bulk voltage and the model's does not. ``tests/test_devices.py`` holds one device outside the sweep (0.6/0.2 um at ss and -40 °C) to ngspice within 10% in strong inversion and a factor of 1.5 in subthreshold.
 
-Tunnelling from a drain or a source into the gate is counted only where that terminal stands above the gate (in nMOS sense), and it flows into the gate's node. The gate tunnelling of a device that is on is added to the leakage separately, from the current per um2 at the device's own length.
+Tunnelling from a drain or a source into the gate is counted only where that terminal stands above the gate (in nMOS sense), and it flows into the gate's node. The gate tunnelling of a device that is on is added to the leakage separately. It is interpolated in 1/W and 1/L from the on-state gate current per um2 of 0.15, 0.3, 0.5 and 1 um wide devices at L = 0.13 and 1 um, and scaled as W x L past the widest and longest of them. These devices are swept both as schematic devices and as extracted devices (``pre_layout=0``), whose gate overlap is shorter, and the leakage of a cell built on an extracted netlist takes the extracted figures. ``tests/test_devices.py`` holds a 0.6/0.2 um device at ss and -40 °C to ngspice within a factor of 1.5 in both layouts, and ``tests/test_equations.py`` holds 0.3/0.13 and 0.5/0.25 um nMOS and 0.15/0.13 and 0.3/0.2 um pMOS at tt and 27 °C the same way.
 
 The RSP-14T cell
 ----------------
@@ -67,7 +67,7 @@ The cell's node equations are built from the connection table: the channel curre
      - more than 24 fC
    * - leakage
      - ff, 125 °C
-     - 11.4 nA
+     - 11.3 nA
      - at most 50 pA (stretch)
 
 Write time at ss is 3076, 1977 and 1369 ps writing a 0 and 3577, 2245 and 1501 ps writing a 1, at -40, 27 and 125 °C. Writing a 1 is the slower direction at every temperature, as on the extracted cell. The three phases of the write at -40 °C, writing a 0, are 1027 ps (QB charged through N4 until S1 has fallen by a tenth of VDD), 1083 ps (S1 falling to VDD less the pMOS threshold) and 966 ps (QB pulled up to 90%), and S0 undershoots to -220 mV. Writing a 1, S1 undershoots to -356 mV.
@@ -173,21 +173,129 @@ Each kind of prediction against ngspice
      - 1.72 (outside 1.5, a listed miss)
    * - leakage
      - ss, -40 °C, schematic
-     - 7.1 pA
-     - 5.0 pA
-     - 1.41
+     - 5.07 pA
+     - 5.03 pA
+     - 1.01
    * - leakage
      - tt, 27 °C, schematic
-     - 72.8 pA
+     - 61.5 pA
      - 57.4 pA
-     - 1.27
+     - 1.07
    * - leakage
      - ff, 125 °C, schematic
-     - 11.4 nA
+     - 11.3 nA
      - 10.1 nA
-     - 1.13
+     - 1.12
+   * - leakage
+     - sf, -40 °C, extracted
+     - 11.3 pA
+     - 11.0 pA
+     - 1.03
+   * - gate current of an on 0.15/0.13 um pMOS
+     - sf, -40 °C, extracted
+     - 0.659 pA
+     - 0.659 pA
+     - 1.00
+   * - gate current of an on 0.5/0.13 um nMOS
+     - sf, -40 °C, extracted
+     - 3.82 pA
+     - 3.82 pA
+     - 1.00
+   * - gate current of an on 0.5/0.25 um nMOS
+     - tt, 27 °C, schematic
+     - 50.3 pA
+     - 59.7 pA
+     - 0.84
 
-The node capacitance of QB without wiring (3.737 fF at tt and 27 °C) is held to a hand sum of the seven devices on the node, and the wiring of each storage node to the merged extraction. Ratios are held to hand calculations. The write time is predicted slow by about a fifth in both directions, the critical charge of QB high by about a sixth, and the leakage high by an eighth to two fifths, at the points that were run.
+The node capacitance of QB without wiring (3.737 fF at tt and 27 °C) is held to a hand sum of the seven devices on the node, and the wiring of each storage node to the merged extraction. Ratios are held to hand calculations. The write time is predicted slow by about a fifth in both directions, the critical charge of QB high by about a sixth, and the leakage high by up to a seventh, at the points that were run. The gate current of an on device at a swept size matches ngspice to the four digits that the table keeps, and at the sizes between the swept lengths that were run (0.6/0.2, 0.5/0.25 and 0.3/0.2 um) it lies within a sixth.
+
+Gate tunnelling of the on devices makes up most of the leakage at -40 °C, and a quarter to three quarters of it at 27 °C. The kit's gate-to-channel tunnelling per um2 at L = 0.13 um falls steeply under 1 um of width, so the table carries the on-state gate current of narrow devices, and the extracted devices (``pre_layout=0``) draw less than schematic devices because their gate overlap is shorter. At sf and -40 °C an on 0.15/0.13 um pMOS draws 0.953 pA as a schematic device and 0.659 pA as an extracted device, where W x L times the figure of the 1 um wide device gave 2.77 pA. The 0.5/0.13 um nMOS draws 3.90 and 3.82 pA, where W x L gave 4.77 pA.
+
+The leakage on the extracted cell at the 15 points was run on 23 December 2026 with ``python -m sizer.benches run leakage --corner C --temp T`` on ``build/extracted/rsp14t.spice``, two runs at once with one ngspice thread each. Each ratio is ``equations.leakage`` on the same extracted cell over the ngspice figure. The middle column takes the gate current of an on device as W x L times the figure of the 1 um wide device, as the equations did before the table carried narrow devices. Every point now lies within a factor of 1.5, from 1.03 to 1.14.
+
+.. list-table:: Leakage on the extracted cell, equations with the earlier and the current gate current, over ngspice
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - ngspice
+     - Equations, W x L gate current
+     - Equations, narrow-device gate current
+   * - tt
+     - -40 °C
+     - 17.82 pA
+     - 26.96 pA (1.51)
+     - 18.3 pA (1.03)
+   * - tt
+     - 27 °C
+     - 54.91 pA
+     - 72.75 pA (1.32)
+     - 59.78 pA (1.09)
+   * - tt
+     - 125 °C
+     - 1947 pA
+     - 2234 pA (1.15)
+     - 2214 pA (1.14)
+   * - ss
+     - -40 °C
+     - 4.677 pA
+     - 7.117 pA (1.52)
+     - 4.811 pA (1.03)
+   * - ss
+     - 27 °C
+     - 8.359 pA
+     - 12.17 pA (1.46)
+     - 8.74 pA (1.05)
+   * - ss
+     - 125 °C
+     - 235 pA
+     - 263.8 pA (1.12)
+     - 258.5 pA (1.10)
+   * - ff
+     - -40 °C
+     - 69.89 pA
+     - 105.5 pA (1.51)
+     - 72.39 pA (1.04)
+   * - ff
+     - 27 °C
+     - 336.8 pA
+     - 421.2 pA (1.25)
+     - 371.1 pA (1.10)
+   * - ff
+     - 125 °C
+     - 10070 pA
+     - 11377 pA (1.13)
+     - 11299 pA (1.12)
+   * - sf
+     - -40 °C
+     - 10.96 pA
+     - 21.67 pA (1.98)
+     - 11.32 pA (1.03)
+   * - sf
+     - 27 °C
+     - 29.43 pA
+     - 46.08 pA (1.57)
+     - 30.79 pA (1.05)
+   * - sf
+     - 125 °C
+     - 1142 pA
+     - 1256 pA (1.10)
+     - 1233 pA (1.08)
+   * - fs
+     - -40 °C
+     - 33.19 pA
+     - 45.21 pA (1.36)
+     - 34.12 pA (1.03)
+   * - fs
+     - 27 °C
+     - 123.8 pA
+     - 153.6 pA (1.24)
+     - 136.7 pA (1.10)
+   * - fs
+     - 125 °C
+     - 3934 pA
+     - 4528 pA (1.15)
+     - 4501 pA (1.14)
 
 The StrongARM comparator
 ------------------------

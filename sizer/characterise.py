@@ -47,6 +47,18 @@ JUNCTION_PAIRS = ((0.0, 0.0), (0.34, 2.68), (4.0, 8.0))
 JUNCTION_STEPS = 13
 GATE_LEAK_SIZES_UM = ((1.0, 0.13), (1.0, 1.0), (10.0, 10.0))
 
+# sweep the on-state gate current of schematic (pre_layout=1) and extracted (pre_layout=0) devices apart, because
+# the extracted devices' gate overlap is about a third shorter, which takes 30 % off a 0.15 um pMOS and 2 to 8 %
+# off the nMOS. Two lengths keep the table well under 100 kB, and between them the current per um2 stays within
+# 40 % of the kit at the sizes checked.
+ON_GATE_PRE_LAYOUT = (1, 0)
+ON_GATE_WIDTHS_UM = (0.15, 0.3, 0.5, 1.0)
+ON_GATE_LENGTHS_UM = (0.13, 1.0)
+
+# keep four digits of the gate currents, far finer than the interpolation between sizes, to keep the table small
+ON_GATE_DIGITS = 4
+ON_GATE_AGREEMENT = 1e-3
+
 MISMATCH_INSTANCES = 200
 MISMATCH_SIZES_UM = ((0.15, 0.13), (1.0, 1.0), (4.0, 4.0))
 MISMATCH_FIT_SIZES = (0, 2)
@@ -161,6 +173,10 @@ def geometries():
     return [(w, l) for w in WIDTHS_UM for l in LENGTHS_UM]
 
 
+def on_gate_devices():
+    return [(layout, w, l) for layout in ON_GATE_PRE_LAYOUT for w in ON_GATE_WIDTHS_UM for l in ON_GATE_LENGTHS_UM]
+
+
 # ---------------------------------------------------------------- sweep deck
 
 def sweep_deck(kind, corner, temp, name):
@@ -238,6 +254,55 @@ def sweep_deck(kind, corner, temp, name):
                 lines += [f"let c = imag(i(vcg{j}))/{omega!r}", f"echo cg{j} = $&c"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def on_gate_deck(kind, corner, temp):
+    model = devices.NMOS_MODEL if kind == "nmos" else devices.PMOS_MODEL
+    lines = [
+        f"* {model} on-state gate current at {corner} and {temp} C",
+        f".lib cornerMOSlv.lib mos_{corner}",
+        f".temp {temp}",
+        "",
+    ]
+
+    # hold every gate on with drain, source and body at the rail, as an on device of the cell stands
+    on_gate, rail = (VDD, "0") if kind == "nmos" else (0.0, "rail")
+    if kind == "pmos":
+        lines.append(f"vrail rail 0 {VDD}")
+    lines.append(f"von on 0 {on_gate}")
+    for i, (layout, w, l) in enumerate(on_gate_devices()):
+        lines += [
+            f"von{i} on on{i} 0",
+            f"xon{i} {rail} on{i} {rail} {rail} {model} w={um(w)} l={um(l)} pre_layout={layout}",
+        ]
+
+    # report the current into an nMOS gate and out of a pMOS gate, so that both read positive
+    sign = "" if kind == "nmos" else "-"
+    lines += ["", ".control", "option numdgt=8", "op"]
+    for i in range(len(on_gate_devices())):
+        lines += [f"let ion = {sign}i(von{i})", f"echo on_gate{i} = $&ion"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_on_gate(output, name, figures):
+    """On-state gate current per um2, in pA, in the order of on_gate_devices()."""
+    currents = read_figures(output, [f"on_gate{i}" for i in range(len(on_gate_devices()))], name)
+    per_area = []
+    for i, (layout, w, l) in enumerate(on_gate_devices()):
+        current = currents[f"on_gate{i}"]
+        if current <= 0:
+            raise CharacteriseError(f"{name}: the on gate of {w}/{l} um, pre_layout={layout}, draws {current!r} A")
+        per_area.append(current / (w * l) * 1e12)
+
+    # hold the 1 um wide schematic devices to the sweep's gate-leakage devices, which stand at the same bias
+    for j, (w, l) in enumerate(GATE_LEAK_SIZES_UM):
+        if (1, w, l) in on_gate_devices():
+            on = currents[f"on_gate{on_gate_devices().index((1, w, l))}"]
+            swept = figures[f"gate_current{j}"]
+            if abs(on - swept) > ON_GATE_AGREEMENT * swept:
+                raise CharacteriseError(f"{name}: the on gate of {w}/{l} um draws {on!r} A, the sweep's {swept!r} A")
+    return per_area
 
 
 def read_sweep(folder, name, output):
@@ -412,6 +477,8 @@ def characterise_section(kind, corner, temp, folder=None):
     name = f"sweep_{kind}_{corner}_{temp}"
     output = run_deck(folder, name, sweep_deck(kind, corner, temp, name))
     vgs, drain, channel, figures = read_sweep(folder, name, output)
+    on_name = f"on_gate_{kind}_{corner}_{temp}"
+    on_gate = read_on_gate(run_deck(folder, on_name, on_gate_deck(kind, corner, temp)), on_name, figures)
     gate, vds, vsb = sweep_grid(vgs)
     thermal_v = devices.thermal_voltage(temp)
 
@@ -442,6 +509,7 @@ def characterise_section(kind, corner, temp, folder=None):
     section["edge_leakage_a_per_um"], section["edge_leakage_v"] = fit_edge_leakage(vgs, drain, channel)
     section = {key: round_figure(value) for key, value in section.items()}
     section["gate_leakage_by_length_a_per_um2"] = [round_figure(value) for value in by_length]
+    section["on_gate_current_pa_per_um2"] = [round_figure(value, ON_GATE_DIGITS) for value in on_gate]
     section["geometry"] = {key: [round_figure(value) for value in values] for key, values in geometry.items()}
 
     # judge the rounded model against the sweep it came from
@@ -450,6 +518,9 @@ def characterise_section(kind, corner, temp, folder=None):
         "lengths_um": list(LENGTHS_UM),
         "body_phi_v": BODY_PHI_V,
         "gate_leakage_lengths_um": [l for _, l in GATE_LEAK_SIZES_UM],
+        "on_gate_pre_layout": list(ON_GATE_PRE_LAYOUT),
+        "on_gate_widths_um": list(ON_GATE_WIDTHS_UM),
+        "on_gate_lengths_um": list(ON_GATE_LENGTHS_UM),
     }
     model = devices.DeviceModel(kind, corner, temp, section, sweep)
     errors = section_errors(model, vgs, drain)
@@ -594,6 +665,10 @@ def table_text(sections, pelgroms, mismatch):
         f"capacitance_frequency_hz = {format_value(CAPACITANCE_FREQUENCY_HZ)}",
         f"gate_leakage_widths_um = {format_list(w for w, _ in GATE_LEAK_SIZES_UM)}",
         f"gate_leakage_lengths_um = {format_list(l for _, l in GATE_LEAK_SIZES_UM)}",
+        "# on-state gate currents run over pre_layout, then widths, then lengths within each width",
+        f"on_gate_pre_layout = [{', '.join(str(layout) for layout in ON_GATE_PRE_LAYOUT)}]",
+        f"on_gate_widths_um = {format_list(ON_GATE_WIDTHS_UM)}",
+        f"on_gate_lengths_um = {format_list(ON_GATE_LENGTHS_UM)}",
         "",
     ]
 
@@ -626,6 +701,7 @@ def table_text(sections, pelgroms, mismatch):
                 lines.append(f'[{kind}.{corner}."{temp}"]')
                 lines += [f"{key} = {format_value(section[key])}" for key in devices.SECTION_KEYS]
                 lines.append(f"gate_leakage_by_length_a_per_um2 = {format_list(section['gate_leakage_by_length_a_per_um2'])}")
+                lines.append(f"on_gate_current_pa_per_um2 = {format_list(section['on_gate_current_pa_per_um2'])}")
                 lines.append(f'[{kind}.{corner}."{temp}".geometry]')
                 lines += [f"{key} = {format_list(section['geometry'][key])}" for key in devices.GEOMETRY_KEYS]
                 lines.append("")

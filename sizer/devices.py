@@ -71,7 +71,15 @@ SECTION_KEYS = (
     "edge_leakage_a_per_um",
     "edge_leakage_v",
 )
-SWEEP_KEYS = ("widths_um", "lengths_um", "body_phi_v", "gate_leakage_lengths_um")
+SWEEP_KEYS = (
+    "widths_um",
+    "lengths_um",
+    "body_phi_v",
+    "gate_leakage_lengths_um",
+    "on_gate_pre_layout",
+    "on_gate_widths_um",
+    "on_gate_lengths_um",
+)
 PELGROM_KEYS = ("a_vt_mv_um", "a_beta_pct_um", "vt_floor_mv", "beta_floor_pct")
 
 
@@ -172,6 +180,10 @@ class DeviceModel:
             setattr(self, key, section[key])
         self.gate_leakage_by_length_a_per_um2 = tuple(section["gate_leakage_by_length_a_per_um2"])
         self.gate_leakage_lengths_um = tuple(sweep["gate_leakage_lengths_um"])
+        self.on_gate_current_pa_per_um2 = tuple(section["on_gate_current_pa_per_um2"])
+        self.on_gate_pre_layout = tuple(int(layout) for layout in sweep["on_gate_pre_layout"])
+        self.on_gate_widths_um = tuple(sweep["on_gate_widths_um"])
+        self.on_gate_lengths_um = tuple(sweep["on_gate_lengths_um"])
         self.widths_um = tuple(sweep["widths_um"])
         self.lengths_um = tuple(sweep["lengths_um"])
         self.phi = sweep["body_phi_v"]
@@ -226,6 +238,26 @@ class Transistor:
         inverse = [1 / l for l in reversed(model.gate_leakage_lengths_um)]
         per_area = list(reversed(model.gate_leakage_by_length_a_per_um2))
         self.gate_leakage_a = w_um * l_um * float(np.interp(1 / l_um, inverse, per_area))
+        self._on_gate_current_a = {layout: self._on_gate_current(layout) for layout in model.on_gate_pre_layout}
+
+    def _on_gate_current(self, layout):
+        # weigh the swept sizes bilinearly in 1/W and 1/L on current per um2, and scale as W x L past the widest
+        # and longest, because the kit's tunnelling per um2 at L = 0.13 um falls steeply under 1 um of width
+        model = self.model
+        widths, lengths = model.on_gate_widths_um, model.on_gate_lengths_um
+        count_w, count_l = len(widths), len(lengths)
+        block = model.on_gate_pre_layout.index(layout) * count_w * count_l
+        per_area = 0.0
+        for index_w, weight_w in _bracket([1 / w for w in reversed(widths)], 1 / self.w_um):
+            for index_l, weight_l in _bracket([1 / l for l in reversed(lengths)], 1 / self.l_um):
+                row = count_w - 1 - index_w
+                column = count_l - 1 - index_l
+                per_area += weight_w * weight_l * model.on_gate_current_pa_per_um2[block + row * count_l + column]
+        return self.w_um * self.l_um * per_area * 1e-12
+
+    def on_gate_current_a(self, extracted=False):
+        """Gate tunnelling of the device held on with drain, source and body at the rail, in A."""
+        return self._on_gate_current_a[0 if extracted else 1]
 
     def __repr__(self):
         return f"Transistor({self.model.kind}, {self.model.corner}, {self.model.temp} C, W={self.w_um} L={self.l_um})"
@@ -378,11 +410,16 @@ def load_table(path=TABLE_PATH):
         ),
         "body_phi_v": _number(path, "[sweep]", "body_phi_v", sweep_table["body_phi_v"]),
     }
-    for key in ("widths_um", "lengths_um", "gate_leakage_lengths_um"):
+    for key in ("on_gate_pre_layout", "on_gate_widths_um", "on_gate_lengths_um"):
+        sweep[key] = _numbers(path, "[sweep]", key, sweep_table[key])
+    for key in ("widths_um", "lengths_um", "gate_leakage_lengths_um", "on_gate_widths_um", "on_gate_lengths_um"):
         values = sweep[key]
         if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
             raise DeviceTableError(f"{path}: [sweep]: {key} must be positive and rising")
+    if sorted(sweep["on_gate_pre_layout"]) != [0.0, 1.0]:
+        raise DeviceTableError(f"{path}: [sweep]: on_gate_pre_layout must hold 1 and 0 once each")
     geometries = len(sweep["widths_um"]) * len(sweep["lengths_um"])
+    on_gate_devices = len(sweep["on_gate_pre_layout"]) * len(sweep["on_gate_widths_um"]) * len(sweep["on_gate_lengths_um"])
 
     # read every kind, corner and temperature
     sections = {}
@@ -403,6 +440,13 @@ def load_table(path=TABLE_PATH):
                     section_table["gate_leakage_by_length_a_per_um2"],
                     len(sweep["gate_leakage_lengths_um"]),
                 )
+                if "on_gate_current_pa_per_um2" not in section_table:
+                    raise DeviceTableError(f"{path}: {where}: missing on_gate_current_pa_per_um2")
+                section["on_gate_current_pa_per_um2"] = _numbers(
+                    path, where, "on_gate_current_pa_per_um2", section_table["on_gate_current_pa_per_um2"], on_gate_devices
+                )
+                if min(section["on_gate_current_pa_per_um2"]) <= 0:
+                    raise DeviceTableError(f"{path}: {where}: on_gate_current_pa_per_um2 must be positive")
                 geometry_table = _table(path, where[:-1] + ".geometry]", section_table, "geometry")
                 missing = [key for key in GEOMETRY_KEYS if key not in geometry_table]
                 if missing:

@@ -756,12 +756,14 @@ def leakage(cell, stored=1):
     into = cell.node_currents(volts)
     supplies = {name: -into[name] for name in ("VDD", "BL", "BLB")}
 
-    # count gate tunnelling of the devices that are on
+    # count gate tunnelling of the devices that are on, as extracted devices (pre_layout=0) on an extracted
+    # cell, because their shorter gate overlap draws up to a third less than a schematic device's
+    extracted = cell.extracted is not None
     gate = 0.0
     for kind, drain, gate_node, source, transistor, _ in cell.devices.values():
         overdrive = volts[gate_node] - volts[source] if kind == "nmos" else volts[source] - volts[gate_node]
         if overdrive > VDD / 2:
-            gate += transistor.gate_leakage_a
+            gate += transistor.on_gate_current_a(extracted)
     channel = sum(supplies.values())
 
     # compare one off pull-up stack with its lower device alone

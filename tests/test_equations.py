@@ -324,6 +324,106 @@ def test_leakage_against_the_ngspice_operating_point(tmp_path, corner, temp):
     assert within(predicted.total_pa, figures["leakage_pa"])
 
 
+def test_leakage_at_sf_and_minus_40_against_the_extracted_cell(tmp_path):
+    figures = run_deck(tmp_path, "leakage.sp", ("leakage_pa", "q_minus_qb"), files=[(EXTRACTED, "rsp14t.spice")], corner="sf", temp=-40)
+    assert figures["q_minus_qb"] >= 0.9 * 1.2
+    predicted = equations.leakage(extracted_cell("sf", -40))
+    print(f"channel {predicted.channel_pa:.2f} pA, gate {predicted.gate_pa:.2f} pA")
+    assert within(predicted.total_pa, figures["leakage_pa"])
+
+
+# one device of each kind on and off in the stored 1, with the terminal voltages of the deck
+GATE_DEVICES = {
+    "on_nmos": ("N1", {"QB": 0.0, "Q": 1.2, "VSS": 0.0}),
+    "on_pmos": ("P6", {"a6": 1.2, "S0": 0.0, "VDD": 1.2}),
+    "off_nmos": ("N2", {"Q": 1.2, "QB": 0.0, "VSS": 0.0}),
+    "off_pmos": ("P2", {"QB": 0.0, "Q": 1.2}),
+}
+GATE_LAYOUTS = {"schematic": 1, "extracted": 0}
+OVERLAP_MISS = (
+    "extracted devices (pre_layout=0) have a shorter gate overlap, and the model's drain-to-gate "
+    "tunnelling, fitted on schematic devices, is 2.2 times ngspice for the off pMOS"
+)
+GATE_MISSES = {("off_pmos", "extracted"): OVERLAP_MISS}
+GATE_CASES = [
+    pytest.param(device, layout, id=f"{device}_{layout}", marks=[pytest.mark.xfail(strict=False, reason=GATE_MISSES[device, layout])]
+                 if (device, layout) in GATE_MISSES else [])
+    for device in GATE_DEVICES for layout in GATE_LAYOUTS
+]
+
+
+@pytest.fixture(scope="module")
+def cold_sf_cell():
+    return extracted_cell("sf", -40)
+
+
+@pytest.fixture(scope="module")
+def gate_currents(tmp_path_factory, cold_sf_cell):
+    # run the four devices once for each layout, with the stack node a3 where the equations hold it
+    a3 = round(cold_sf_cell.stored_state(1)["a3"], 4)
+    sizes = {}
+    for device, (name, _) in GATE_DEVICES.items():
+        sizes[f"{name.lower()}_w"] = SIZING.devices[name].w_um
+        sizes[f"{name.lower()}_l"] = SIZING.devices[name].l_um
+    names = tuple(f"{device}_pa" for device in GATE_DEVICES)
+    figures = {}
+    for layout, flag in GATE_LAYOUTS.items():
+        folder = tmp_path_factory.mktemp(f"gate_{layout}")
+        figures[layout] = run_deck(folder, "gate_current.sp", names, corner="sf", temp=-40, a3=a3, pre_layout=flag, **sizes)
+    return a3, figures
+
+
+def model_gate_current_pa(cell, name, volts, extracted):
+    # current into the gate terminal, with the sign of the deck's 0 V source
+    kind, drain, gate, source, transistor, _ = cell.devices[name]
+    overdrive = volts[gate] - volts[source] if kind == "nmos" else volts[source] - volts[gate]
+    channel = transistor.on_gate_current_a(extracted) if overdrive > equations.VDD / 2 else 0.0
+    into = channel if kind == "nmos" else -channel
+    for terminal in (drain, source):
+        into -= transistor.edge_current(volts[terminal], volts[gate])
+    return 1e12 * into
+
+
+@pytest.mark.parametrize("device, layout", GATE_CASES)
+def test_gate_current_of_one_device_at_sf_and_minus_40(cold_sf_cell, gate_currents, device, layout):
+    a3, figures = gate_currents
+    name, volts = GATE_DEVICES[device]
+    volts = dict(volts, a3=a3)
+    predicted = model_gate_current_pa(cold_sf_cell, name, volts, layout == "extracted")
+    measured = figures[layout][f"{device}_pa"]
+    print(f"{name} {layout}: ", end="")
+    assert within(predicted, measured)
+
+
+# on devices at sizes of the cell and, between the swept sizes, of its variants
+NARROW_SIZES = {
+    "cell": {"n1_w": 0.3, "n1_l": 0.13, "p6_w": 0.15, "p6_l": 0.13},
+    "variant": {"n1_w": 0.5, "n1_l": 0.25, "p6_w": 0.3, "p6_l": 0.2},
+}
+
+
+@pytest.mark.parametrize("layout", GATE_LAYOUTS)
+@pytest.mark.parametrize("size", NARROW_SIZES)
+def test_on_gate_current_of_narrow_devices_at_tt_and_27(tmp_path, size, layout):
+    # read only the on devices, so the off pMOS's source a3 may sit at VDD
+    sizes = dict(NARROW_SIZES[size])
+    for name in ("N2", "P2"):
+        sizes[f"{name.lower()}_w"] = SIZING.devices[name].w_um
+        sizes[f"{name.lower()}_l"] = SIZING.devices[name].l_um
+    figures = run_deck(tmp_path, "gate_current.sp", ("on_nmos_pa", "on_pmos_pa"), corner="tt", temp=27, a3=1.2, pre_layout=GATE_LAYOUTS[layout], **sizes)
+
+    # take the current into the nMOS gate and out of the pMOS gate, as the deck's sources see them
+    extracted = layout == "extracted"
+    table = devices.default_table()
+    nmos = 1e12 * table.model("nmos", "tt", 27).at(sizes["n1_w"], sizes["n1_l"]).on_gate_current_a(extracted)
+    pmos = -1e12 * table.model("pmos", "tt", 27).at(sizes["p6_w"], sizes["p6_l"]).on_gate_current_a(extracted)
+    print(f"nMOS {sizes['n1_w']}/{sizes['n1_l']} um: ", end="")
+    nmos_close = within(nmos, figures["on_nmos_pa"])
+    print(f"pMOS {sizes['p6_w']}/{sizes['p6_l']} um: ", end="")
+    pmos_close = within(pmos, figures["on_pmos_pa"])
+    assert nmos_close and pmos_close
+
+
 # ---------------------------------------------------------------- refusals
 
 

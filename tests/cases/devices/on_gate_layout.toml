@@ -1,0 +1,11 @@
+# device table whose on-state gate sweep names pre_layout 1 twice and 0 never
+kit = "ihp-sg13g2"
+
+[sweep]
+widths_um = [0.15, 1.0]
+lengths_um = [0.13, 1.0]
+body_phi_v = 0.8
+gate_leakage_lengths_um = [0.13, 10.0]
+on_gate_pre_layout = [1, 1]
+on_gate_widths_um = [0.15, 1.0]
+on_gate_lengths_um = [0.13, 1.0]
