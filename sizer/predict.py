@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import hashlib
 import math
 import sys
 import tomllib
@@ -9,6 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from sizer import devices, equations
+from sizer.netlist import netlist_lines
 from sizer.parasitics import ExtractionError, read_extracted
 from sizer.sizing import SizingError, load_sizing
 from sizer.strongarm import StrongArmError
@@ -21,7 +23,13 @@ LIMITS = {
 NOT_MEASURED = "not measured yet"
 # a row with samples reads its figure over mismatch
 MISMATCH = "#mismatch"
-COLUMNS = ("block", "row", "figure", "corner", "temp", "predicted", "unit", "limit", "ngspice", "note")
+COLUMNS = (
+    "block", "row", "figure", "corner", "temp", "predicted", "unit", "limit", "ngspice", "note",
+    "netlist", "netlist_sha256", "extracted", "extracted_sha256",
+)
+# the source columns of a block whose prediction read no netlist
+NO_NETLIST = "none"
+NO_SOURCES = (NO_NETLIST, "", NO_NETLIST, "")
 
 
 class PredictionError(RuntimeError):
@@ -172,6 +180,63 @@ def comparator_point(job):
     return corner, temp, figures, notes, {}
 
 
+def sha256(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise PredictionError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def check_netlist(sizing_path, netlist_path):
+    # write the schematic from the sizing in memory and compare it with the file
+    try:
+        data = Path(netlist_path).read_bytes()
+    except OSError as error:
+        raise PredictionError(f"{netlist_path}: cannot read ({error.strerror})") from None
+    try:
+        expected = netlist_lines(load_sizing(sizing_path))
+    except ValueError as error:
+        raise PredictionError(f"{sizing_path}: cannot write its netlist ({error})") from None
+    written = data.decode(errors="replace").split("\n")
+    if written != expected + [""]:
+        last = min(len(written), len(expected) + 1) + 1
+        number = next((n for n, (a, b) in enumerate(zip(written, expected + [""]), start=1) if a != b), last)
+        found = written[number - 1] if number <= len(written) else "(end of file)"
+        raise PredictionError(
+            f"{netlist_path}: not the netlist of {sizing_path}: line {number} reads '{found.strip()}'; "
+            f"write it with python -m sizer.netlist --sizing {sizing_path} --out {netlist_path}"
+        )
+    return hashlib.sha256(data).hexdigest()
+
+
+def check_extracted(extracted_path, sources):
+    # refuse an extraction older than a view it is made from, as make would remake it
+    try:
+        extracted_time = Path(extracted_path).stat().st_mtime_ns
+    except OSError as error:
+        raise PredictionError(f"{extracted_path}: cannot read ({error.strerror})") from None
+    for source in sources:
+        try:
+            source_time = Path(source).stat().st_mtime_ns
+        except OSError as error:
+            raise PredictionError(f"{source}: cannot read ({error.strerror}), so the age of {extracted_path} cannot be checked") from None
+        if extracted_time < source_time:
+            raise PredictionError(f"{extracted_path} is older than {source}, so it may be the wiring of another sizing; extract the cell again")
+    return sha256(extracted_path)
+
+
+def cell_sources(cell_sizing, netlist_path, extracted_path, gds_path):
+    # name and hash the views that the cell's predictions read
+    netlist_sha = check_netlist(cell_sizing, netlist_path) if netlist_path else ""
+    extracted_sha = ""
+    if extracted_path:
+        extracted_sha = check_extracted(extracted_path, [path for path in (netlist_path, gds_path) if path])
+    return (
+        str(netlist_path) if netlist_path else NO_NETLIST, netlist_sha,
+        str(extracted_path) if extracted_path else NO_NETLIST, extracted_sha,
+    )
+
+
 def layout_area(sizing_path):
     from sizer.layout.rsp14t import build
 
@@ -179,8 +244,11 @@ def layout_area(sizing_path):
     return (x1 - x0) * (y1 - y0)
 
 
-def predict(cell_sizing, comparator_sizing, extracted_path, jobs):
+def predict(cell_sizing, comparator_sizing, extracted_path, jobs, netlist_path=None, gds_path=None):
     points = read_rows("rsp14t", LIMITS["rsp14t"]) + read_rows("strongarm", LIMITS["strongarm"])
+
+    # check the cell's views before the long run, and record none for the comparator, which has no netlist yet
+    sources = {"rsp14t": cell_sources(cell_sizing, netlist_path, extracted_path, gds_path), "strongarm": NO_SOURCES}
 
     # gather the kinds of figure needed at each corner and temperature
     cell_jobs, comparator_jobs = {}, {}
@@ -222,16 +290,20 @@ def predict(cell_sizing, comparator_sizing, extracted_path, jobs):
     for block, row, corner, temp in points:
         figure = row["figure"]
         if corner is None:
-            lines.append((block, row["name"], figure, "", "", area, row.get("unit", ""), _limit_text(row), NOT_MEASURED, "bounding box of the generated layout"))
+            lines.append((block, row["name"], figure, "", "", area, row.get("unit", ""), _limit_text(row), NOT_MEASURED, "bounding box of the generated layout") + sources[block])
             continue
         figures, notes = results[(corner, temp)]
         key = figure + MISMATCH if "samples" in row else figure
         if key not in figures:
             raise PredictionError(f"no prediction of {figure} for row {row['name']} at {corner} {temp} C")
-        lines.append((block, row["name"], figure, corner, temp, figures[key], row.get("unit", ""), _limit_text(row), NOT_MEASURED, notes.get(key, "")))
+        lines.append((block, row["name"], figure, corner, temp, figures[key], row.get("unit", ""), _limit_text(row), NOT_MEASURED, notes.get(key, "")) + sources[block])
         for extra in EXTRAS.get(row["name"], ()):
             unit = UNITS[extra.rsplit("_", 1)[-1]]
-            lines.append((block, row["name"], extra, corner, temp, figures[extra], unit, "", NOT_MEASURED, notes.get(extra, "")))
+            lines.append((block, row["name"], extra, corner, temp, figures[extra], unit, "", NOT_MEASURED, notes.get(extra, "")) + sources[block])
+
+    # refuse views that changed while the workers read them
+    if sources["rsp14t"] != cell_sources(cell_sizing, netlist_path, extracted_path, gds_path):
+        raise PredictionError("the netlist or the extracted netlist of the cell changed while the predictions ran")
     return lines, extras
 
 
@@ -251,7 +323,7 @@ def write_csv(lines, path):
 
 def print_table(lines):
     print(f"{'row':<16} {'figure':<44} {'corner':<6} {'temp':>5} {'predicted':>11} {'unit':<4} {'limit':<16} ngspice")
-    for block, row, figure, corner, temp, value, unit, limit, measured, note in lines:
+    for block, row, figure, corner, temp, value, unit, limit, measured, *_ in lines:
         text = f"{value:.4g}" if isinstance(value, float) else str(value)
         print(f"{row:<16} {figure:<44} {corner:<6} {str(temp):>5} {text:>11} {unit:<4} {limit:<16} {measured}")
 
@@ -309,16 +381,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizer.predict", description="Predict every specification row from the sizings.")
     parser.add_argument("--sizing", default="sizing/rsp14t.toml")
     parser.add_argument("--comparator", default="sizing/strongarm.toml")
+    parser.add_argument("--netlist", default="build/netlist/rsp14t.spice", help="schematic netlist written from the sizing; 'none' records none")
+    parser.add_argument("--gds", default="build/gds/rsp14t.gds", help="layout that the extracted netlist must not be older than")
     parser.add_argument("--extracted", default="build/extracted/rsp14t.spice", help="extracted netlist of the current layout; 'none' leaves the wiring out")
     parser.add_argument("--out", default="build/report/predictions.csv")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    extracted = None if args.extracted == "none" else args.extracted
+    extracted = None if args.extracted == NO_NETLIST else args.extracted
+    netlist = None if args.netlist == NO_NETLIST else args.netlist
     if extracted is None:
         print("note: no extracted netlist, so the predictions leave out the wiring of the drawn cell")
+    if netlist is None:
+        print("note: no schematic netlist, so predictions.csv ties the cell's figures to no netlist")
     try:
-        lines, extras = predict(args.sizing, args.comparator, extracted, args.jobs)
+        lines, extras = predict(args.sizing, args.comparator, extracted, args.jobs, netlist_path=netlist, gds_path=args.gds)
         path = write_csv(lines, args.out)
         print_table(lines)
         print_ratios(args.sizing, lines)

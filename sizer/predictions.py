@@ -3,6 +3,8 @@
 import argparse
 import csv
 import fnmatch
+import hashlib
+import json
 import math
 import re
 import sys
@@ -10,12 +12,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sizer.predict import COLUMNS, LIMITS, MISMATCH, NOT_MEASURED, PredictionError, read_rows
+from sizer.predict import COLUMNS, LIMITS, MISMATCH, NO_NETLIST, NOT_MEASURED, PredictionError, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 OUT_COLUMNS = COLUMNS + ("ratio", "verdict")
 MISS_KEYS = ("block", "row", "figure", "corner", "temp", "reason")
+SOURCE_COLUMNS = ("netlist", "netlist_sha256", "extracted", "extracted_sha256")
+SHA256 = re.compile(r"[0-9a-f]{64}")
 
 AGREE = "agree"
 LISTED = "listed miss"
@@ -106,6 +110,13 @@ def read_predictions(path):
             except ValueError:
                 raise InputError(f"{path}: line {number}: temperature '{fields['temp']}' is not a whole number") from None
         predicted = _number(fields["predicted"], path, f"line {number} predicted")
+
+        # a view is named with its hash, or as none without one
+        for view in ("netlist", "extracted"):
+            name, digest = fields[view], fields[f"{view}_sha256"]
+            if not name or (name == NO_NETLIST) != (digest == "") or (digest and not SHA256.fullmatch(digest)):
+                raise InputError(f"{path}: line {number} gives {view} '{name}' with sha256 '{digest}', not a file and its sha256 or {NO_NETLIST}")
+        fields["line"] = number
         lines.append(Line(fields, predicted))
     if not lines:
         raise InputError(f"{path}: the file has a header and no lines")
@@ -154,11 +165,37 @@ def read_misses(path):
     return misses
 
 
-def read_benches(path):
-    benches = _toml(path).get("bench", [])
+def read_config(path):
+    table = _toml(path)
+    benches = table.get("bench", [])
     if not isinstance(benches, list) or not all(isinstance(bench, dict) and isinstance(bench.get("name"), str) for bench in benches):
         raise InputError(f"{path}: a [[bench]] entry has no name")
-    return {bench["name"] for bench in benches}
+    cells = table.get("cell", [])
+    if not isinstance(cells, list) or not all(isinstance(cell, dict) for cell in cells):
+        raise InputError(f"{path}: a [[cell]] entry is not a table")
+    return {bench["name"] for bench in benches}, {cell.get("name"): cell for cell in cells}
+
+
+def read_report(path):
+    # the sign-off run names each file it read with its sha256
+    try:
+        report = json.loads(_text(path))
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: not JSON ({error})") from None
+    inputs = report.get("inputs") if isinstance(report, dict) else None
+    if not isinstance(inputs, dict):
+        raise InputError(f"{path}: no 'inputs' object, so the files of the sign-off run are unknown")
+    for name, digest in inputs.items():
+        if not isinstance(digest, str) or not SHA256.fullmatch(digest):
+            raise InputError(f"{path}: input {name} has '{digest}', not a sha256")
+    return inputs
+
+
+def _sha256(path):
+    try:
+        return hashlib.sha256(path.read_bytes()).hexdigest()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read ({error.strerror})") from None
 
 
 def read_log_figure(folder, name):
@@ -202,7 +239,7 @@ class Signoff:
         self.configs = Path(configs)
         self.pending = read_pending(pending)
         self.misses = misses
-        self.values, self.benches, self.rows = {}, {}, {}
+        self.values, self.benches, self.cells, self.rows = {}, {}, {}, {}
 
     def load(self, block):
         if block in self.rows:
@@ -213,9 +250,50 @@ class Signoff:
             self.rows[block] = {row["name"]: row for _, row, _, _ in read_rows(block, LIMITS[block])}
         except PredictionError as error:
             raise InputError(str(error)) from None
-        self.benches[block] = read_benches(self.configs / f"{block}.toml")
+        self.benches[block], self.cells[block] = read_config(self.configs / f"{block}.toml")
         path = self.folder / block / "spec" / "values.csv"
         self.values[block] = read_values(path) if path.exists() else None
+
+    def check_sources(self, block, lines, predictions):
+        # every line of a block names the same netlist and extraction
+        sources = {}
+        for line in lines:
+            sources.setdefault(tuple(line.fields[name] for name in SOURCE_COLUMNS), line)
+        if len(sources) > 1:
+            first, second = list(sources.values())[:2]
+            raise InputError(
+                f"{predictions}: lines {first.fields['line']} and {second.fields['line']} of {block} name different netlists or extractions"
+            )
+        netlist, netlist_sha, extracted, extracted_sha = next(iter(sources))
+
+        # a run that measured something must say what it read
+        report_path = self.folder / block / "report.json"
+        if not report_path.exists():
+            if self.values[block] is not None:
+                raise InputError(f"{report_path}: missing, so the netlist of the sign-off run beside values.csv is unknown")
+            return
+        inputs = read_report(report_path)
+
+        # match the schematic against the run's inputs
+        cell = self.cells[block].get(block)
+        if cell is None:
+            raise InputError(f"{self.configs / f'{block}.toml'}: no [[cell]] named {block}, so its schematic is unknown")
+        schematic = cell.get("schematic", "")
+        listed = inputs.get(schematic)
+        if netlist == NO_NETLIST and listed is not None:
+            raise InputError(f"{block}: the predictions used no netlist, but the sign-off run read {schematic} (sha256 {listed})")
+        if netlist != NO_NETLIST and listed != netlist_sha:
+            run_side = f"{schematic} (sha256 {listed})" if listed else f"no {schematic or 'schematic'}"
+            raise InputError(f"{block}: the predictions were made from {netlist} (sha256 {netlist_sha}), but the sign-off run from {run_side}")
+
+        # match the extraction against the run's own extracted cell
+        own = self.folder / block / "netlists" / f"{block}.spice"
+        own_sha = _sha256(own) if own.exists() else None
+        if extracted == NO_NETLIST and own_sha is not None:
+            raise InputError(f"{block}: the predictions used no extracted netlist, but the sign-off run measured {own} (sha256 {own_sha})")
+        if extracted != NO_NETLIST and own_sha != extracted_sha:
+            run_side = f"{own} (sha256 {own_sha})" if own_sha else f"no extracted cell {own}"
+            raise InputError(f"{block}: the predictions were made from {extracted} (sha256 {extracted_sha}), but the sign-off run measured {run_side}")
 
     def is_pending(self, block, row):
         return any(fnmatch.fnmatchcase(f"{block}:spec:{row}", key) for key in self.pending)
@@ -245,12 +323,14 @@ class Signoff:
         found = self.find(line)
         listed = line.point in self.misses
 
-        # judge a missing figure: pending, no bench yet, or missing
+        # fail a missing figure of a configured bench even on a pending row, which may miss its limit but not its figure
         if found is None:
+            bench = figure.removesuffix(MISMATCH).split(".")[0]
+            if corner and bench in self.benches[block]:
+                return MISSING, f"no ngspice figure, though bench {bench} is configured"
             if self.is_pending(block, row):
                 return PENDING, ""
-            bench = figure.removesuffix(MISMATCH).split(".")[0]
-            if corner and bench not in self.benches[block]:
+            if corner:
                 return NO_BENCH, ""
             return MISSING, "no ngspice figure, and the row is not pending"
 
@@ -275,6 +355,10 @@ def run(predictions, signoff, pending, misses_path, configs, out):
     board = Signoff(signoff, configs, pending, misses)
     for line in lines:
         board.load(line.fields["block"])
+
+    # tie each block's predictions to the views of its sign-off run
+    for block in sorted({line.fields["block"] for line in lines}):
+        board.check_sources(block, [line for line in lines if line.fields["block"] == block], predictions)
 
     # check that each listed miss names a predicted point
     points = {line.point for line in lines}
@@ -302,7 +386,7 @@ def run(predictions, signoff, pending, misses_path, configs, out):
         writer = csv.writer(handle)
         writer.writerow(OUT_COLUMNS)
         for line in lines:
-            writer.writerow([line.fields[name] for name in COLUMNS[:8]] + [line.ngspice, line.fields["note"], line.ratio, line.verdict])
+            writer.writerow([line.ngspice if name == "ngspice" else line.fields[name] for name in COLUMNS] + [line.ratio, line.verdict])
     return lines, out
 
 

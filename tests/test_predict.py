@@ -1,11 +1,18 @@
 """Prediction table tests"""
 
+import hashlib
 import math
+import os
+import shutil
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
 from sizer import equations, predict
+from sizer.netlist import write_netlist
+from sizer.sizing import load_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -78,3 +85,120 @@ def test_a_row_whose_bench_has_no_prediction_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(predict.LIMITS, "rsp14t", path)
     with pytest.raises(predict.PredictionError, match="no prediction for bench noise"):
         predict.predict(ROOT / "sizing" / "rsp14t.toml", ROOT / "sizing" / "strongarm.toml", None, 1)
+
+
+def n4_wide_sizing(tmp_path):
+    # apply the n4_wide fault to a copy of the committed sizing
+    assert shutil.which("patch"), "patch is not on the PATH"
+    copy = tmp_path / "n4_wide"
+    (copy / "sizing").mkdir(parents=True)
+    shutil.copy(ROOT / "sizing" / "rsp14t.toml", copy / "sizing" / "rsp14t.toml")
+    result = subprocess.run(
+        ["patch", "--quiet", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "n4_wide.patch")],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy / "sizing" / "rsp14t.toml"
+
+
+def sizings(tmp_path):
+    # the committed sizing and the n4_wide one, each with the netlist written from it
+    committed = ROOT / "sizing" / "rsp14t.toml"
+    n4_wide = n4_wide_sizing(tmp_path)
+    return {
+        "committed": (committed, write_netlist(load_sizing(committed), tmp_path / "committed.spice")),
+        "n4_wide": (n4_wide, write_netlist(load_sizing(n4_wide), tmp_path / "n4_wide.spice")),
+    }
+
+
+@pytest.mark.parametrize("sizing, netlist", [("committed", "n4_wide"), ("n4_wide", "committed")], ids=["n4_wide_netlist", "n4_wide_sizing"])
+def test_a_netlist_of_another_sizing_is_refused(tmp_path, sizing, netlist):
+    views = sizings(tmp_path)
+    sizing_path, netlist_path = views[sizing][0], views[netlist][1]
+    with pytest.raises(predict.PredictionError, match="not the netlist of .* line 17 reads 'XN4 BLB WL QB VSS sg13_lv_nmos w=0.") as error:
+        predict.check_netlist(sizing_path, netlist_path)
+    print(error.value)
+
+
+def test_the_netlist_of_the_sizing_is_hashed(tmp_path):
+    sizing_path, netlist_path = sizings(tmp_path)["committed"]
+    digest = predict.check_netlist(sizing_path, netlist_path)
+    print(f"{netlist_path}: {digest}")
+    assert digest == hashlib.sha256(netlist_path.read_bytes()).hexdigest()
+
+
+@pytest.mark.parametrize(
+    "edit, line",
+    [
+        (lambda text: text.removesuffix("\n"), 19),
+        (lambda text: text.replace(".ends\n", ""), 18),
+        (lambda text: text + "* one more line\n", 19),
+        (lambda text: text.replace("* rsp14t:", "* RSP14T:"), 1),
+    ],
+    ids=["no_last_newline", "no_ends", "one_line_more", "title"],
+)
+def test_a_netlist_edited_after_it_was_written_is_refused(tmp_path, edit, line):
+    sizing_path, netlist_path = sizings(tmp_path)["committed"]
+    netlist_path.write_text(edit(netlist_path.read_text()))
+    with pytest.raises(predict.PredictionError, match=f"not the netlist of .*: line {line} reads") as error:
+        predict.check_netlist(sizing_path, netlist_path)
+    print(error.value)
+
+
+def test_a_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(predict.PredictionError, match="none.spice: cannot read"):
+        predict.check_netlist(ROOT / "sizing" / "rsp14t.toml", tmp_path / "none.spice")
+
+
+def test_predict_refuses_the_netlist_of_another_sizing_before_it_runs(tmp_path):
+    views = sizings(tmp_path)
+    with pytest.raises(predict.PredictionError, match="not the netlist of"):
+        predict.predict(views["committed"][0], ROOT / "sizing" / "strongarm.toml", None, 1, netlist_path=views["n4_wide"][1])
+
+
+def views_aged(tmp_path, netlist_age, gds_age):
+    # an extraction written now, beside a netlist and a layout the given seconds older
+    now = time.time()
+    paths = {}
+    for name, age in (("extracted.spice", 0), ("netlist.spice", netlist_age), ("cell.gds", gds_age)):
+        path = tmp_path / name
+        path.write_text(f"{name}\n")
+        os.utime(path, (now - age, now - age))
+        paths[name] = path
+    return paths["extracted.spice"], paths["netlist.spice"], paths["cell.gds"]
+
+
+@pytest.mark.parametrize(
+    "netlist_age, gds_age, newer",
+    [(-1, 10, "netlist.spice"), (10, -1, "cell.gds"), (-0.01, 10, "netlist.spice")],
+    ids=["netlist_newer", "gds_newer", "netlist_newer_by_10_ms"],
+)
+def test_an_extraction_older_than_its_views_is_refused(tmp_path, netlist_age, gds_age, newer):
+    extracted, netlist, gds = views_aged(tmp_path, netlist_age, gds_age)
+    with pytest.raises(predict.PredictionError, match=f"extracted.spice is older than .*{newer}") as error:
+        predict.check_extracted(extracted, [netlist, gds])
+    print(error.value)
+
+
+@pytest.mark.parametrize("netlist_age, gds_age", [(0, 0), (1, 10), (10, 1)], ids=["same_time", "netlist_later", "gds_later"])
+def test_an_extraction_as_new_as_its_views_is_hashed(tmp_path, netlist_age, gds_age):
+    extracted, netlist, gds = views_aged(tmp_path, netlist_age, gds_age)
+    assert predict.check_extracted(extracted, [netlist, gds]) == hashlib.sha256(b"extracted.spice\n").hexdigest()
+
+
+def test_an_extraction_beside_a_missing_layout_is_refused(tmp_path):
+    extracted, netlist, _ = views_aged(tmp_path, 1, 1)
+    with pytest.raises(predict.PredictionError, match="none.gds: cannot read .*, so the age of .* cannot be checked"):
+        predict.check_extracted(extracted, [netlist, tmp_path / "none.gds"])
+
+
+def test_the_sources_of_the_cell_name_each_view_or_none(tmp_path):
+    sizing_path, netlist_path = sizings(tmp_path)["committed"]
+    extracted, _, gds = views_aged(tmp_path, 1, 1)
+    sources = predict.cell_sources(sizing_path, netlist_path, extracted, gds)
+    print(sources)
+    assert sources == (
+        str(netlist_path), hashlib.sha256(netlist_path.read_bytes()).hexdigest(),
+        str(extracted), hashlib.sha256(extracted.read_bytes()).hexdigest(),
+    )
+    assert predict.cell_sources(sizing_path, None, None, gds) == predict.NO_SOURCES

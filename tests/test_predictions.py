@@ -1,6 +1,8 @@
 """Predictions beside the sign-off figures"""
 
 import csv
+import hashlib
+import json
 import os
 import shutil
 import subprocess
@@ -8,12 +10,19 @@ from pathlib import Path
 
 import pytest
 
-from sizer import predictions
+from sizer import predict, predictions
+from sizer.netlist import write_netlist
+from sizer.sizing import load_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "predictions"
 FIXTURE = ROOT / "tests" / "fixtures" / "predictions"
-HEADER = "block,row,figure,corner,temp,predicted,unit,limit,ngspice,note\n"
+HEADER = "block,row,figure,corner,temp,predicted,unit,limit,ngspice,note,netlist,netlist_sha256,extracted,extracted_sha256\n"
+CASE_NETLIST_SHA = json.loads((CASE / "signoff" / "rsp14t" / "report.json").read_text())["inputs"]["build/netlist/rsp14t.spice"]
+CASE_EXTRACTED_SHA = hashlib.sha256((CASE / "signoff" / "rsp14t" / "netlists" / "rsp14t.spice").read_bytes()).hexdigest()
+# the netlist and extraction columns of every rsp14t line of the case
+SOURCES = f",build/netlist/rsp14t.spice,{CASE_NETLIST_SHA},build/extracted/rsp14t.spice,{CASE_EXTRACTED_SHA}"
+NO_SOURCES = ",none,,none,"
 VALUES_HEADER = "row,where,value,unit,netlist\n"
 WRITE_LOG = "t_wl                =  1.100000e-10\nwrite_0_ps = 1400\n"
 
@@ -153,9 +162,9 @@ def test_units_that_differ_are_an_error(tmp_path, capsys):
     assert "the unit is 'V' in values.csv and 'mV' in predictions.csv" in out
 
 
-def add_line(root, line):
+def add_line(root, line, sources=SOURCES):
     with (root / "predictions.csv").open("a") as handle:
-        handle.write(line + "\n")
+        handle.write(line + sources + "\n")
 
 
 def test_a_missing_figure_of_a_configured_bench_fails(tmp_path, capsys):
@@ -167,8 +176,16 @@ def test_a_missing_figure_of_a_configured_bench_fails(tmp_path, capsys):
     assert "missing 1" in out
 
 
-def test_a_missing_figure_of_a_pending_row_is_pending(tmp_path, capsys):
+def drop_bench(root, name):
+    path = root / "configs" / "rsp14t.toml"
+    text = path.read_text().replace(f'[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n', "")
+    assert f'"{name}"' not in text
+    path.write_text(text)
+
+
+def test_a_missing_figure_of_a_pending_row_without_a_bench_is_pending(tmp_path, capsys):
     root = tree(tmp_path)
+    drop_bench(root, "strike")
     add_line(root, "rsp14t,strike_s0,strike.flip_s0,tt,27,0,,<= 0,not measured yet,")
     add_line(root, "rsp14t,strike_s0,strike.s0_excursion_mv,tt,27,117.4,mV,,not measured yet,")
     code, out, _ = run(root, capsys)
@@ -177,6 +194,21 @@ def test_a_missing_figure_of_a_pending_row_is_pending(tmp_path, capsys):
     assert table[("strike_s0", "strike.flip_s0", "tt", "27")]["verdict"] == "pending"
     assert table[("strike_s0", "strike.s0_excursion_mv", "tt", "27")]["verdict"] == "pending"
     assert "pending 2" in out
+
+
+def test_a_missing_figure_of_a_pending_row_with_a_configured_bench_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,strike_s0,strike.flip_s0,tt,27,0,,<= 0,not measured yet,")
+    add_line(root, "rsp14t,strike_s0,strike.s0_excursion_mv,tt,27,117.4,mV,,not measured yet,")
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    table = verdicts(root)
+    assert table[("strike_s0", "strike.flip_s0", "tt", "27")]["verdict"] == "missing"
+    assert table[("strike_s0", "strike.s0_excursion_mv", "tt", "27")]["verdict"] == "missing"
+    assert "missing: rsp14t strike_s0 strike.flip_s0 at tt 27 C" in out
+    assert "though bench strike is configured" in out
+    assert "pending 0" in out and "missing 2" in out
+    assert out.rstrip().endswith("FAIL")
 
 
 def test_a_missing_figure_without_a_bench_is_no_bench_yet(tmp_path, capsys):
@@ -338,9 +370,9 @@ def test_a_pending_mismatch_figure_is_pending(tmp_path, capsys):
     "text, message",
     [
         ("block,row,figure\nrsp14t,read_snm,snm.read_snm_mv\n", "the header is 'block,row,figure'"),
-        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,27,220,mV\n", "line 2 has 7 fields, not 10"),
-        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,27,lots,mV,>= 120,not measured yet,\n", "line 2 predicted: 'lots' is not a number"),
-        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,warm,220,mV,>= 120,not measured yet,\n", "temperature 'warm' is not a whole number"),
+        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,27,220,mV\n", "line 2 has 7 fields, not 14"),
+        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,27,lots,mV,>= 120,not measured yet," + SOURCES + "\n", "line 2 predicted: 'lots' is not a number"),
+        (HEADER + "rsp14t,read_snm,snm.read_snm_mv,tt,warm,220,mV,>= 120,not measured yet," + SOURCES + "\n", "temperature 'warm' is not a whole number"),
         ("", "the file is empty"),
         (HEADER, "the file has a header and no lines"),
     ],
@@ -386,8 +418,8 @@ def test_a_missing_values_file_is_allowed_while_nothing_can_be_measured(tmp_path
     root = tree(tmp_path)
     (root / "predictions.csv").write_text(
         HEADER
-        + "strongarm,decides,decision.correct,tt,27,1,,>= 1,not measured yet,\n"
-        + "strongarm,decision_time,decision.decision_ps,tt,27,149.2,ps,<= 150 stretch,not measured yet,\n"
+        + "strongarm,decides,decision.correct,tt,27,1,,>= 1,not measured yet," + NO_SOURCES + "\n"
+        + "strongarm,decision_time,decision.decision_ps,tt,27,149.2,ps,<= 150 stretch,not measured yet," + NO_SOURCES + "\n"
     )
     (root / "configs" / "strongarm.toml").write_text('name = "strongarm"\n')
     (root / "pending").write_text("strongarm:spec:decides         the decision bench is not built yet\n")
@@ -420,6 +452,249 @@ def test_a_block_without_a_specification_fails(tmp_path, capsys):
     assert "block nokit, which has no specification" in err
 
 
+def other_digest(digest):
+    # change the last character of a sha256
+    return digest[:-1] + ("0" if digest[-1] != "0" else "1")
+
+
+def set_sources(root, netlist=None, netlist_sha=None, extracted=None, extracted_sha=None):
+    path = root / "predictions.csv"
+    lines = list(csv.reader(path.read_text().splitlines()))
+    for line in lines[1:]:
+        for index, value in zip(range(10, 14), (netlist, netlist_sha, extracted, extracted_sha)):
+            if value is not None:
+                line[index] = value
+    with path.open("w", newline="") as handle:
+        csv.writer(handle).writerows(lines)
+
+
+def set_report(root, text, block="rsp14t"):
+    (root / "signoff" / block / "report.json").write_text(text)
+
+
+def report_text(inputs):
+    return json.dumps({"name": "rsp14t", "inputs": inputs}, indent=1) + "\n"
+
+
+def test_a_netlist_hash_of_the_predictions_that_differs_in_one_character_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    changed = other_digest(CASE_NETLIST_SHA)
+    set_sources(root, netlist_sha=changed)
+    code, out, err = run(root, capsys)
+    assert code == 2
+    assert f"rsp14t: the predictions were made from build/netlist/rsp14t.spice (sha256 {changed}), " in err
+    assert f"but the sign-off run from build/netlist/rsp14t.spice (sha256 {CASE_NETLIST_SHA})" in err
+    assert len(err.strip().splitlines()) == 1
+    assert "PASS" not in out
+
+
+def test_a_netlist_hash_of_the_report_that_differs_in_one_character_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    changed = other_digest(CASE_NETLIST_SHA)
+    inputs = json.loads((root / "signoff" / "rsp14t" / "report.json").read_text())["inputs"]
+    set_report(root, report_text(inputs | {"build/netlist/rsp14t.spice": changed}))
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"(sha256 {CASE_NETLIST_SHA}), but the sign-off run from build/netlist/rsp14t.spice (sha256 {changed})" in err
+
+
+def test_an_extraction_hash_of_the_predictions_that_differs_in_one_character_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    changed = other_digest(CASE_EXTRACTED_SHA)
+    set_sources(root, extracted_sha=changed)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"the predictions were made from build/extracted/rsp14t.spice (sha256 {changed})" in err
+    assert f"netlists/rsp14t.spice (sha256 {CASE_EXTRACTED_SHA})" in err
+
+
+def test_an_extracted_cell_of_the_run_that_differs_in_one_character_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    path = root / "signoff" / "rsp14t" / "netlists" / "rsp14t.spice"
+    path.write_text(path.read_text().replace(".ends", ".endS"))
+    changed = hashlib.sha256(path.read_bytes()).hexdigest()
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"(sha256 {CASE_EXTRACTED_SHA}), but the sign-off run measured {path} (sha256 {changed})" in err
+
+
+def test_a_missing_report_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "signoff" / "rsp14t" / "report.json").unlink()
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "report.json: missing, so the netlist of the sign-off run beside values.csv is unknown" in err
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ('{"name": "rsp14t"}\n', "no 'inputs' object"),
+        ('{"name": "rsp14t", "inputs": []}\n', "no 'inputs' object"),
+        ('["rsp14t"]\n', "no 'inputs' object"),
+        ('{"name": "rsp14t", "inputs": {\n', "not JSON"),
+        ("", "not JSON"),
+        ('{"inputs": {"build/netlist/rsp14t.spice": "5380cc10"}}\n', "input build/netlist/rsp14t.spice has '5380cc10', not a sha256"),
+    ],
+    ids=["no_inputs", "inputs_not_an_object", "not_an_object", "cut_short", "empty", "short_hash"],
+)
+def test_a_report_without_inputs_or_garbled_fails(tmp_path, capsys, text, message):
+    root = tree(tmp_path)
+    set_report(root, text)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "report.json" in err and message in err
+    assert len(err.strip().splitlines()) == 1
+
+
+def test_predictions_without_a_netlist_fail_against_a_run_that_lists_one(tmp_path, capsys):
+    root = tree(tmp_path)
+    set_sources(root, netlist="none", netlist_sha="")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"rsp14t: the predictions used no netlist, but the sign-off run read build/netlist/rsp14t.spice (sha256 {CASE_NETLIST_SHA})" in err
+
+
+def test_predictions_of_a_netlist_fail_against_a_run_that_lists_none(tmp_path, capsys):
+    root = tree(tmp_path)
+    set_report(root, report_text({}))
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"(sha256 {CASE_NETLIST_SHA}), but the sign-off run from no build/netlist/rsp14t.spice" in err
+
+
+def test_predictions_without_an_extraction_fail_against_a_run_that_extracted(tmp_path, capsys):
+    root = tree(tmp_path)
+    set_sources(root, extracted="none", extracted_sha="")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"the predictions used no extracted netlist, but the sign-off run measured {root}/signoff/rsp14t/netlists/rsp14t.spice" in err
+
+
+def test_predictions_of_an_extraction_fail_against_a_run_without_one(tmp_path, capsys):
+    root = tree(tmp_path)
+    (root / "signoff" / "rsp14t" / "netlists" / "rsp14t.spice").unlink()
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"(sha256 {CASE_EXTRACTED_SHA}), but the sign-off run measured no extracted cell" in err
+
+
+def strongarm_case(root, inputs):
+    # a comparator run that measured nothing, beside predictions made from no netlist
+    (root / "predictions.csv").write_text(
+        HEADER
+        + "strongarm,decides,decision.correct,tt,27,1,,>= 1,not measured yet," + NO_SOURCES + "\n"
+        + "strongarm,decision_time,decision.decision_ps,tt,27,149.2,ps,<= 150 stretch,not measured yet," + NO_SOURCES + "\n"
+    )
+    (root / "configs" / "strongarm.toml").write_text(
+        'name = "strongarm"\n\n[[cell]]\nname = "strongarm"\nlayout = ""\nschematic = "build/netlist/strongarm.spice"\n'
+    )
+    (root / "pending").write_text("strongarm:spec:decides         the decision bench is not built yet\n")
+    folder = root / "signoff" / "strongarm"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(VALUES_HEADER)
+    (folder / "report.json").write_text(json.dumps({"name": "strongarm", "inputs": inputs}) + "\n")
+
+
+def test_a_block_without_a_netlist_passes_when_its_run_lists_none(tmp_path, capsys):
+    root = tree(tmp_path)
+    strongarm_case(root, {})
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    assert "pending 1, no bench yet 1" in out
+
+
+def test_a_block_without_a_netlist_fails_when_its_run_lists_one(tmp_path, capsys):
+    root = tree(tmp_path)
+    digest = hashlib.sha256(b"strongarm").hexdigest()
+    strongarm_case(root, {"build/netlist/strongarm.spice": digest})
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert f"strongarm: the predictions used no netlist, but the sign-off run read build/netlist/strongarm.spice (sha256 {digest})" in err
+
+
+def test_lines_of_one_block_that_name_different_netlists_fail(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,hold_snm,snm.hold_snm_mv,tt,27,460,mV,>= 200,not measured yet,", sources=SOURCES.replace(CASE_NETLIST_SHA, other_digest(CASE_NETLIST_SHA)))
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "predictions.csv: lines 2 and 7 of rsp14t name different netlists or extractions" in err
+
+
+@pytest.mark.parametrize(
+    "sources",
+    [
+        f",build/netlist/rsp14t.spice,,build/extracted/rsp14t.spice,{CASE_EXTRACTED_SHA}",
+        f",none,{CASE_NETLIST_SHA},build/extracted/rsp14t.spice,{CASE_EXTRACTED_SHA}",
+        f",build/netlist/rsp14t.spice,{CASE_NETLIST_SHA.upper()},build/extracted/rsp14t.spice,{CASE_EXTRACTED_SHA}",
+        f",build/netlist/rsp14t.spice,{CASE_NETLIST_SHA[:-1]},build/extracted/rsp14t.spice,{CASE_EXTRACTED_SHA}",
+        f",,,build/extracted/rsp14t.spice,{CASE_EXTRACTED_SHA}",
+        f",build/netlist/rsp14t.spice,{CASE_NETLIST_SHA},none,{CASE_EXTRACTED_SHA}",
+    ],
+    ids=["path_without_hash", "none_with_hash", "upper_case_hash", "short_hash", "empty", "extracted_none_with_hash"],
+)
+def test_garbled_netlist_columns_fail(tmp_path, capsys, sources):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,hold_snm,snm.hold_snm_mv,tt,27,460,mV,>= 200,not measured yet,", sources=sources)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "predictions.csv: line 7 gives " in err and "not a file and its sha256 or none" in err
+
+
+def test_a_configuration_without_the_block_cell_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    path = root / "configs" / "rsp14t.toml"
+    path.write_text(path.read_text().replace('[[cell]]\nname = "rsp14t"\n', '[[cell]]\nname = "rsp14t_min"\n'))
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "rsp14t.toml: no [[cell]] named rsp14t, so its schematic is unknown" in err
+
+
+def n4_wide_sizing(tmp_path):
+    # apply the n4_wide fault to a copy of the committed sizing
+    assert shutil.which("patch"), "patch is not on the PATH"
+    copy = tmp_path / "n4_wide"
+    (copy / "sizing").mkdir(parents=True)
+    shutil.copy(ROOT / "sizing" / "rsp14t.toml", copy / "sizing" / "rsp14t.toml")
+    result = subprocess.run(
+        ["patch", "--quiet", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "n4_wide.patch")],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy / "sizing" / "rsp14t.toml"
+
+
+def test_predictions_of_the_n4_wide_sizing_fail_against_the_committed_run(tmp_path, capsys):
+    root = fixture_tree(tmp_path)
+
+    # take the netlist columns that predict writes for the n4_wide sizing and its own netlist
+    sizing = n4_wide_sizing(tmp_path)
+    netlist = write_netlist(load_sizing(sizing), tmp_path / "n4_wide" / "rsp14t.spice")
+    sources = predict.cell_sources(sizing, netlist, None, None)
+    print(f"n4_wide sources: {sources}")
+
+    # set them, and the review's read SNM of 102 mV at ff and 125 C, on the rsp14t lines of the real run
+    path = root / "predictions.csv"
+    lines = list(csv.reader(path.read_text().splitlines()))
+    for line in lines[1:]:
+        if line[0] == "rsp14t":
+            line[10:14] = sources
+        if line[1:5] == ["read_snm", "snm.read_snm_mv", "ff", "125"]:
+            line[5] = "102"
+    with path.open("w", newline="") as handle:
+        csv.writer(handle).writerows(lines)
+
+    # set them beside the run of the committed sizing
+    committed = json.loads((root / "signoff" / "rsp14t" / "report.json").read_text())["inputs"]["build/netlist/rsp14t.spice"]
+    n4_wide = hashlib.sha256(netlist.read_bytes()).hexdigest()
+    assert sources[1] == n4_wide != committed
+    code, out, err = run(root, capsys)
+    assert code == 2
+    assert f"rsp14t: the predictions were made from {netlist} (sha256 {n4_wide}), " in err
+    assert f"but the sign-off run from build/netlist/rsp14t.spice (sha256 {committed})" in err
+    assert "agree" not in out and "PASS" not in out
+
+
 def fixture_tree(tmp_path):
     # restore the run.log and post.log names, which the repository ignores
     root = tmp_path / "fixture"
@@ -427,6 +702,20 @@ def fixture_tree(tmp_path):
     for path in root.rglob("*.log.txt"):
         path.rename(path.with_name(path.name.removesuffix(".txt")))
     (root / "misses.toml").write_text("# no point is listed as a miss\n")
+
+    # stand in for the run's extracted cell, which the repository does not keep, and name its hash
+    extracted = root / "signoff" / "rsp14t" / "netlists" / "rsp14t.spice"
+    extracted.parent.mkdir(parents=True)
+    extracted.write_text("* rsp14t: stand-in for the extracted cell of the copied run\n.subckt rsp14t BL BLB WL VDD VSS\n.ends\n")
+    digest = hashlib.sha256(extracted.read_bytes()).hexdigest()
+    path = root / "predictions.csv"
+    lines = list(csv.reader(path.read_text().splitlines()))
+    column = lines[0].index("extracted_sha256")
+    for line in lines[1:]:
+        if line[0] == "rsp14t":
+            line[column] = digest
+    with path.open("w", newline="") as handle:
+        csv.writer(handle).writerows(lines)
     return root
 
 
@@ -441,13 +730,33 @@ def test_the_real_run_has_a_figure_for_every_measured_row(tmp_path, capsys):
     table = verdicts(root)
     measured = [line for line in table.values() if line["row"] in ("hold_snm", "read_snm", "write_margin", "leakage")]
     measured += [line for line in table.values() if line["row"] == "write_time" and line["figure"] == "write_time.write_time_ps"]
-    measured += [table[("write_time", f"write_time.write_{value}_ps", "ss", "-40")] for value in (0, 1)]
+    measured += [table[("write_time", f"write_time.write_{value}_ps", "ss", temp)] for value in (0, 1) for temp in ("-40", "27", "125")]
     print(f"{len(measured)} lines of the measured rows")
-    assert len(measured) == 15 * 4 + 3 + 2
+    assert len(measured) == 15 * 4 + 3 + 6
     for line in measured:
         assert line["ngspice"] != predictions.NOT_MEASURED, line
         assert line["verdict"] == "agree", line
     assert table[("write_time", "write_time.write_0_ps", "ss", "-40")]["ngspice"] == "2511.52"
+
+
+def test_a_missing_write_time_run_of_the_real_run_fails(tmp_path, capsys):
+    root = fixture_tree(tmp_path)
+
+    # remove the write_time run at ss and -40 C and its line of values.csv
+    shutil.rmtree(root / "signoff" / "rsp14t" / "spec" / "write_time" / "ss_temp_-40")
+    path = root / "signoff" / "rsp14t" / "spec" / "values.csv"
+    text = path.read_text()
+    path.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith("write_time,ss temp=-40,")))
+    assert path.read_text() != text
+
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    table = verdicts(root)
+    for figure in ("write_time.write_time_ps", "write_time.write_0_ps", "write_time.write_1_ps"):
+        assert table[("write_time", figure, "ss", "-40")]["verdict"] == "missing"
+        assert f"missing: rsp14t write_time {figure} at ss -40 C" in out
+    assert "missing 3" in out
+    assert out.rstrip().endswith("FAIL")
 
 
 def test_hand_check_of_read_snm_at_ff_125(tmp_path, capsys):

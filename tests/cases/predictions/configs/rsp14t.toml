@@ -1,5 +1,10 @@
 name = "rsp14t"
 
+[[cell]]
+name = "rsp14t"
+layout = "build/gds/rsp14t.gds"
+schematic = "build/netlist/rsp14t.spice"
+
 [[bench]]
 name = "snm"
 deck = "benches/snm.sp"
