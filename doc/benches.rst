@@ -219,12 +219,12 @@ Predictions beside the benches
      - 1.140 to 1.194 (-40 °C)
    * - leakage
      - 15
-     - 1.100 to 1.977 (sf, -40 °C)
+     - 1.027 (tt, -40 °C) to 1.144 (fs, 125 °C)
    * - area
      - 1
      - 1.000
 
-The leakage at sf and -40 °C comes closest to a miss. Its prediction of 21.7 pA holds 20.6 pA of gate tunnelling against 11.0 pA simulated in all, so the fitted gate current of the on devices is about twice too high at that corner, and a small change of the device table could make it a listed miss.
+The leakage ratios come from the ``make test`` run of 23 December 2026 that followed the narrow-device gate current of the device table. Before it, the leakage at sf and -40 °C stood at 1.977, because the gate current of the narrow on devices was taken from a 1 um wide device by area (``doc/equations.rst``). The other ratios did not move.
 
 Second methods
 --------------
@@ -267,9 +267,47 @@ The leakage check inserts a probe of every device terminal on VDD, BL and BLB in
 
 The write-time figures have their second method in the bench itself (see above). ``tests/test_benches.py`` also holds both methods to hand-computed crossings on a stand-in cell whose storage nodes follow piecewise-linear ramps (1290 ps and 1990 ps, in both orders), and the crossing function to edges just inside and just outside its window.
 
-The state check of every bench is held at its limit by ``test_state_check_just_under_and_just_over_its_limit``, on a stand-in cell whose nodes sit 1.068 V and 1.092 V apart (0.89 and 0.91 VDD).
+The agreement of ``.meas`` and numpy in ``write_time_twice`` shows that the crossing arithmetic is right, that each crossing is taken inside the window that opens at WL's 50% crossing with the right edge and sense, and that the worse of the two writes is the figure. Both methods read the same samples of one waveform, so the agreement says nothing about the accuracy of the waveform itself or about the time step. The time step is held by ``test_write_time_holds_with_a_tenfold_smaller_step`` in ``tests/test_second_methods.py``. It runs the bench as written (``tran 1p 12n``, a largest step of 1 ps) and a copy with ``tran 1p 12n 0 0.1p`` at ss and -40 °C on the extracted cell, and both write times must agree within 1 ps. ``test_step_check_catches_a_20p_step`` runs a copy with ``tran 20p 12n``, which must miss that bound. A tenfold tighter ``reltol`` (1e-4) is not used as the fine run, because ngspice then keeps the same 12014 time points as the bench and the step is not tested. The figures below were measured on 23 December 2026 with one ngspice thread per run. The run times include the post script and vary by about 10% with the load of the machine.
 
-Planted fault
--------------
+.. list-table:: Write time at ss and -40 °C against the largest time step
+   :header-rows: 1
+
+   * - Transient
+     - Time points
+     - A 0 written, ps
+     - A 1 written, ps
+     - Largest shift from the 0.1 ps run, ps
+     - Run time, s
+   * - ``tran 1p 12n`` (the bench)
+     - 12014
+     - 2511.52
+     - 2996.09
+     - 0.09
+     - 5.1
+   * - ``tran 1p 12n 0 0.1p``
+     - 120011
+     - 2511.61
+     - 2996.17
+     - (reference)
+     - 49.6
+   * - ``tran 20p 12n``
+     - 614
+     - 2510.05
+     - 2994.23
+     - 1.94
+     - 0.4
+   * - ``tran 1p 12n`` with ``reltol`` 1e-4
+     - 12014
+     - 2511.60
+     - 2996.11
+     - 0.06
+     - 5.2
+
+The state check of every bench is held at its limit by ``test_state_check_just_under_and_just_over_its_limit``, on a stand-in cell whose nodes sit 1.068 V and 1.092 V apart (0.89 and 0.91 VDD). That stand-in gives both instances of the write-time bench the same difference, so ``test_write_time_state_check_reads_each_instance`` uses a second stand-in that puts one instance at a time under the limit and the other over it. ``test_state_check_on_one_instance_is_caught`` runs it on copies of the bench whose check reads one instance only, and each copy misses the lost state of the other.
+
+Planted faults
+--------------
 
 ``tests/faults/n4_wide.patch`` widens N4 from 0.3 to 0.45 um in ``sizing/rsp14t.toml``. Sign-off rebuilds the netlist and the layout of the copy, extracts it and reruns the read SNM row, which then reads 108.3 mV at ff and 125 °C, under its 120 mV row (``[[fault]] n4_wide``, ``fails = "spec:read_snm"``). The committed sizing is unchanged.
+
+``tests/faults/write_time_wl_at_90.patch`` moves the numpy timing of the write-time post script from WL at 50% to WL at 90% of VDD. WL rises in 20 ps, so each numpy write time starts 8 ps later than the ``.meas`` time, and the project's row ``write_time_twice`` (at most 1 ps) fails (``[[fault]] write_time_wl_at_90``, ``fails = "spec:write_time_twice"``). The pending key of the write-time row names that row alone (``rsp14t:spec:write_time``), so a failing ``write_time_twice`` is not marked open. In a copy of the project, ``signoff run signoff/rsp14t.toml --only faults`` caught all six faults on 23 December 2026 (139 s on eight cores).

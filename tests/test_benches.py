@@ -307,3 +307,67 @@ def test_state_check_just_under_and_just_over_its_limit(tmp_path, name, differen
     print(f"{name}: Q - QB = {printed:.4f} V, state lost: {'state lost' in log}")
     assert printed == pytest.approx(difference_v, abs=1e-4)
     assert ("state lost" in log) != held
+
+
+def split_state_cell(folder, stored_1_v, stored_0_v):
+    text = (CASES / "split_state_cell.spice").read_text().format(
+        qb_storing_1=round(1.2 - stored_1_v, 6), q_storing_0=round(1.2 - stored_0_v, 6))
+    path = Path(folder) / "split_state_cell.spice"
+    path.write_text(text)
+    return path
+
+
+def write_time_state_run(folder, stored_1_v, stored_0_v, template=None):
+    cell = split_state_cell(folder, stored_1_v, stored_0_v)
+    deck = write_bench("write_time", "tt", 27, cell=cell, folder=Path(folder) / "run", template=template)
+    try:
+        run_bench("write_time", deck.parent)
+    except BenchError as error:
+        print(f"the run after the check ended with: {str(error)[:80]}")
+    log = (deck.parent / benches.LOG_FILE).read_text()
+    figures = benches.read_figures(log)
+    print(f"xdut Q - QB = {figures['q_minus_qb_v'][0]:.4f} V, xdut_w1 QB - Q = {figures['qb_minus_q_v'][0]:.4f} V, "
+          f"state lost: {'state lost' in log}, write figures: {sorted(n for n in figures if n.startswith('write'))}")
+    return log, figures
+
+
+def assert_state_verdict(log, figures, stored_1_v, stored_0_v, held):
+    assert figures["q_minus_qb_v"] == [pytest.approx(stored_1_v, abs=1e-4)]
+    assert figures["qb_minus_q_v"] == [pytest.approx(stored_0_v, abs=1e-4)]
+    assert ("state lost" in log) != held, f"state lost printed: {'state lost' in log}, with held {held}"
+    if not held:
+        assert not [name for name in figures if name.startswith("write")], "a write figure follows a lost state"
+
+
+# put one instance at a time under the limit of 1.080 V
+SPLIT_STATES = [
+    pytest.param(1.092, 1.068, False, id="only_xdut_w1_under"),
+    pytest.param(1.068, 1.092, False, id="only_xdut_under"),
+    pytest.param(1.092, 1.092, True, id="both_over"),
+]
+
+
+@pytest.mark.parametrize("stored_1_v, stored_0_v, held", SPLIT_STATES)
+def test_write_time_state_check_reads_each_instance(tmp_path, stored_1_v, stored_0_v, held):
+    log, figures = write_time_state_run(tmp_path, stored_1_v, stored_0_v)
+    assert_state_verdict(log, figures, stored_1_v, stored_0_v, held)
+
+
+@pytest.mark.parametrize(
+    "kept, stored_1_v, stored_0_v",
+    [("stored_1", 1.092, 1.068), ("stored_0", 1.068, 1.092)],
+    ids=["held_on_xdut_alone", "held_on_xdut_w1_alone"],
+)
+def test_state_check_on_one_instance_is_caught(tmp_path, kept, stored_1_v, stored_0_v):
+    # The copy carries a deliberate test bug: held reads one instance only.
+    text = benches.template_path("write_time").read_text()
+    both = "let held = (stored_1 ge 0.9 * v(vdd)[0]) and (stored_0 ge 0.9 * v(vdd)[0])"
+    assert text.count(both) == 1, "the template's held line has changed"
+    template = tmp_path / "write_time_one_instance.sp"
+    template.write_text(text.replace(both, f"let held = {kept} ge 0.9 * v(vdd)[0]"))
+
+    # expect the check of the other instance to miss its lost state
+    log, figures = write_time_state_run(tmp_path, stored_1_v, stored_0_v, template=template)
+    with pytest.raises(AssertionError) as error:
+        assert_state_verdict(log, figures, stored_1_v, stored_0_v, held=False)
+    print(f"held on {kept} alone: {str(error.value).splitlines()[0]}")

@@ -1,13 +1,16 @@
 """Second methods for the cell's benches"""
 
+import math
 import re
 import shutil
+import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sizer import device_currents, seevinck
-from sizer.benches import run_bench, write_bench
+from sizer.benches import read_raw, run_bench, template_path, write_bench
 from sizer.netlist import write_spiceinit
 from sizer.parasitics import base_name
 
@@ -19,6 +22,8 @@ CASES = ROOT / "tests" / "cases" / "benches"
 SEEVINCK_AGREEMENT_MV = 25.0
 RAMP_AGREEMENT_MV = 10.0
 LEAKAGE_AGREEMENT = 0.05
+TIME_STEP_AGREEMENT_PS = 1.0
+BENCH_TRAN = "tran 1p 12n"
 
 
 def run_template(name, template, folder, cell=EXTRACTED, corner="tt", temp=27):
@@ -166,6 +171,88 @@ def test_ramp_prints_no_figure_for_a_lost_state(tmp_path):
     print(f"Q - QB with WL low: {figures.get('q_minus_qb_v')}; figures: {sorted(figures)}")
     assert all(value < 0 for value in figures["q_minus_qb_v"])
     assert not any(name.startswith("write_trip_ramp") for name in figures)
+
+
+# ---------------------------------------------------------------- write time by a smaller step
+
+
+def step_shift_ps(run, fine):
+    # take the larger shift of the two written values
+    shifts = []
+    for name in ("write_0_ps", "write_1_ps"):
+        if name not in run or name not in fine:
+            raise ValueError(f"{name} is missing from a run")
+        shift = abs(run[name] - fine[name])
+        if not math.isfinite(shift):
+            raise ValueError(f"{name} is not a number")
+        shifts.append(shift)
+    return max(shifts)
+
+
+def write_time_run(folder, tran, max_step_s):
+    # replace the bench's one tran line in a copy of its template
+    text = template_path("write_time").read_text()
+    assert re.findall(r"(?m)^tran .*$", text) == [BENCH_TRAN], "the write-time bench's tran line has changed"
+    template = Path(folder) / "write_time_step.sp"
+    template.write_text(text.replace(BENCH_TRAN, tran))
+    print(f"\nwrite time at ss -40 C with {tran} ...", flush=True)
+    start = time.monotonic()
+    figures = run_template("write_time", template, Path(folder) / "run", corner="ss", temp=-40)
+    seconds = time.monotonic() - start
+
+    # check that ngspice kept to the step it was given
+    times = read_raw(Path(folder) / "run" / "write_time.raw", [])["time"]
+    largest_step = float(np.max(np.diff(times)))
+    run = {name: one(figures, name) for name in ("write_0_ps", "write_1_ps")}
+    print(f"{tran}: write_0 {run['write_0_ps']:.2f} ps, write_1 {run['write_1_ps']:.2f} ps, "
+          f"{len(times)} points, largest step {1e12 * largest_step:.3g} ps, {seconds:.1f} s")
+    assert largest_step <= 1.001 * max_step_s
+    return run
+
+
+@pytest.fixture(scope="module")
+def fine_write_time(tmp_path_factory):
+    return write_time_run(tmp_path_factory.mktemp("write_time_fine"), "tran 1p 12n 0 0.1p", 0.1e-12)
+
+
+def test_write_time_holds_with_a_tenfold_smaller_step(tmp_path, fine_write_time):
+    run = write_time_run(tmp_path, BENCH_TRAN, 1e-12)
+    shift = step_shift_ps(run, fine_write_time)
+    print(f"1 ps against 0.1 ps largest step: the write time moves {shift:.3f} ps")
+    assert shift <= TIME_STEP_AGREEMENT_PS
+
+
+def test_step_check_catches_a_20p_step(tmp_path, fine_write_time):
+    run = write_time_run(tmp_path, "tran 20p 12n", 20e-12)
+    shift = step_shift_ps(run, fine_write_time)
+    print(f"20 ps against 0.1 ps largest step: the write time moves {shift:.3f} ps")
+    assert shift > TIME_STEP_AGREEMENT_PS
+
+
+FINE = {"write_0_ps": 2511.61, "write_1_ps": 2996.17}
+
+
+@pytest.mark.parametrize("run, shift", [
+    ({"write_0_ps": 2512.62, "write_1_ps": 2996.17}, 1.01),
+    ({"write_0_ps": 2511.61, "write_1_ps": 2995.16}, 1.01),
+    ({"write_0_ps": 2512.00, "write_1_ps": 2997.18}, 1.01),
+    ({"write_0_ps": 2512.62, "write_1_ps": 2996.56}, 1.01),
+], ids=["write_0_past", "write_1_past_below", "write_1_larger", "write_0_larger"])
+def test_step_shift_takes_the_larger_direction(run, shift):
+    found = step_shift_ps(run, FINE)
+    print(f"{run}: {found:.3f} ps")
+    assert found == pytest.approx(shift, abs=1e-6)
+    assert found > TIME_STEP_AGREEMENT_PS
+
+
+@pytest.mark.parametrize("run, message", [
+    ({"write_0_ps": 2511.61}, "write_1_ps is missing"),
+    ({"write_0_ps": float("nan"), "write_1_ps": 2996.17}, "not a number"),
+], ids=["missing", "nan"])
+def test_step_shift_refuses_a_missing_or_broken_figure(run, message):
+    with pytest.raises(ValueError, match=message) as error:
+        step_shift_ps(run, FINE)
+    print(error.value)
 
 
 # ---------------------------------------------------------------- device currents
