@@ -37,10 +37,14 @@ gds: $(GDS)
 
 variants: $(VARIANT_VIEWS) $(SHEET_VIEWS)
 
-$(INSTALLED): pyproject.toml
+# every package, pip and the build backend included, comes at the one version of constraints.txt;
+# the isolated build environment reads only --build-constraint, not -c
+CONSTRAINTS := constraints.txt
+
+$(INSTALLED): pyproject.toml $(CONSTRAINTS)
 	$(BOOTSTRAP_PYTHON) -m venv $(VENV)
-	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q -e .
+	$(PYTHON) -m pip install -q -c $(CONSTRAINTS) --upgrade pip setuptools
+	$(PYTHON) -m pip install -q -c $(CONSTRAINTS) --build-constraint $(CONSTRAINTS) -e .
 	touch $@
 
 $(NETLIST): $(SIZING) $(WRITER) | $(INSTALLED)
@@ -68,7 +72,7 @@ devices: | $(INSTALLED)
 	$(PYTHON) -m sizer.characterise --jobs $(JOBS) --out $(DEVICE_TABLE)
 
 predict: $(EXTRACTED) | $(INSTALLED)
-	$(PYTHON) -m sizer.predict --jobs $(JOBS) --sizing $(SIZING) --extracted $(EXTRACTED) --out $(PREDICTIONS)
+	$(PYTHON) -m sizer.predict --jobs $(JOBS) --sizing $(SIZING) --netlist $(NETLIST) --gds $(GDS) --extracted $(EXTRACTED) --out $(PREDICTIONS)
 
 # write the cell's benches at one corner into build/benches/, for running by hand
 BENCHES := snm write_trip write_time leakage

@@ -182,3 +182,46 @@ The plan's second round of review read the extraction of the first drawn cell. I
      - medium
      - Every optimiser trial extracts in its own folder under its own cell name.
      - The optimiser is not built yet (``missing:optimiser``). The tests that extract do so in temporary copies of the project, never over ``build/extracted/``.
+
+
+Review of the equations and the cell benches
+--------------------------------------------
+
+After the equations and the cell benches landed, ``.ci/run`` was run on a clean clone on another machine, and the benches and ``make predictions`` were probed on a copy of the project. Each case below was repaired, and each is held by the test or planted fault that it names. The tests fail on the code before the repair and pass after it, except where a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - On an AMD EPYC host with an empty HOME, the rerun of one section of the device table gave ``dibl_onset_mv_per_v`` index 3 as 19.5223 against the committed 19.5224. OpenBLAS picks its kernels by processor, and pip installed whatever versions the registry served that day.
+     - ``constraints.txt`` pins every Python package of the environment, pip and setuptools included, and the ``.venv`` rule passes it to pip both as ``-c`` and as ``--build-constraint``. The rerun is compared with the committed table to one unit in the sixth significant digit that the table writes, and the exact comparison of two runs on one machine is a test of its own.
+     - ``tests/test_devices.py``: ``test_one_section_reruns_to_the_committed_values``, ``test_one_section_reruns_exactly_on_one_machine`` and ``test_last_digit_comparison`` (19.5223 against 19.5224 in both orders passes, two units fail). ``tests/test_makefile.py``: ``test_every_installed_package_is_pinned`` and the constraint flags in ``test_fresh_tree_installs_the_package_first``. The old exact test cannot be made to fail on this machine, so E1 is held by the comparison's own cases and not by a rerun on another processor.
+   * - E2
+     - With N4 at 0.45 um (the ``n4_wide`` sizing) the equations predict read SNM of 102 mV at ff and 125 °C, and ``make predictions`` set it beside the committed run's 151.9 mV and printed "agree" and PASS.
+     - ``make predict`` refuses a schematic netlist that was not written from its sizing, and records in ``predictions.csv`` the netlist and the extracted cell it used, each with its sha256. ``make predictions`` exits 2 when the sign-off run read another netlist (the ``inputs`` of its ``report.json``) or measured another extracted cell.
+     - ``tests/test_predictions.py::test_predictions_of_the_n4_wide_sizing_fail_against_the_committed_run``, the one-character hash cases, and the cases of a missing or garbled ``report.json``. ``tests/test_predict.py::test_a_netlist_of_another_sizing_is_refused`` and the cases of an edited netlist and of an extraction older than its views.
+   * - E3
+     - With the ``write_time/ss_temp_-40`` run folder and its line in ``values.csv`` removed, the three write-time figures at ss and -40 °C read "pending", and the result was PASS, because the row is on ``signoff/pending``.
+     - A figure whose bench the configuration has is a miss when it is missing, whether its row is pending or not. "pending" is left for a pending row whose bench is not configured.
+     - ``tests/test_predictions.py``: ``test_a_missing_write_time_run_of_the_real_run_fails`` (that case, on a copy of a real run) and ``test_a_missing_figure_of_a_pending_row_with_a_configured_bench_fails``. ``test_a_missing_figure_of_a_pending_row_without_a_bench_is_pending`` keeps the other side.
+   * - E4
+     - The pending key ``rsp14t:spec:write_time*`` also covered the project's row ``write_time_twice``. With the numpy crossing moved to WL at 0.9 VDD, ``signoff run --only spec`` printed ``fail write_time_twice: 8.00 ps (at most 1)`` marked open, and the run still ended OPEN.
+     - Every specification key of ``signoff/pending`` names its row alone (``write_time``, ``strike_q``, ``strike_s0``, ``strike_s1`` and ``strike_mc``, which also covered the stretch row ``strike_mc_zero``).
+     - The planted fault ``write_time_wl_at_90`` (``fails = "spec:write_time_twice"``) and ``tests/test_signoff_config.py::test_each_pending_row_of_the_project_covers_one_row``, with the cases of ``test_a_pending_key_must_cover_one_row``.
+   * - E5
+     - With ``held`` reduced to ``stored_1`` alone in the write-time bench, its tests still passed, because the stand-in cell gave both instances the same difference.
+     - A second stand-in sets the difference of each instance apart, and the state check is held with one instance under 0.9 VDD and the other over it, both ways round.
+     - ``tests/test_benches.py``: ``test_write_time_state_check_reads_each_instance`` and ``test_state_check_on_one_instance_is_caught``, which runs copies of the bench with the reduced check.
+   * - E6
+     - At ss and -40 °C ``write_1_ps`` is 2996.09 ps with ``tran 1p`` and 2994.23 ps with ``tran 20p``, while ``.meas`` and numpy agree within 0.004 ps at both steps, because they read the same samples.
+     - The write time at ss and -40 °C is held to a run with a ten times smaller largest step (``tran 1p 12n 0 0.1p``) within 1 ps. ``doc/benches.rst`` says what the agreement of ``.meas`` and numpy proves and what it does not.
+     - ``tests/test_second_methods.py``: ``test_write_time_holds_with_a_tenfold_smaller_step`` (shift 0.09 ps) and ``test_step_check_catches_a_20p_step`` (1.94 ps). The first of these passes on the old bench too, because the bench's own step was already fine enough. The case was a missing check, not a wrong figure.
+   * - E7
+     - Leakage at sf and -40 °C was predicted at 1.977 times its figure on the extracted cell, a hair inside the factor of 2. The on devices' gate current (20.6 of 21.7 pA) was about twice what ngspice finds in the whole cell (10.3 pA). No term was counted twice. The model scaled the gate current of a 1 um wide device by area, while in the kit the gate-to-channel tunnelling per um2 falls steeply at narrow widths (0.15/0.13 um pMOS: 2.77 pA predicted against 0.95 pA), and extracted devices (``pre_layout=0``) have a shorter gate overlap (0.66 pA).
+     - The device table carries the on-state gate current per um2 of devices 0.15, 0.3, 0.5 and 1 um wide at L = 0.13 and 1 um, for schematic and extracted devices, at every corner and temperature. The leakage interpolates it in 1/W and 1/L and takes the extracted figures for an extracted cell. All 15 points now lie between 1.03 and 1.14 (``doc/equations.rst``).
+     - ``tests/test_equations.py``: ``test_gate_current_of_one_device_at_sf_and_minus_40`` (an on and an off device of each kind, schematic and extracted, against single-device ngspice runs), ``test_on_gate_current_of_narrow_devices_at_tt_and_27`` and ``test_leakage_at_sf_and_minus_40_against_the_extracted_cell`` (within 1.5). The drain-to-gate current of the off pMOS on extracted devices stays 2.2 times high, a listed miss, because it is a small part of the cell's leakage.

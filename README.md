@@ -13,7 +13,7 @@ You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, 
 | `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and prints where they are |
 | `make test` | runs the pytest tests, the placement check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
 
-Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` is newer than the last install. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
+Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` or `constraints.txt` is newer than the last install. `constraints.txt` pins every Python package that the environment holds, pip and setuptools included, to one version, and pip reads it both for the install and for the isolated build of the package. A fit rerun on another processor or a later day then differs from the committed device table only where the BLAS kernels round differently, in the last written digit. To move to newer packages, install them into a fresh environment, run the tests, and write the versions of `pip freeze` into `constraints.txt`. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
 
 Other targets:
 
@@ -56,7 +56,7 @@ The sizing equations use a compact model of `sg13_lv_nmos` and `sg13_lv_pmos` fi
 | threshold, current factor, alpha, subthreshold slope, DIBL and body coefficient of the reference device (1/0.13 um) | the same sweeps |
 | off current per um, and tunnelling from drain or source into the gate | the sweeps at negative Vgs |
 | gate capacitance per um2, overlap per um, junction capacitance per um2 and per um of perimeter | AC analyses at 10 MHz, the junctions averaged over 0 to 1.2 V |
-| gate tunnelling current per um2 | the gate current at 1.2 V of 1/0.13, 1/1 and 10/10 um devices |
+| gate tunnelling current per um2, and the on-state gate current per um2 of schematic and extracted (`pre_layout=0`) devices, which the leakage takes | the gate current at 1.2 V of 1/0.13, 1/1 and 10/10 um devices, and of devices 0.15, 0.3, 0.5 and 1 um wide at L = 0.13 and 1 um, each with `pre_layout` 1 and 0 |
 | Pelgrom A_VT and A_beta with their size-independent floors | 200 instances of each device at 0.15/0.13 um and 4/4 um under `mos_tt_mismatch` at 27 °C, with 1/1 um as a check |
 
 A device between the swept sizes takes the log current per square interpolated in 1/W and 1/L. The table is committed, and its first line names the command that writes it. Two runs of `make devices` write the same file byte for byte.
@@ -74,16 +74,18 @@ A device between the swept sizes takes the log current per square interpolated i
 | node capacitance | gate, overlap and junction of every device on the node, plus the extracted wiring |
 | critical charge | the weakest node (QB with a stored 1, from the feasibility runs) struck by the double exponential of the reference paper, bisected to 240 fC, or "no flip up to 240 fC" |
 | peak excursions | a 24 fC strike on Q, S0 and S1 in turn, and how far the struck node and the node that blocks the upset move towards the upset |
-| leakage | the supply and bitline currents of the stored state with every stack node at rest, plus the gate tunnelling of the devices that are on |
+| leakage | the supply and bitline currents of the stored state with every stack node at rest, plus the on-state gate current of the devices that are on, interpolated at each device's width and length, with the figures of extracted devices when the cell is extracted |
 | comparator offset and decision time | `sizer/strongarm.py`: Pelgrom shares of the input pair and of the latch pairs referred to the input, and the reset, fall and regeneration times of the latch |
 
-`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet". Beside each strike row it writes the continuous figures that the 0/1 row is compared through. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
+`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet". Beside each strike row it writes the continuous figures that the 0/1 row is compared through. Each line also names the schematic netlist and the extracted netlist that the prediction was made from, each with its sha256 (columns `netlist`, `netlist_sha256`, `extracted` and `extracted_sha256`). The comparator has no schematic yet, so its lines name `none` for both. Before anything is predicted, the schematic netlist is written from the sizing in memory, and `make predict` stops if `build/netlist/rsp14t.spice` differs from it. It also stops if the file time of the extracted netlist is earlier than that of the schematic netlist or the layout, because the extraction would then hold the wiring of an earlier layout. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
 
 ### Predictions beside ngspice
 
 `make predictions` (`python -m sizer.predictions`) sets every figure of `build/report/predictions.csv` beside the figure of the last sign-off run of its configuration, and writes `build/report/predictions_vs_ngspice.csv` with the ngspice figure, the ratio predicted/ngspice and a verdict. It reads a row's own figure from `build/signoff/BLOCK/spec/values.csv`, and the other figures (such as `write_time.write_0_ps`) from the `name = number` lines of that run's `run.log` and `post.log`. It neither remakes the predictions nor reruns sign-off, so run `make predict` and `signoff run` first. `make test` does so in that order.
 
-A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides figures agree only when both sides are equal. A factor of 2 or more is a miss and fails the command, unless the point is listed in `sizer/prediction_misses.toml` with its figures and a reason. A listed point that agrees again also fails, so that the list cannot go stale. A figure that has not been measured reads `pending` if `signoff/pending` lists its row, or `no bench yet` if its configuration has no such bench. Otherwise a missing figure fails. A missing or garbled input file stops the command with exit code 2 and a one-line message naming the file. The last line counts each verdict and ends in PASS or FAIL.
+The predictions of each block must come from the views of its sign-off run. The sha256 of the schematic netlist in `predictions.csv` must equal the one that `build/signoff/BLOCK/report.json` lists under `inputs` for the schematic of the block's `[[cell]]`. The sha256 of the extracted netlist must equal that of the run's own extracted cell, `build/signoff/BLOCK/netlists/BLOCK.spice`. Predictions that name `none` for a view pass that check only when the sign-off run has no such view either. This holds for the comparator today, which has neither a schematic nor an extracted cell. Any other difference stops the command with exit code 2 and a one-line message that names the file and hash of each side. A `report.json` that is missing beside a `values.csv`, garbled, or without `inputs` stops it in the same way.
+
+A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides figures agree only when both sides are equal. A factor of 2 or more is a miss and fails the command, unless the point is listed in `sizer/prediction_misses.toml` with its figures and a reason. A listed point that agrees again also fails, so that the list cannot go stale. A figure that has not been measured fails as `missing` when its configuration has the bench that measures it, even if its row is pending. A pending row may miss its limit, but its figure must still be there. A figure without a configured bench reads `pending` if `signoff/pending` lists its row, and `no bench yet` otherwise. A missing area fails unless its row is pending. A missing or garbled input file stops the command with exit code 2 and a one-line message naming the file. The last line counts each verdict and ends in PASS or FAIL.
 
 ## Benches
 
@@ -133,3 +135,4 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_off_pmos` and `n3_from_off_pmos`) |
 | the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion) |
 | N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (108.3 mV at ff and 125 °C in the `signoff run signoff/rsp14t.toml` of 23 December 2026) |
+| the numpy write times of the write-time post script taken from WL at 90% of VDD instead of 50% | the project's row `write_time_twice` (at most 1 ps between the `.meas` and numpy write times) |
