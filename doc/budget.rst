@@ -151,3 +151,48 @@ That is 75 ngspice runs and about 160 CPU-seconds, or 80 s on two cores, and 107
      - 8 min 50 s
 
 The whole CI run on two cores uses about 15% of its 60 minutes. The benches add about 75 s of sign-off on two cores, within the budget above.
+
+Entry 5: repairs after the review of the equations and the cell benches
+------------------------------------------------------------------------
+
+The repairs add ngspice runs in two places. Sign-off plants a sixth fault, ``write_time_wl_at_90``, which reruns the project's row ``write_time_twice`` and so the write-time bench at all fifteen points. The pytest suite adds the time-step check of the write time at ss and -40 °C, single-device gate-current runs, and one more section of the device table run twice. ``make devices`` adds one operating point of 16 devices for each kind, corner and temperature (60 short runs), which CI does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added runs
+     - ngspice runs
+     - One run
+     - Run time on one core
+   * - fault ``write_time_wl_at_90``, write-time bench
+     - 15
+     - 7.0 s at ss and -40 °C, about 4 s on average (entry 4)
+     - about 60 s
+   * - write time with a largest step of 0.1 ps, and with 1 ps and 20 ps beside it
+     - 3
+     - 49.6 s, 5.1 s and 0.4 s
+     - 55 s
+   * - gate current of single devices and of the cell at sf and -40 °C and tt and 27 °C
+     - 21
+     - under 0.5 s
+     - under 10 s
+   * - nMOS at tt and 27 °C, one section of the device table run twice
+     - 2 sections
+     - about 2 s
+     - 4 s
+
+That is about 130 CPU-seconds more, or about 90 s on two cores with a reserve of a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Two cores (``taskset -c 0,1``)
+   * - pytest, inside the clean-clone CI run below (681 passed, 6 expected failures)
+     - 333 s
+   * - ``signoff run signoff/rsp14t.toml``, spec and faults as printed by that run
+     - spec 75 s, faults 113 s
+   * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - 11 min 54 s
+
+The whole CI run on two cores uses about a fifth of its 60 minutes.
