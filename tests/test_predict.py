@@ -3,8 +3,6 @@
 import hashlib
 import math
 import os
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
@@ -13,6 +11,8 @@ import pytest
 from sizer import equations, predict
 from sizer.netlist import write_netlist
 from sizer.sizing import load_sizing
+
+from fault_copy import n4_wide_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -85,20 +85,6 @@ def test_a_row_whose_bench_has_no_prediction_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(predict.LIMITS, "rsp14t", path)
     with pytest.raises(predict.PredictionError, match="no prediction for bench noise"):
         predict.predict(ROOT / "sizing" / "rsp14t.toml", ROOT / "sizing" / "strongarm.toml", None, 1)
-
-
-def n4_wide_sizing(tmp_path):
-    # apply the n4_wide fault to a copy of the committed sizing
-    assert shutil.which("patch"), "patch is not on the PATH"
-    copy = tmp_path / "n4_wide"
-    (copy / "sizing").mkdir(parents=True)
-    shutil.copy(ROOT / "sizing" / "rsp14t.toml", copy / "sizing" / "rsp14t.toml")
-    result = subprocess.run(
-        ["patch", "--quiet", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "n4_wide.patch")],
-        capture_output=True, text=True, timeout=60,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy / "sizing" / "rsp14t.toml"
 
 
 def sizings(tmp_path):

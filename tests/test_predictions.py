@@ -14,6 +14,8 @@ from sizer import predict, predictions
 from sizer.netlist import write_netlist
 from sizer.sizing import load_sizing
 
+from fault_copy import n4_wide_sizing
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "predictions"
 FIXTURE = ROOT / "tests" / "fixtures" / "predictions"
@@ -648,20 +650,6 @@ def test_a_configuration_without_the_block_cell_fails(tmp_path, capsys):
     code, _, err = run(root, capsys)
     assert code == 2
     assert "rsp14t.toml: no [[cell]] named rsp14t, so its schematic is unknown" in err
-
-
-def n4_wide_sizing(tmp_path):
-    # apply the n4_wide fault to a copy of the committed sizing
-    assert shutil.which("patch"), "patch is not on the PATH"
-    copy = tmp_path / "n4_wide"
-    (copy / "sizing").mkdir(parents=True)
-    shutil.copy(ROOT / "sizing" / "rsp14t.toml", copy / "sizing" / "rsp14t.toml")
-    result = subprocess.run(
-        ["patch", "--quiet", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / "n4_wide.patch")],
-        capture_output=True, text=True, timeout=60,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy / "sizing" / "rsp14t.toml"
 
 
 def test_predictions_of_the_n4_wide_sizing_fail_against_the_committed_run(tmp_path, capsys):
