@@ -3,7 +3,6 @@
 import argparse
 import csv
 import fnmatch
-import hashlib
 import json
 import math
 import re
@@ -12,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sizer.predict import COLUMNS, LIMITS, MISMATCH, NO_NETLIST, NOT_MEASURED, PredictionError, read_rows
+from sizer.predict import COLUMNS, LIMITS, MISMATCH, NO_NETLIST, NOT_MEASURED, PredictionError, read_rows, sha256
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -191,13 +190,6 @@ def read_report(path):
     return inputs
 
 
-def _sha256(path):
-    try:
-        return hashlib.sha256(path.read_bytes()).hexdigest()
-    except OSError as error:
-        raise InputError(f"{path}: cannot read ({error.strerror})") from None
-
-
 def read_log_figure(folder, name):
     # a figure may come from the deck or from the post script; both must agree if both print it
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(\s.*)?$")
@@ -288,7 +280,10 @@ class Signoff:
 
         # match the extraction against the run's own extracted cell
         own = self.folder / block / "netlists" / f"{block}.spice"
-        own_sha = _sha256(own) if own.exists() else None
+        try:
+            own_sha = sha256(own) if own.exists() else None
+        except PredictionError as error:
+            raise InputError(str(error)) from None
         if extracted == NO_NETLIST and own_sha is not None:
             raise InputError(f"{block}: the predictions used no extracted netlist, but the sign-off run measured {own} (sha256 {own_sha})")
         if extracted != NO_NETLIST and own_sha != extracted_sha:
