@@ -25,7 +25,7 @@ EXTRACTED := build/extracted/rsp14t.spice
 PREDICTIONS := build/report/predictions.csv
 JOBS ?= 2
 
-.PHONY: all netlist gds variants placement test pytest signoff clean two-node devices predict predictions benches
+.PHONY: all netlist gds variants placement test pytest signoff clean two-node devices predict predictions benches qcrit mc
 
 all: netlist gds
 	@echo "schematic: $(NETLIST)"
@@ -75,11 +75,24 @@ predict: $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m sizer.predict --jobs $(JOBS) --sizing $(SIZING) --netlist $(NETLIST) --gds $(GDS) --extracted $(EXTRACTED) --out $(PREDICTIONS)
 
 # write the cell's benches at one corner into build/benches/, for running by hand
-BENCHES := snm write_trip write_time leakage
+BENCHES := snm write_trip write_time leakage strike strike_mc
 CORNER ?= tt
 TEMP ?= 27
 benches: $(EXTRACTED) | $(INSTALLED)
 	for bench in $(BENCHES); do $(PYTHON) -m sizer.benches write $$bench --corner $(CORNER) --temp $(TEMP) || exit 1; done
+
+# bisect the critical charge of every storage node in both stored states on the extracted cell
+QCRIT_REPORT := build/report/qcrit.csv
+qcrit: $(EXTRACTED) | $(INSTALLED)
+	$(PYTHON) -m sizer.qcrit study --jobs $(JOBS) --cell $(EXTRACTED) --report $(QCRIT_REPORT)
+
+$(QCRIT_REPORT): $(EXTRACTED) | $(INSTALLED)
+	$(PYTHON) -m sizer.qcrit study --jobs $(JOBS) --cell $(EXTRACTED) --report $@
+
+# 500 mismatch samples of the strike_mc bench at the study's weakest point and at tt and 27 C,
+# and the critical charge of the two candidates over 100 samples at the weakest point
+mc: $(QCRIT_REPORT) | $(INSTALLED)
+	$(PYTHON) -m sizer.montecarlo --jobs $(JOBS) --cell $(EXTRACTED) --report $(QCRIT_REPORT)
 
 # set each predicted figure beside the last sign-off run's figure
 predictions: | $(INSTALLED)

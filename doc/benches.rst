@@ -1,7 +1,7 @@
 Cell benches
 ============
 
-Four benches measure the static and write rows of the RSP-14T cell: ``snm``, ``write_trip``, ``write_time`` and ``leakage``. Each is a plain ngspice deck under ``benches/`` with a title line, the cell instantiated as ``xdut``, every source fed from ``{vdd}`` and every figure printed as ``name = number``. ``signoff run signoff/rsp14t.toml`` runs them as its ``[[bench]]`` entries on the extracted cell (``parasitics = "rc"``) at every corner and temperature of the locked rows, and supplies the models, the temperature and the cell itself.
+Four benches measure the static and write rows of the RSP-14T cell: ``snm``, ``write_trip``, ``write_time`` and ``leakage``. The strike benches (``strike``, ``strike_mc`` and the command bench ``qcrit``) follow the same rules and are described in the strike document (``doc/strike.rst``). Each is a plain ngspice deck under ``benches/`` with a title line, the cell instantiated as ``xdut``, every source fed from ``{vdd}`` and every figure printed as ``name = number``. ``signoff run signoff/rsp14t.toml`` runs them as its ``[[bench]]`` entries on the extracted cell (``parasitics = "rc"``) at every corner and temperature of the locked rows, and supplies the models, the temperature and the cell itself.
 
 You can run a bench alone with ``python -m sizer.benches run NAME --corner ss --temp -40``. It writes the deck into ``build/benches/NAME/`` with the corner's library line, the extracted cell copied as ``rsp14t.spice``, the temperature and a copy of the kit's ``.spiceinit`` that ends in ``set num_threads=1``, runs ngspice there and prints the figures. ``--cell build/netlist/rsp14t.spice`` runs it on the schematic instead. ``python -m sizer.benches write NAME`` only writes the folder, so that you can run ``ngspice -b deck.sp`` in it yourself.
 
@@ -10,7 +10,7 @@ Stored state
 
 The cell's operating point without a state is its metastable point, so every bench sets the stored 1 (Q = S1 = VDD, QB = S0 = 0): ``.ic`` without ``uic`` in the write-time transient, and ``.nodeset`` in the operating points and DC sweeps. Before its stimulus, each bench checks with WL low that Q - QB is at least 0.9 VDD (QB - Q for the instance that stores a 0) and prints ``q_minus_qb_v``. When the check fails, the bench prints ``state lost`` and no figure, so its row fails instead of reading the metastable point.
 
-``tests/test_benches.py`` removes the ``.ic`` and ``.nodeset`` lines from a copy of each template and runs it on the extracted cell at tt and 27 °C. All four benches then print no figure. At ss and 125 °C the write-time bench without its ``.ic`` still printed a figure, because the operating point landed on the intended state of both instances. The state check cannot tell such a lucky state from a set one, and the case stays in the tests as an expected failure.
+``tests/test_benches.py`` removes the ``.ic`` and ``.nodeset`` lines from a copy of each template and runs it on the extracted cell at tt and 27 °C. All six benches, the strike benches included, then print no figure. At ss and 125 °C the write-time bench without its ``.ic`` still printed a figure, because the operating point landed on the intended state of both instances. The state check cannot tell such a lucky state from a set one, and the case stays in the tests as an expected failure.
 
 Benches
 -------

@@ -196,3 +196,59 @@ That is about 130 CPU-seconds more, or about 90 s on two cores with a reserve of
      - 11 min 54 s
 
 The whole CI run on two cores uses about a fifth of its 60 minutes.
+
+Entry 6: strike benches, critical charge and Monte Carlo
+---------------------------------------------------------
+
+Sign-off now runs the ``strike`` bench and its post script at nine points, the ``strike_mc`` bench with 40 mismatch samples at the same nine points, and the ``qcrit`` command bench, which bisects the two candidates and strikes the other six node-states once (26 ngspice runs a point). The planted fault ``strike_i0_from_tau_a`` reruns the ``strike_charge`` row at nine points. ``make predict`` bisects a second candidate in the equations at nine points. ``make qcrit`` and ``make mc`` are studies outside CI.
+
+The time of one run was taken on the extracted cell pinned to one core with ``taskset``, on 23 December 2026. For ``strike`` it is ``python -m sizer.benches run strike`` with its post script. For ``strike_mc`` and ``qcrit`` it is ``signoff sim`` with ``-j 1`` divided by its runs, so it includes sign-off's own work for each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added runs
+     - ngspice runs
+     - One run
+     - Run time on one core
+   * - ``strike`` (post script)
+     - 9
+     - 2.1 s (ss, 125 °C; 1.6 s at tt, 27 °C)
+     - 19 s
+   * - ``strike_mc``, 40 samples at 9 points
+     - 360
+     - 1.1 s (10 samples at ss, 125 °C in 11.4 s)
+     - 396 s
+   * - ``qcrit`` command bench
+     - 234 (9 points of 26)
+     - 17.6 s a point (ss, 125 °C)
+     - 158 s
+   * - fault ``strike_i0_from_tau_a``, strike bench
+     - 9
+     - 2.1 s
+     - 19 s
+   * - equations' critical charge of Q with a stored 0 in ``make predict``
+     - none
+     - about 11 s a point
+     - about 100 s
+   * - pytest: strike, strike_mc and qcrit cases
+     - about 30
+     - 0.5 to 2 s
+     - about 30 s
+
+That is about 720 CPU-seconds more, or 6 minutes on two cores, and 8 minutes with a reserve of a third.
+
+The studies, timed with six jobs on eight cores (``make qcrit JOBS=6`` and ``make mc JOBS=6``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Study
+     - ngspice runs
+     - Wall time
+   * - ``make qcrit``
+     - 261
+     - 42 s
+   * - ``make mc``
+     - 1000 ``strike_mc`` samples and 2000 bisection runs
+     - 8 min 10 s

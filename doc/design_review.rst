@@ -19,12 +19,12 @@ First review
      - A bench without a stored state reads the metastable point (all nodes near 0.52 V at tt), which passes the write margin silently at 1200 mV and shortens the write time at ss and -40 °C from 1122 ps to 313 ps.
      - serious
      - Every bench sets Q, QB, S0 and S1 (``.ic`` without ``uic`` in a transient, ``.nodeset`` in a DC sweep or operating point) and prints no figure unless Q - QB is at least 0.9 VDD before the stimulus.
-     - ``tests/test_netlist_sim.py`` holds the schematic to both stored states from a ``.nodeset``. ``tests/test_benches.py::test_each_bench_fails_with_its_state_removed`` removes the ``.ic`` and ``.nodeset`` lines from each of the four benches and runs it on the extracted cell at tt and 27 °C, where none prints its figure. At ss and 125 °C the write-time bench without its ``.ic`` lands on the intended states and prints a right figure, which the state check cannot tell from a set state. That case stays as an expected failure.
+     - ``tests/test_netlist_sim.py`` holds the schematic to both stored states from a ``.nodeset``. ``tests/test_benches.py::test_each_bench_fails_with_its_state_removed`` removes the ``.ic`` and ``.nodeset`` lines from each of the six benches and runs it on the extracted cell at tt and 27 °C, where none prints its figure. At ss and 125 °C the write-time bench without its ``.ic`` lands on the intended states and prints a right figure, which the state check cannot tell from a set state. That case stays as an expected failure.
    * - R2
      - Q, S0 and S1 never flip the cell, so they have no critical charge, and an unbounded bisection would loop or return its bound as a number.
      - serious
      - Critical charge only for the weakest node, chosen from simulation. Q, S0 and S1 are compared through peak excursions. The bisection stops at 240 fC and reports "no flip up to 240 fC".
-     - The equations take QB as the weakest node and report "no flip up to 240 fC" past the bound (``test_critical_charge_reports_no_flip_below_the_bound``). Q, S0 and S1 flip neither the equations' cell nor the extracted cell in ngspice at 240 fC (``test_q_s0_and_s1_do_not_flip_up_to_the_bound``), and they are compared through peak excursions (``test_peak_excursions_at_24_fc_against_the_extracted_cell``). The strike bench and the critical charge study are not built yet.
+     - The equations take QB as the weakest node and report "no flip up to 240 fC" past the bound (``test_critical_charge_reports_no_flip_below_the_bound``). Q, S0 and S1 flip neither the equations' cell nor the extracted cell in ngspice at 240 fC (``test_q_s0_and_s1_do_not_flip_up_to_the_bound``), and they are compared through peak excursions (``test_peak_excursions_at_24_fc_against_the_extracted_cell``). The ``strike`` bench prints the peak excursions beside ``flip_q``, ``flip_s0`` and ``flip_s1``, ``make predictions`` sets them beside the equations' figures, and the critical charge study (``make qcrit``) stops at 240 fC with "no flip up to 240 fC". ``tests/test_qcrit.py`` holds the bisection to thresholds of 239.9 fC (a number in ten runs) and 240.1 fC (censored after one run).
    * - R3
      - Near 1 um2 the offset law with and without its area term gives nearly the same sigma, so a dropped area term would pass a test at the design's own pair.
      - serious
@@ -64,7 +64,7 @@ First review
      - The double exponential's tail is still 2% of the charge 840 ps after onset, so a short window fails the charge check on a correct source.
      - medium
      - Every strike runs for at least 2 ns after onset.
-     - The strike bench's charge check at its bound (not built yet).
+     - The strike benches run 2.1 ns past the onset, and the ``strike`` bench's post script integrates each source from the raw file, held at 2% by the project's row ``strike_charge``. ``tests/test_strike.py`` holds the integral to the analytic truncated integral, errors of 1.99% and 2.01% to the row, and a window cut at 500 ps (10.9%) to a failure. The planted fault ``strike_i0_from_tau_a`` must fail the row.
 
 Second review
 -------------
@@ -176,7 +176,7 @@ The plan's second round of review read the extraction of the first drawn cell. I
      - The critical charge of QB depends on its wiring about four and a half times more than the plan estimated.
      - medium
      - The critical charge is predicted from the restoring current over the strike, integrated with each node's wiring, and held to simulation at two wirings.
-     - ``test_critical_charge_of_qb_against_the_extracted_cell`` at ss and 125 °C, with the drawn wiring and with QB's wiring removed, within a factor of 1.5 of an ngspice bisection on the extracted cell.
+     - ``test_critical_charge_of_qb_against_the_extracted_cell`` at ss and 125 °C, with the drawn wiring and with QB's wiring removed, within a factor of 1.5 of an ngspice bisection on the extracted cell. ``make predictions`` sets the equations' lesser candidate beside the ``qcrit`` bench at nine points.
    * - R16
      - ``signoff extract`` deletes ``build/extracted/rsp14t.spice`` when it fails, and a trial layout that fails the match had no stated outcome.
      - medium
@@ -225,3 +225,41 @@ After the equations and the cell benches landed, ``.ci/run`` was run on a clean 
      - Leakage at sf and -40 °C was predicted at 1.977 times its figure on the extracted cell, a hair inside the factor of 2. The on devices' gate current (20.6 of 21.7 pA) was about twice what ngspice finds in the whole cell (10.3 pA). No term was counted twice. The model scaled the gate current of a 1 um wide device by area, while in the kit the gate-to-channel tunnelling per um2 falls steeply at narrow widths (0.15/0.13 um pMOS: 2.77 pA predicted against 0.95 pA), and extracted devices (``pre_layout=0``) have a shorter gate overlap (0.66 pA).
      - The device table carries the on-state gate current per um2 of devices 0.15, 0.3, 0.5 and 1 um wide at L = 0.13 and 1 um, for schematic and extracted devices, at every corner and temperature. The leakage interpolates it in 1/W and 1/L and takes the extracted figures for an extracted cell. All 15 points now lie between 1.03 and 1.14 (``doc/equations.rst``).
      - ``tests/test_equations.py``: ``test_gate_current_of_one_device_at_sf_and_minus_40`` (an on and an off device of each kind, schematic and extracted, against single-device ngspice runs), ``test_on_gate_current_of_narrow_devices_at_tt_and_27`` and ``test_leakage_at_sf_and_minus_40_against_the_extracted_cell`` (within 1.5). The drain-to-gate current of the off pMOS on extracted devices stays 2.2 times high, a listed miss, because it is a small part of the cell's leakage.
+
+
+Third round: strike benches, second floorplan and comparator benches
+---------------------------------------------------------------------
+
+Before the strike benches, the second floorplan and the comparator benches were built, their plan was reviewed once more by one reviewer who had no part in it, with the requirements, the plan and the work orders, and with its own pair, comparator and strike decks on the kit. The cases below were fixed in the plan. The strike cases are now built and held. The comparator and floorplan cases wait for the parts that carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The offset law was to be held to Monte Carlo of the comparator with only its pair mismatched. At 4/4 um the comparator gives 5.6 mV (2.7 mV in a second comparator) against 1.38 mV from the law's area term, because its dynamics add to the pair's mismatch, so the test would fail on correct code and its planted fault would prove nothing.
+     - serious
+     - The law is tested on a static pair of two nMOS at the comparator's current density, 40 samples at 0.15/0.13 um and at 4/4 um, within 30%. The comparator's own offset is held to its prediction by the factor-2 test of ``make predictions``.
+     - Not built yet. The static-pair test and the planted fault that drops the area term come with the comparator's schematic and benches, and ``missing:fault-offset-law`` stays on ``signoff/pending`` until then.
+   * - R18
+     - The CI budget counted 120 comparator decisions under mismatch where the locked row needs 360, and an offset search as one short run where 14 transients take 4.9 s, about 65 CPU-minutes in all.
+     - medium
+     - The counts are corrected, and the offset search opens at plus and minus 50 mV and widens only when its bracket fails.
+     - The strike benches' runs are counted in ``doc/budget.rst`` (entry 6), with one measured extracted run of each bench, a reserve of a third and a timed clean-clone CI run on two cores. The comparator's runs are counted when its benches are built.
+   * - R19
+     - The layout rule kept Q from QB and S0 from S1, but allowed QB beside S1 and Q beside S0, which move in opposite directions in a write and cost the most (about 390 ps per fF between S1 and QB at ss and -40 °C).
+     - medium
+     - Every pair that moves in opposite directions is kept apart (Q and QB, S0 and S1, QB and S1, Q and S0). Q may run with S1 and QB with S0.
+     - Not built yet. ``make wiring`` and its ratio of 1.25 come with the second floorplan, which the first floorplan's five full-width tracks do not meet.
+   * - R20
+     - Which of QB with a stored 1 and Q with a stored 0 is weakest depends on the layout's asymmetry alone, so a Monte Carlo bench that strikes one committed node can strike the wrong one after a layout change.
+     - medium
+     - ``strike_mc`` strikes both candidates in every sample. A check on the fresh extraction bisects the two and strikes the other six node-states once at the lesser charge, and none may flip.
+     - The ``strike_mc`` bench and the ``qcrit`` command bench, whose project rows ``weakest_candidates`` and ``weakest_critical_charge`` run at tt, ss and ff and three temperatures in every ``signoff run``. On the first floorplan the extracted cell makes Q with a stored 0 the weaker, 56.5 fC against 57.9 fC at ss and 125 °C, the reverse of the lumped schematic of the plan.
+
+The review also found a strike of 240 fC on Q recovered within 1.62 ns at ss and -40 °C, so that a 2 ns window would decide every flip. That holds for Q with a stored 1 on the extracted cell, but not for its mirror. QB with a stored 0, pulled down by 240 fC at ss and 125 °C, still stands at 0.754 V 2.1 ns after the onset, and rises through 0.9 VDD only 2.53 ns after it (a 12 ns run of ``benches/strike_node.sp``). QB carries 5.9 fF of wiring against 4.6 fF on Q, and its two stacked 0.15/0.13 um pull-ups charge it slowly. Under the specification's rule a cell that is still on its way back at the end of the window counts as flipped, so the critical charge study reports QB with a stored 0 at 144.6 fC at ss and 125 °C, 176.5 fC at 27 °C and 211.2 fC at -40 °C, and marks each "not restored" rather than "upset". These figures are far above the candidates' and do not change the weakest node-state, and the window was not lengthened for them.

@@ -10,14 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from sizer.measure import MeasureError, crossing, largest_square
+from sizer.measure import MeasureError, charge_error_pct, crossing, integrated_charge, largest_square
 from sizer.netlist import KitError, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches"
 BUILD = ROOT / "build" / "benches"
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
-NAMES = ("snm", "write_trip", "write_time", "leakage")
+NAMES = ("snm", "write_trip", "write_time", "leakage", "strike", "strike_mc")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CELL_FILE = "rsp14t.spice"
 DECK_FILE = "deck.sp"
@@ -214,7 +214,35 @@ def post_write_time(folder):
     ]
 
 
-POSTS = {"snm": post_snm, "write_time": post_write_time}
+# the strike sources and the charge that the strike rows name
+STRIKE_SOURCES = {name: f"i(@istrike_{name}[current])" for name in ("q", "s0", "s1")}
+STRIKE_CHARGE_FC = 24.0
+
+
+def strike_charges_fc(waves, sources=STRIKE_SOURCES):
+    charges = {}
+    for name, vector in sources.items():
+        try:
+            charges[name] = 1e15 * integrated_charge(waves["time"], waves[vector])
+        except MeasureError as error:
+            raise BenchError(f"strike source {name}: {error}") from None
+    return charges
+
+
+def post_strike(folder):
+    # integrate each source's current from the raw file and compare it with the row's charge
+    waves = read_raw(Path(folder) / "strike.raw", list(STRIKE_SOURCES.values()))
+    charges = strike_charges_fc(waves)
+    try:
+        worst, _ = charge_error_pct(charges, STRIKE_CHARGE_FC)
+    except MeasureError as error:
+        raise BenchError(f"strike charge: {error}") from None
+    return [(f"charge_{name}_numpy_fc", charge) for name, charge in charges.items()] + [
+        ("strike_charge_error_pct", worst)
+    ]
+
+
+POSTS = {"snm": post_snm, "write_time": post_write_time, "strike": post_strike}
 
 
 def post(name, folder):

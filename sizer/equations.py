@@ -48,6 +48,8 @@ QCRIT_STEPS = 10
 # the node that the feasibility runs found weakest, with the stored value under which it is weakest
 WEAKEST_NODE = "QB"
 WEAKEST_STORED = 1
+# the mirror pair whose order only the layout's asymmetry sets
+CANDIDATES = (("QB", 1), ("Q", 0))
 
 # strikes on the three other nodes: the sense of the strike and the node that blocks the upset
 STRIKES = {
@@ -729,6 +731,15 @@ def peak_excursions(cell, charge_c=STRIKE_CHARGE_C):
             excursion[name] = 1000.0 * max(0.0, float(np.max(towards * (wave - start[name]))))
         result[node] = {"flipped": flipped, "struck_mv": excursion[node], "blocking": blocking, "blocking_mv": excursion[blocking]}
     return result
+
+
+def weakest_candidate(cell):
+    # bisect both candidates and take the lesser, QB with a stored 1 on a tie
+    results = [(critical_charge(cell, node=node, stored=stored), stored) for node, stored in CANDIDATES]
+    flipping = [(result, stored) for result, stored in results if result.flipped]
+    if not flipping:
+        return results[0]
+    return min(flipping, key=lambda pair: pair[0].charge_fc)
 
 
 def weakest_node(critical):

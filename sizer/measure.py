@@ -158,3 +158,32 @@ def crossing(t, v, level, edge, after=-math.inf, before=math.inf):
         if time >= after:
             return time
     raise MeasureError(f"the waveform never crosses {level} on a {edge} between {after} and {before}")
+
+
+def integrated_charge(t, current):
+    # integrate a source current over its whole waveform by the trapezoid rule
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or current.shape != t.shape:
+        raise MeasureError(f"{t.shape} time points against {current.shape} current points")
+    if len(t) < 3:
+        raise MeasureError(f"{len(t)} points, at least 3 are needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("NaN or infinite values in the waveform")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("the time points do not rise")
+    return float(np.trapezoid(current, t))
+
+
+def charge_error_pct(charges, expected):
+    # the largest relative difference of several charges from the one they should all carry
+    if not charges:
+        raise MeasureError("no charge to compare")
+    if not (math.isfinite(expected) and expected > 0):
+        raise MeasureError(f"the expected charge must be a positive number, not {expected}")
+    errors = {}
+    for name, charge in charges.items():
+        if not math.isfinite(charge):
+            raise MeasureError(f"the charge of {name} is not a number: {charge}")
+        errors[name] = 100.0 * abs(charge - expected) / expected
+    return max(errors.values()), errors

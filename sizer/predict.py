@@ -76,7 +76,7 @@ def _limit_text(row):
 # excursions and critical charge, through which a 0/1 row is compared
 EXTRAS = {
     "write_time": ("write_time.write_0_ps", "write_time.write_1_ps"),
-    "strike_mc": ("strike_mc.critical_charge_fc",),
+    "strike_mc": ("qcrit.critical_charge_fc", "qcrit.weakest_is_qb_stored_1"),
 }
 for _node, (_, _blocking) in equations.STRIKES.items():
     EXTRAS[f"strike_{_node.lower()}"] = (
@@ -85,6 +85,8 @@ for _node, (_, _blocking) in equations.STRIKES.items():
     )
 
 UNITS = {"mv": "mV", "ps": "ps", "fc": "fC"}
+# figures whose name ends in no unit
+NO_UNIT = ("qcrit.weakest_is_qb_stored_1",)
 
 # figures of the cell that each bench name needs
 CELL_KINDS = {
@@ -141,10 +143,13 @@ def cell_point(job):
             figures[f"strike.{name}_excursion_mv"] = result["struck_mv"]
             figures[f"strike.{name}_blocking_{result['blocking'].lower()}_excursion_mv"] = result["blocking_mv"]
     if "critical_charge" in kinds:
-        critical = equations.critical_charge(cell)
-        figures["strike_mc.critical_charge_fc"] = critical.charge_fc if critical.flipped else math.inf
+        # the lesser of the two candidates, as the sign-off bench qcrit bisects them
+        critical, stored = equations.weakest_candidate(cell)
+        figures["qcrit.critical_charge_fc"] = critical.charge_fc if critical.flipped else math.inf
+        figures["qcrit.weakest_is_qb_stored_1"] = 1.0 if (critical.node, stored) == ("QB", 1) else 0.0
         figures["strike_mc.flip_weakest" + MISMATCH] = flips_at_row_charge(critical)
-        notes["strike_mc.critical_charge_fc"] = f"{critical.node}, stored {equations.WEAKEST_STORED}: {critical.note}"
+        notes["qcrit.critical_charge_fc"] = f"{critical.node}, stored {stored}: {critical.note}"
+        notes["qcrit.weakest_is_qb_stored_1"] = f"the equations' weakest is {critical.node} with a stored {stored}"
         notes["strike_mc.flip_weakest" + MISMATCH] = "nominal devices, no mismatch in the model"
     if "leakage" in kinds:
         result = equations.leakage(cell)
@@ -298,7 +303,7 @@ def predict(cell_sizing, comparator_sizing, extracted_path, jobs, netlist_path=N
             raise PredictionError(f"no prediction of {figure} for row {row['name']} at {corner} {temp} C")
         lines.append((block, row["name"], figure, corner, temp, figures[key], row.get("unit", ""), _limit_text(row), NOT_MEASURED, notes.get(key, "")) + sources[block])
         for extra in EXTRAS.get(row["name"], ()):
-            unit = UNITS[extra.rsplit("_", 1)[-1]]
+            unit = "" if extra in NO_UNIT else UNITS[extra.rsplit("_", 1)[-1]]
             lines.append((block, row["name"], extra, corner, temp, figures[extra], unit, "", NOT_MEASURED, notes.get(extra, "")) + sources[block])
 
     # refuse views that changed while the workers read them

@@ -191,10 +191,10 @@ def read_report(path):
 
 
 def read_log_figure(folder, name):
-    # a figure may come from the deck or from the post script; both must agree if both print it
+    # a figure may come from the deck, the post script or a command bench; all must agree if several print it
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(\s.*)?$")
     found = []
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue
@@ -307,7 +307,19 @@ class Signoff:
                 raise InputError(f"values.csv of {block} gives row {row} {len(found)} times")
             return (found[0][0], found[0][1], found[0][2]) if found else None
         if base == spec["figure"]:
-            return values.get((row, f"{corner} temp={temp}"))
+            where = f"{corner} temp={temp}"
+            if "samples" not in spec:
+                return values.get((row, where))
+
+            # a row over mismatch names its statistic after the point (tt temp=27, mean of 40 samples)
+            suffix = f" of {spec['samples']} samples"
+            found = [
+                entry for (name, place), entry in values.items()
+                if name == row and (place == where or (place.startswith(f"{where}, ") and place.endswith(suffix)))
+            ]
+            if len(found) > 1:
+                raise InputError(f"values.csv of {block} gives row {row} at {where} {len(found)} times")
+            return found[0] if found else None
         bench, _, name = base.partition(".")
         found = read_log_figure(self.folder / block / "spec" / bench / f"{corner}_temp_{temp}", name)
         return (found[0], found[1], None) if found else None

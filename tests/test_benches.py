@@ -21,7 +21,11 @@ ROW_FIGURES = {
     "write_trip": "write_margin_mv",
     "write_time": "write_time_ps",
     "leakage": "leakage_pa",
+    "strike": "flip_q",
+    "strike_mc": "flip_weakest",
 }
+# benches whose instances all store a 1, or whose stored 0 keeps BLB low, which the fixed-state stand-in can serve
+FIXED_STATE_BENCHES = [name for name in benches.NAMES if name != "strike_mc"]
 
 
 # ---------------------------------------------------------------- writer
@@ -56,7 +60,7 @@ def test_missing_cell_or_template_is_refused(tmp_path):
     with pytest.raises(BenchError, match="template is missing"):
         write_bench("leakage", "tt", 27, cell=SCHEMATIC, folder=tmp_path / "run", template=tmp_path / "none.sp")
     with pytest.raises(BenchError, match="no bench"):
-        benches.template_path("strike")
+        benches.template_path("nobench")
 
 
 def test_writer_empties_the_run_folder_and_sets_one_thread(tmp_path):
@@ -88,8 +92,10 @@ def test_every_template_follows_the_deck_rules(name):
 
 def test_every_bench_of_the_configuration_is_a_template():
     config = tomllib.loads((ROOT / "signoff" / "rsp14t.toml").read_text())
-    configured = {bench["name"]: bench for bench in config["bench"]}
+    configured = {bench["name"]: bench for bench in config["bench"] if "deck" in bench}
+    commands = {bench["name"]: bench for bench in config["bench"] if "deck" not in bench}
     assert sorted(configured) == sorted(benches.NAMES)
+    assert commands == {"qcrit": {"name": "qcrit", "command": ".venv/bin/python -m sizer.qcrit bench", "cell": "rsp14t"}}
     for name, bench in configured.items():
         assert bench["deck"] == f"benches/{name}.sp"
         if name in benches.POSTS:
@@ -292,7 +298,7 @@ def fixed_state_cell(folder, difference_v):
 
 
 # the state check needs Q - QB of at least 0.9 VDD, 1.080 V
-@pytest.mark.parametrize("name", benches.NAMES)
+@pytest.mark.parametrize("name", FIXED_STATE_BENCHES)
 @pytest.mark.parametrize("difference_v, held", [(1.068, False), (1.092, True)], ids=["0.89_vdd", "0.91_vdd"])
 def test_state_check_just_under_and_just_over_its_limit(tmp_path, name, difference_v, held):
     deck = write_bench(name, "tt", 27, cell=fixed_state_cell(tmp_path, difference_v), folder=tmp_path / name)
@@ -371,3 +377,43 @@ def test_state_check_on_one_instance_is_caught(tmp_path, kept, stored_1_v, store
     with pytest.raises(AssertionError) as error:
         assert_state_verdict(log, figures, stored_1_v, stored_0_v, held=False)
     print(f"held on {kept} alone: {str(error.value).splitlines()[0]}")
+
+
+# ---------------------------------------------------------------- strike benches
+
+
+def held_ic_cell(folder, stored_1_v, stored_0_v):
+    text = (CASES / "held_ic_cell.spice").read_text().format(
+        qb_storing_1=round(1.2 - stored_1_v, 6), qb_storing_0=round(stored_0_v, 6))
+    path = Path(folder) / "held_ic_cell.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("stored_1_v, stored_0_v, held", SPLIT_STATES)
+def test_strike_mc_state_check_reads_each_instance(tmp_path, stored_1_v, stored_0_v, held):
+    cell = held_ic_cell(tmp_path, stored_1_v, stored_0_v)
+    deck = write_bench("strike_mc", "tt", 27, cell=cell, folder=tmp_path / "run")
+    try:
+        run_bench("strike_mc", deck.parent)
+    except BenchError as error:
+        print(f"the run after the check ended with: {str(error)[:80]}")
+    log = (deck.parent / benches.LOG_FILE).read_text()
+    figures = benches.read_figures(log)
+    print(f"xdut Q - QB = {figures['q_minus_qb_v'][0]:.4f} V, xdut_q0 QB - Q = {figures['qb_minus_q_v'][0]:.4f} V, "
+          f"state lost: {'state lost' in log}")
+    assert figures["q_minus_qb_v"] == [pytest.approx(stored_1_v, abs=1e-4)]
+    assert figures["qb_minus_q_v"] == [pytest.approx(stored_0_v, abs=1e-4)]
+    assert ("state lost" in log) != held
+    assert ("flip_weakest" in figures) == held
+
+
+@pytest.mark.parametrize("name", ["strike", "strike_mc"])
+def test_strike_benches_hold_at_24_fc_on_the_extracted_cell(tmp_path, name):
+    deck = write_bench(name, "ss", 125, cell=EXTRACTED, folder=tmp_path / name)
+    figures = run_bench(name, deck.parent)
+    flips = {key: values for key, values in figures.items() if key.startswith("flip_")}
+    print(f"{name} at ss 125 C: {flips}")
+    expected = ["flip_q", "flip_s0", "flip_s1"] if name == "strike" else ["flip_qb_stored_1", "flip_q_stored_0", "flip_weakest"]
+    assert sorted(flips) == sorted(expected)
+    assert all(values == [0.0] for values in flips.values())

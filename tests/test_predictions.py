@@ -352,7 +352,7 @@ def test_a_mismatch_figure_that_is_not_pending_is_compared(tmp_path, capsys, mea
     root = tree(tmp_path)
     add_line(root, "rsp14t,strike_mc,strike_mc.flip_weakest#mismatch,tt,27,0,,<= 0.1,not measured yet,nominal devices")
     with (root / "signoff" / "rsp14t" / "spec" / "values.csv").open("a") as handle:
-        handle.write(f"strike_mc,tt temp=27,{measured},,layout\n")
+        handle.write(f'strike_mc,"tt temp=27, mean of 40 samples",{measured},,layout\n')
     result, _, _ = run(root, capsys)
     assert result == code
     assert verdicts(root)[("strike_mc", "strike_mc.flip_weakest#mismatch", "tt", "27")]["verdict"] == verdict
@@ -770,3 +770,86 @@ def test_make_predictions_runs_the_module():
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip().splitlines()[-1].endswith("-m sizer.predictions")
+
+
+# ---------------------------------------------------------------- critical charge from the qcrit command bench
+
+
+def qcrit_tree(tmp_path, log):
+    # configure the command bench and write its log at ss and 125 C, as sign-off names it
+    root = tree(tmp_path)
+    with (root / "configs" / "rsp14t.toml").open("a") as handle:
+        handle.write('\n[[bench]]\nname = "qcrit"\ncommand = ".venv/bin/python -m sizer.qcrit bench"\ncell = "rsp14t"\n')
+    if log is not None:
+        folder = root / "signoff" / "rsp14t" / "spec" / "qcrit" / "ss_temp_125"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log)
+    return root
+
+
+QCRIT_LOG = "critical_charge_qb_stored_1_fc = 57.8906\ncritical_charge_q_stored_0_fc = 56.4844\ncritical_charge_fc = 56.4844\nweakest_is_qb_stored_1 = 0\n"
+
+
+@pytest.mark.parametrize("predicted, verdict, code", [("64.57", "agree", 0), ("113", "miss", 1)], ids=["1.14", "2.00"])
+def test_the_critical_charge_is_read_from_the_command_log(tmp_path, capsys, predicted, verdict, code):
+    root = qcrit_tree(tmp_path, QCRIT_LOG)
+    add_line(root, f"rsp14t,strike_mc,qcrit.critical_charge_fc,ss,125,{predicted},fC,,not measured yet,Q stored 0")
+    result, _, _ = run(root, capsys)
+    line = verdicts(root)[("strike_mc", "qcrit.critical_charge_fc", "ss", "125")]
+    assert line["ngspice"] == "56.4844"
+    assert line["verdict"] == verdict
+    assert result == code
+
+
+def test_a_missing_command_log_of_the_configured_bench_fails(tmp_path, capsys):
+    root = qcrit_tree(tmp_path, None)
+    add_line(root, "rsp14t,strike_mc,qcrit.critical_charge_fc,ss,125,64.57,fC,,not measured yet,")
+    code, _, _ = run(root, capsys)
+    assert code == 1
+    assert verdicts(root)[("strike_mc", "qcrit.critical_charge_fc", "ss", "125")]["verdict"] == "missing"
+
+
+@pytest.mark.parametrize(
+    "predicted, measured, verdict",
+    [("1", "0", "miss"), ("0", "1", "miss"), ("0", "0", "agree"), ("1", "1", "agree")],
+    ids=["equations_qb_study_q", "equations_q_study_qb", "both_q", "both_qb"],
+)
+def test_another_weakest_node_is_a_miss(tmp_path, capsys, predicted, measured, verdict):
+    log = QCRIT_LOG.replace("weakest_is_qb_stored_1 = 0", f"weakest_is_qb_stored_1 = {measured}")
+    root = qcrit_tree(tmp_path, log)
+    add_line(root, f"rsp14t,strike_mc,qcrit.weakest_is_qb_stored_1,ss,125,{predicted},,,not measured yet,")
+    code, _, _ = run(root, capsys)
+    assert verdicts(root)[("strike_mc", "qcrit.weakest_is_qb_stored_1", "ss", "125")]["verdict"] == verdict
+    assert code == (1 if verdict == "miss" else 0)
+
+
+def test_another_weakest_node_can_stand_as_a_listed_miss(tmp_path, capsys):
+    root = qcrit_tree(tmp_path, QCRIT_LOG)
+    add_line(root, "rsp14t,strike_mc,qcrit.weakest_is_qb_stored_1,ss,125,1,,,not measured yet,")
+    (root / "misses.toml").write_text(
+        '[[miss]]\nblock = "rsp14t"\nrow = "strike_mc"\nfigure = "qcrit.weakest_is_qb_stored_1"\ncorner = "ss"\ntemp = "125"\n'
+        'reason = "the equations call QB with a stored 1 weakest, the study Q with a stored 0"\n'
+    )
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    assert verdicts(root)[("strike_mc", "qcrit.weakest_is_qb_stored_1", "ss", "125")]["verdict"] == "listed miss"
+
+
+def test_a_figure_printed_twice_with_different_values_fails(tmp_path, capsys):
+    root = qcrit_tree(tmp_path, QCRIT_LOG)
+    folder = root / "signoff" / "rsp14t" / "spec" / "qcrit" / "ss_temp_125"
+    (folder / "run.log").write_text("critical_charge_fc = 57.8906\n")
+    add_line(root, "rsp14t,strike_mc,qcrit.critical_charge_fc,ss,125,64.57,fC,,not measured yet,")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "critical_charge_fc is printed with different values" in err
+
+
+def test_a_mismatch_figure_given_twice_at_one_point_fails(tmp_path, capsys):
+    root = tree(tmp_path)
+    add_line(root, "rsp14t,strike_mc,strike_mc.flip_weakest#mismatch,tt,27,0,,<= 0.1,not measured yet,nominal devices")
+    with (root / "signoff" / "rsp14t" / "spec" / "values.csv").open("a") as handle:
+        handle.write('strike_mc,"tt temp=27, mean of 40 samples",0,,layout\nstrike_mc,tt temp=27,0,,layout\n')
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "gives row strike_mc at tt temp=27 2 times" in err

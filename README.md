@@ -27,10 +27,12 @@ Other targets:
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
 | `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (49 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
 | `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 39 s on two cores, `doc/budget.rst` entry 3) |
-| `make benches` | writes the four cell benches into `build/benches/` at one corner (`CORNER=ss TEMP=-40`, default tt and 27 °C) on the extracted cell, for running by hand |
+| `make benches` | writes the six cell benches into `build/benches/` at one corner (`CORNER=ss TEMP=-40`, default tt and 27 °C) on the extracted cell, for running by hand |
+| `make qcrit` | bisects the critical charge of every storage node in both stored states at tt, ss and ff and -40, 27 and 125 °C on the extracted cell, through a process pool, and rewrites `doc/qcrit.rst` and `build/report/qcrit.csv` (32 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
+| `make mc` | 500 mismatch samples of the `strike_mc` bench through `signoff sim` at the study's weakest point and at tt and 27 °C, with the 95% Clopper-Pearson interval of the flips, and the critical charge of both candidates over 100 samples at the weakest point; rewrites `doc/montecarlo.rst` (8 min 10 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 
-`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices` and `make predict` (default 2).
+`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit` and `make mc` (default 2). `make qcrit` and `make mc` are studies outside `make test`.
 
 ## The RSP-14T cell
 
@@ -72,7 +74,7 @@ A device between the swept sizes takes the log current per square interpolated i
 | write margin | BL stepped down from VDD with WL and BLB high, following the stored 1 by Newton's method until it is lost |
 | write time | the node equations integrated from the stored value with WL rising from 20 ps over 20 ps, both values written, from WL at 50% to the rising node at 90%. The three phases of the plan (QB charged through N4 until S1 starts to fall, S1 falling to P3's turn-on, QB pulled up) are read off the trajectory, with the least voltage of the floating S node. The sensitivity to 1 fF more on each storage node is printed for both directions |
 | node capacitance | gate, overlap and junction of every device on the node, plus the extracted wiring |
-| critical charge | the weakest node (QB with a stored 1, from the feasibility runs) struck by the double exponential of the reference paper, bisected to 240 fC, or "no flip up to 240 fC" |
+| critical charge | the two candidate weakest node-states (QB with a stored 1 and Q with a stored 0, mirrors that only the layout's wiring sets apart) struck by the double exponential of the reference paper, each bisected to 240 fC or "no flip up to 240 fC", and the lesser of the two, with which of them it is |
 | peak excursions | a 24 fC strike on Q, S0 and S1 in turn, and how far the struck node and the node that blocks the upset move towards the upset |
 | leakage | the supply and bitline currents of the stored state with every stack node at rest, plus the on-state gate current of the devices that are on, interpolated at each device's width and length, with the figures of extracted devices when the cell is extracted |
 | comparator offset and decision time | `sizer/strongarm.py`: Pelgrom shares of the input pair and of the latch pairs referred to the input, and the reset, fall and regeneration times of the latch |
@@ -89,7 +91,7 @@ A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides
 
 ## Benches
 
-The cell's static and write rows are measured by four ngspice decks under `benches/`: `snm` (hold and read SNM from the butterfly of the two tied halves), `write_trip` (write margin from a bitline sweep), `write_time` (a 0 and a 1 written through bitline drivers with 20 fF, the worse reported) and `leakage` (supply and bitline current in hold). `signoff run signoff/rsp14t.toml` runs them on the extracted cell at every corner and temperature of the locked rows, and the `snm` and `write_time` benches finish in a post script, `python -m sizer.benches post NAME`. Every bench sets the stored state and prints no figure unless Q - QB is at least 0.9 VDD before its stimulus.
+The cell's static and write rows are measured by four ngspice decks under `benches/`: `snm` (hold and read SNM from the butterfly of the two tied halves), `write_trip` (write margin from a bitline sweep), `write_time` (a 0 and a 1 written through bitline drivers with 20 fF, the worse reported) and `leakage` (supply and bitline current in hold). Its strike rows are measured by two more: `strike` (Q pulled down, S0 pushed up and S1 pulled down by a 24 fC double exponential, one instance each) and `strike_mc` (QB with a stored 1 and Q with a stored 0 pushed up by 24 fC, one mismatch sample a run). A command bench, `qcrit` (`python -m sizer.qcrit bench`), bisects the critical charge of those two candidates and strikes the other six node-states once with the lesser. `signoff run signoff/rsp14t.toml` runs them on the extracted cell at every corner and temperature of the locked rows, and the `snm`, `write_time` and `strike` benches finish in a post script, `python -m sizer.benches post NAME`. Every bench sets the stored state and prints no figure unless Q - QB is at least 0.9 VDD before its stimulus. `doc/benches.rst` and `doc/strike.rst` describe them.
 
 To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp -40` (add `--cell build/netlist/rsp14t.spice` for the schematic). The deck, the cell, the corner's library line and the one-thread `.spiceinit` are written into `build/benches/NAME/`, where `ngspice -b deck.sp` runs it again by hand. `doc/benches.rst` describes each bench, its second method and its figures at every corner.
 
@@ -136,3 +138,4 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion) |
 | N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (108.3 mV at ff and 125 °C in the `signoff run signoff/rsp14t.toml` of 23 December 2026) |
 | the numpy write times of the write-time post script taken from WL at 90% of VDD instead of 50% | the project's row `write_time_twice` (at most 1 ps between the `.meas` and numpy write times) |
+| I0 of the strike bench computed from tau_a alone, so each source delivers 18 fC | the project's row `strike_charge` (at most 2% between a source's integrated charge and 24 fC) |
