@@ -1,7 +1,7 @@
 Cell benches
 ============
 
-Four benches measure the static and write rows of the RSP-14T cell: ``snm``, ``write_trip``, ``write_time`` and ``leakage``. The strike benches (``strike``, ``strike_mc`` and the command bench ``qcrit``) follow the same rules and are described in the strike document (``doc/strike.rst``). Each is a plain ngspice deck under ``benches/`` with a title line, the cell instantiated as ``xdut``, every source fed from ``{vdd}`` and every figure printed as ``name = number``. ``signoff run signoff/rsp14t.toml`` runs them as its ``[[bench]]`` entries on the extracted cell (``parasitics = "rc"``) at every corner and temperature of the locked rows, and supplies the models, the temperature and the cell itself.
+Four benches measure the static and write rows of the RSP-14T cell: ``snm``, ``write_trip``, ``write_time`` and ``leakage``. The strike benches (``strike``, ``strike_mc`` and the command bench ``qcrit``) follow the same rules and are described in *Strike benches*. Each is a plain ngspice deck under ``benches/`` with a title line, the cell instantiated as ``xdut``, every source fed from ``{vdd}`` and every figure printed as ``name = number``. ``signoff run signoff/rsp14t.toml`` runs them as its ``[[bench]]`` entries on the extracted cell (``parasitics = "rc"``) at every corner and temperature of the locked rows, and supplies the models, the temperature and the cell itself.
 
 You can run a bench alone with ``python -m sizer.benches run NAME --corner ss --temp -40``. It writes the deck into ``build/benches/NAME/`` with the corner's library line, the extracted cell copied as ``rsp14t.spice``, the temperature and a copy of the kit's ``.spiceinit`` that ends in ``set num_threads=1``, runs ngspice there and prints the figures. ``--cell build/netlist/rsp14t.spice`` runs it on the schematic instead. ``python -m sizer.benches write NAME`` only writes the folder, so that you can run ``ngspice -b deck.sp`` in it yourself.
 

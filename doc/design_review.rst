@@ -250,7 +250,7 @@ Before the strike benches, the second floorplan and the comparator benches were 
      - The CI budget counted 120 comparator decisions under mismatch where the locked row needs 360, and an offset search as one short run where 14 transients take 4.9 s, about 65 CPU-minutes in all.
      - medium
      - The counts are corrected, and the offset search opens at plus and minus 50 mV and widens only when its bracket fails.
-     - The strike benches' runs are counted in ``doc/budget.rst`` (entry 6), with one measured extracted run of each bench, a reserve of a third and a timed clean-clone CI run on two cores. The comparator's runs are counted when its benches are built.
+     - The strike benches' runs are counted in *CI budget*, entry 6, with one measured extracted run of each bench, a reserve of a third and a timed clean-clone CI run on two cores. The comparator's runs are counted when its benches are built.
    * - R19
      - The layout rule kept Q from QB and S0 from S1, but allowed QB beside S1 and Q beside S0, which move in opposite directions in a write and cost the most (about 390 ps per fF between S1 and QB at ss and -40 °C).
      - medium

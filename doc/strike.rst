@@ -118,9 +118,9 @@ The planted fault ``strike_i0_from_tau_a`` (``tests/faults/strike_i0_from_tau_a.
 Critical charge study
 ---------------------
 
-``make qcrit`` (``python -m sizer.qcrit study``) strikes every storage node in both stored states, with the polarity that the node's off device collects: a node at VDD is pulled down from its nMOS drain, and a node at 0 V is pushed up from its pMOS drain. It runs at tt, ss and ff at -40, 27 and 125 °C on the extracted cell, through a process pool with one run folder a worker (``build/qcrit/study/worker_N``) and one ngspice thread a run. Each node-state is struck first at 240 fC. If the cell holds, the study reports "no flip up to 240 fC" and no number. Otherwise it bisects from 0 to 240 fC, ten runs in all, to 0.47 fC, and reports the middle of the last bracket. The table is in the critical charge document (``doc/qcrit.rst``), which ``make qcrit`` rewrites with the date, the sha256 of the extracted cell and the count of runs.
+``make qcrit`` (``python -m sizer.qcrit study``) strikes every storage node in both stored states, with the polarity that the node's off device collects: a node at VDD is pulled down from its nMOS drain, and a node at 0 V is pushed up from its pMOS drain. It runs at tt, ss and ff at -40, 27 and 125 °C on the extracted cell, through a process pool with one run folder a worker (``build/qcrit/study/worker_N``) and one ngspice thread a run. Each node-state is struck first at 240 fC. If the cell holds, the study reports "no flip up to 240 fC" and no number. Otherwise it bisects from 0 to 240 fC, ten runs in all, to 0.47 fC, and reports the middle of the last bracket. The table is in *Critical charge of every storage node*, which ``make qcrit`` rewrites with the date, the sha256 of the extracted cell and the count of runs.
 
 Monte Carlo
 -----------
 
-``make mc`` (``python -m sizer.montecarlo``) runs 500 fixed-seed samples of ``strike_mc`` through ``signoff sim`` at the study's weakest corner and temperature and at tt and 27 °C, and prints the count of samples that flip with its two-sided 95% Clopper-Pearson interval. At the weakest point it also bisects both candidates in each of 100 mismatch samples (seeds 1 to 100 with the kit's ``mos_<corner>_mismatch`` section) and reports the mean, the sigma and the least of each sample's lesser critical charge, so that the margin to 24 fC is known as a distribution. The figures are in the Monte Carlo document (``doc/montecarlo.rst``), which ``make mc`` rewrites.
+``make mc`` (``python -m sizer.montecarlo``) runs 500 fixed-seed samples of ``strike_mc`` through ``signoff sim`` at the study's weakest corner and temperature and at tt and 27 °C, and prints the count of samples that flip with its two-sided 95% Clopper-Pearson interval. At the weakest point it also bisects both candidates in each of 100 mismatch samples (seeds 1 to 100 with the kit's ``mos_<corner>_mismatch`` section) and reports the mean, the sigma and the least of each sample's lesser critical charge, so that the margin to 24 fC is known as a distribution. The figures are in *Monte Carlo strikes*, which ``make mc`` rewrites. In its run of 23 December 2026 on the first floorplan, none of 500 samples flipped at ss and 125 °C or at tt and 27 °C, so the share of flipping samples lies under 0.74% at 95% confidence at both points. At ss and 125 °C the lesser critical charge of the two candidates had a mean of 55.4 fC, a sigma of 1.30 fC and a least value of 51.8 fC over 100 samples, 24 sigma above 24 fC. Q with a stored 0 was the weaker in 62 samples and QB with a stored 1 in 38, so a bench that struck only one of them would have struck the stronger in more than a third of the samples.

@@ -28,7 +28,7 @@ Other targets:
 | `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (49 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
 | `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 39 s on two cores, `doc/budget.rst` entry 3) |
 | `make benches` | writes the six cell benches into `build/benches/` at one corner (`CORNER=ss TEMP=-40`, default tt and 27 °C) on the extracted cell, for running by hand |
-| `make qcrit` | bisects the critical charge of every storage node in both stored states at tt, ss and ff and -40, 27 and 125 °C on the extracted cell, through a process pool, and rewrites `doc/qcrit.rst` and `build/report/qcrit.csv` (32 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
+| `make qcrit` | bisects the critical charge of every storage node in both stored states at tt, ss and ff and -40, 27 and 125 °C on the extracted cell, through a process pool, and rewrites `doc/qcrit.rst` and `build/report/qcrit.csv` (42 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
 | `make mc` | 500 mismatch samples of the `strike_mc` bench through `signoff sim` at the study's weakest point and at tt and 27 °C, with the 95% Clopper-Pearson interval of the flips, and the critical charge of both candidates over 100 samples at the weakest point; rewrites `doc/montecarlo.rst` (8 min 10 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 
