@@ -417,3 +417,40 @@ def test_strike_benches_hold_at_24_fc_on_the_extracted_cell(tmp_path, name):
     expected = ["flip_q", "flip_s0", "flip_s1"] if name == "strike" else ["flip_qb_stored_1", "flip_q_stored_0", "flip_weakest"]
     assert sorted(flips) == sorted(expected)
     assert all(values == [0.0] for values in flips.values())
+
+
+def strike_state_run(folder, lowered, held_line=None):
+    # lower the stored Q of one instance in a copy of the strike bench, on a cell that keeps its .ic
+    text = benches.template_path("strike").read_text()
+    line = f".ic v({lowered}.q)={{vdd}}"
+    assert text.count(line) == 1, f"the strike bench has no single .ic line of {lowered}"
+    text = text.replace(line, f".ic v({lowered}.q)=1.0")
+    if held_line is not None:
+        both = "let held = held_q and held_s0 and held_s1"
+        assert text.count(both) == 1, "the strike bench's held line has changed"
+        text = text.replace(both, held_line)
+    template = Path(folder) / "strike_lowered.sp"
+    template.write_text(text)
+    deck = write_bench("strike", "tt", 27, cell=held_ic_cell(folder, 1.2, 1.2), folder=Path(folder) / "run", template=template)
+    try:
+        run_bench("strike", deck.parent)
+    except BenchError as error:
+        print(f"the run after the check ended with: {str(error)[:80]}")
+    log = (deck.parent / benches.LOG_FILE).read_text()
+    figures = benches.read_figures(log)
+    print(f"{lowered} at 1.0 V: state lost: {'state lost' in log}, flip figures: {sorted(n for n in figures if n.startswith('flip'))}")
+    return log, figures
+
+
+@pytest.mark.parametrize("lowered", ["xdut", "xdut_s0", "xdut_s1"])
+def test_strike_state_check_reads_each_instance(tmp_path, lowered):
+    log, figures = strike_state_run(tmp_path, lowered)
+    assert "state lost" in log
+    assert not [name for name in figures if name.startswith("flip")]
+
+
+def test_strike_state_check_on_one_instance_is_caught(tmp_path):
+    # The copy carries a deliberate test bug: held reads the instance struck on Q only.
+    log, figures = strike_state_run(tmp_path, "xdut_s1", held_line="let held = held_q")
+    assert "state lost" not in log and "flip_s1" in figures
+    print("held on xdut alone misses the lost state of xdut_s1")
