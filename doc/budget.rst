@@ -252,3 +252,17 @@ The studies, timed with six jobs on eight cores (``make qcrit JOBS=6`` and ``mak
    * - ``make mc``
      - 1000 ``strike_mc`` samples and 2000 bisection runs
      - 8 min 10 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Two cores (``taskset -c 0,1``)
+   * - pytest, inside the clean-clone CI run below (886 passed, 6 expected failures)
+     - 383 s
+   * - ``signoff run signoff/rsp14t.toml``, spec and faults as printed by that run
+     - spec 361 s, faults 99 s
+   * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - 18 min 15 s
+
+The sign-off spec check grew from 75 s to 361 s, about 290 s against the 6 minutes counted above, and the whole CI run on two cores now uses about a third of its 60 minutes.
