@@ -262,7 +262,7 @@ The studies, timed with six jobs on eight cores (``make qcrit JOBS=6`` and ``mak
      - 383 s
    * - ``signoff run signoff/rsp14t.toml``, spec and faults as printed by that run
      - spec 361 s, faults 99 s
-   * - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+   * - ``.ci/run`` on a clean clone of commit 7fd2967 with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
      - 18 min 15 s
 
 The sign-off spec check grew from 75 s to 361 s, about 290 s against the 6 minutes counted above, and the whole CI run on two cores now uses about a third of its 60 minutes.
