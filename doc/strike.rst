@@ -33,6 +33,8 @@ The locked rows ``strike_q``, ``strike_s0`` and ``strike_s1`` read the ``strike`
 
 Which of QB with a stored 1 and Q with a stored 0 is weaker depends on the layout's asymmetry alone, because the two are mirrors in the connection table. ``strike_mc`` therefore strikes both in every sample. The ``weakest_candidates`` row then makes sure that no other node-state is weaker on the current extraction: a layout change that made a third node-state flip below the candidates would fail it.
 
+``tests/test_benches.py`` holds the two decks' own rules on stand-in cells whose storage nodes keep their ``.ic`` on a large capacitor (``tests/cases/benches/held_ic_cell.spice``) or move to set levels 1 ns after the start (``late_state_cell.spice``). The state check is read on every instance, with one instance at a time lowered under 0.9 VDD, and a copy of the ``strike`` bench whose check reads one instance only misses the lost state of another. The flip rule is held at Q - QB and at S1 - S0 of 1.079 V and 1.081 V at the end of the window, with a half-way end, and ``flip_weakest`` is held to either candidate alone. Both benches also run on the extracted cell at ss and 125 °C, where nothing flips.
+
 To run a bench alone, use ``python -m sizer.benches run strike --corner ss --temp 125``. ``signoff sim signoff/rsp14t.toml qcrit --corner ss --at temp=125`` runs the command bench at one point. ``python -m sizer.qcrit`` runs ``benches/strike_node.sp``, with the parameters ``charge``, ``stored`` and ``pull_q``, ``pull_qb``, ``pull_s0`` or ``pull_s1`` (1 pulls the node down, -1 pushes it up) on a ``.param`` line that it writes under the title.
 
 Figures

@@ -454,3 +454,40 @@ def test_strike_state_check_on_one_instance_is_caught(tmp_path):
     log, figures = strike_state_run(tmp_path, "xdut_s1", held_line="let held = held_q")
     assert "state lost" not in log and "flip_s1" in figures
     print("held on xdut alone misses the lost state of xdut_s1")
+
+
+def late_state_flips(folder, name, qb_late_1=0.0, s0_late_1=0.0, qb_late_0=1.2, s0_late_0=1.2):
+    text = (CASES / "late_state_cell.spice").read_text().format(
+        qb_late_1=qb_late_1, s0_late_1=s0_late_1, qb_late_0=qb_late_0, s0_late_0=s0_late_0)
+    cell = Path(folder) / "late_state_cell.spice"
+    cell.write_text(text)
+    deck = write_bench(name, "tt", 27, cell=cell, folder=Path(folder) / name)
+    figures = run_bench(name, deck.parent)
+    flips = {key: values[0] for key, values in figures.items() if key.startswith("flip_")}
+    print(f"{name}: QB {qb_late_1}/{qb_late_0} V and S0 {s0_late_1}/{s0_late_0} V at the end: {flips}")
+    return flips
+
+
+# the cell holds only when Q - QB and S1 - S0 are both at least 1.080 V at the end
+@pytest.mark.parametrize(
+    "qb_late_1, s0_late_1, flipped",
+    [(0.119, 0.0, 0), (0.121, 0.0, 1), (0.0, 0.119, 0), (0.0, 0.121, 1), (0.6, 0.0, 1), (0.6, 0.6, 1)],
+    ids=["qb_1.081", "qb_1.079", "s0_1.081", "s0_1.079", "qb_half_way", "both_half_way"],
+)
+def test_strike_flip_rule_reads_both_differences_at_the_end(tmp_path, qb_late_1, s0_late_1, flipped):
+    flips = late_state_flips(tmp_path, "strike", qb_late_1=qb_late_1, s0_late_1=s0_late_1)
+    assert flips == {"flip_q": flipped, "flip_s0": flipped, "flip_s1": flipped}
+
+
+@pytest.mark.parametrize(
+    "late, expected",
+    [
+        ({"qb_late_0": 0.6}, {"flip_qb_stored_1": 0, "flip_q_stored_0": 1, "flip_weakest": 1}),
+        ({"qb_late_1": 0.6}, {"flip_qb_stored_1": 1, "flip_q_stored_0": 0, "flip_weakest": 1}),
+        ({"s0_late_0": 1.079}, {"flip_qb_stored_1": 0, "flip_q_stored_0": 1, "flip_weakest": 1}),
+        ({"s0_late_0": 1.081}, {"flip_qb_stored_1": 0, "flip_q_stored_0": 0, "flip_weakest": 0}),
+    ],
+    ids=["stored_0_half_way", "stored_1_half_way", "stored_0_s0_1.079", "stored_0_s0_1.081"],
+)
+def test_strike_mc_flags_either_candidate(tmp_path, late, expected):
+    assert late_state_flips(tmp_path, "strike_mc", **late) == expected

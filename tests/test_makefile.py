@@ -96,3 +96,17 @@ def test_missing_placement_rule_fails(tmp_path):
     result = dry_run(tree, "test")
     assert result.returncode != 0
     assert "mk/placement.mk" in result.stderr
+
+
+def test_the_studies_run_on_the_extracted_cell_and_mc_after_the_study(tmp_path):
+    tree = copy_tree(tmp_path)
+    result = dry_run(tree, "mc", "JOBS=3")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    extract = next(i for i, line in enumerate(lines) if line.startswith("signoff extract signoff/rsp14t.toml rsp14t"))
+    study = next(i for i, line in enumerate(lines) if "-m sizer.qcrit study --jobs 3 --cell build/extracted/rsp14t.spice" in line)
+    mc = next(i for i, line in enumerate(lines) if "-m sizer.montecarlo --jobs 3 --cell build/extracted/rsp14t.spice" in line)
+    assert extract < study < mc
+    assert "--report build/report/qcrit.csv" in lines[study] and "--report build/report/qcrit.csv" in lines[mc]
+    assert "test:" in (tree / "Makefile").read_text() and not re.search(r"(?m)^test:.*\b(qcrit|mc)\b", (tree / "Makefile").read_text())
