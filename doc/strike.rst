@@ -27,7 +27,7 @@ Benches
    * - ``qcrit``
      - A command bench (``python -m sizer.qcrit bench``) that writes one-instance decks from ``benches/strike_node.sp`` with sign-off's header and extracted cell. It bisects the two candidates and then strikes each of the other six node-states once with the least charge that flipped a candidate.
      - ``critical_charge_qb_stored_1_fc``, ``critical_charge_q_stored_0_fc``, ``critical_charge_fc`` (the lesser), ``weakest_is_qb_stored_1``, ``other_strike_fc``, a ``flip_`` figure for each of the six others and ``other_flips``
-     - the equations' critical charge of both candidates in ``make predictions``
+     - the equations' critical charge of both candidates in ``make predictions``, and at ss and 125 °C a bisection of QB with a stored 1 by the equations' own test deck, whose source, onset and flip rule are written apart (57.89 fC in both, ``test_critical_charge_of_qb_matches_a_second_deck``)
 
 The locked rows ``strike_q``, ``strike_s0`` and ``strike_s1`` read the ``strike`` bench, and ``strike_mc`` (mean of 40 samples at most 0.10) and its stretch row ``strike_mc_zero`` (no sample flipped) read ``strike_mc``. All are held at tt, ss and ff at -40, 27 and 125 °C. The project adds three rows at the same points: ``strike_charge`` (at most 2%), ``weakest_candidates`` (``qcrit.other_flips`` at most 0) and ``weakest_critical_charge`` (``qcrit.critical_charge_fc`` at least 24 fC).
 

@@ -399,3 +399,31 @@ def test_command_bench_refuses_to_run_outside_sign_off(monkeypatch, capsys):
     print(err)
     assert code == 1
     assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in err
+
+
+def test_critical_charge_of_qb_matches_a_second_deck(tmp_path):
+    # bisect QB with a stored 1 with the equations' test deck, whose source, onset and flip rule are written apart
+    from ngspice_deck import run_deck
+
+    assert EXTRACTED.is_file(), f"the extracted cell is missing: {EXTRACTED}"
+
+    def second_deck_flips(charge_fc):
+        figures = run_deck(
+            tmp_path / f"second_{charge_fc:.4f}", "strike.sp", ("flipped",), files=[(EXTRACTED, "rsp14t.spice")],
+            corner="ss", temp=125, charge=f"{charge_fc:.4f}f", source="0", sink="xdut.qb",
+        )
+        return figures["flipped"] > 0.5
+
+    low, high = 0.0, 240.0
+    assert second_deck_flips(high)
+    for _ in range(9):
+        middle = 0.5 * (low + high)
+        if second_deck_flips(middle):
+            high = middle
+        else:
+            low = middle
+    second = 0.5 * (low + high)
+    study = Striker(tmp_path / "study", EXTRACTED, corner_header("ss", 125)).critical("QB", 1)
+    print(f"QB stored 1 at ss 125 C: study {study.charge_fc:.2f} fC, second deck {second:.2f} fC")
+    assert study.flipped and study.end == qcrit.UPSET
+    assert abs(study.charge_fc - second) <= 2 * STEP_FC
