@@ -47,11 +47,27 @@ def deck_text(template_text, corner, temp):
         raise BenchError("a bench template holds no .lib or .temp line, because the corner supplies them")
 
     # put the corner, the cell and the temperature under the title's comment block
+    setup = [f".lib cornerMOSlv.lib mos_{corner}", f".include {CELL_FILE}", f".temp {float(temp):g}"]
+    return under_title(lines, setup)
+
+
+def under_title(lines, setup):
     end = 1
     while end < len(lines) and lines[end].startswith("*"):
         end += 1
-    setup = [f".lib cornerMOSlv.lib mos_{corner}", f".include {CELL_FILE}", f".temp {float(temp):g}"]
-    return "\n".join(lines[:end] + setup + lines[end:]) + "\n"
+    return "\n".join(lines[:end] + list(setup) + lines[end:]) + "\n"
+
+
+def fill_folder(folder, cell, text):
+    # start from an empty folder, so that no file of an earlier run is read as this run's
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(cell, folder / CELL_FILE)
+    write_spiceinit(folder)
+    (folder / DECK_FILE).write_text(text)
+    return folder / DECK_FILE
 
 
 def write_bench(name, corner, temp, cell=EXTRACTED, folder=None, template=None):
@@ -62,16 +78,7 @@ def write_bench(name, corner, temp, cell=EXTRACTED, folder=None, template=None):
         raise BenchError(f"the cell's netlist is missing: {cell}")
     if not template.is_file():
         raise BenchError(f"the bench template is missing: {template}")
-    text = deck_text(template.read_text(), corner, temp)
-
-    # start from an empty folder, so that no file of an earlier run is read as this run's
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(cell, folder / CELL_FILE)
-    write_spiceinit(folder)
-    (folder / DECK_FILE).write_text(text)
-    return folder / DECK_FILE
+    return fill_folder(folder, cell, deck_text(template.read_text(), corner, temp))
 
 
 def read_figures(text):

@@ -734,12 +734,11 @@ def peak_excursions(cell, charge_c=STRIKE_CHARGE_C):
 
 
 def weakest_candidate(cell):
-    # bisect both candidates and take the lesser, QB with a stored 1 on a tie
-    results = [(critical_charge(cell, node=node, stored=stored), stored) for node, stored in CANDIDATES]
-    flipping = [(result, stored) for result, stored in results if result.flipped]
-    if not flipping:
-        return results[0]
-    return min(flipping, key=lambda pair: pair[0].charge_fc)
+    # bisect both candidates and take the lesser, by the rule of weakest_node (Q with a stored 0 on a tie, as the bench)
+    results = {node: (critical_charge(cell, node=node, stored=stored), stored) for node, stored in CANDIDATES}
+    if not any(result.flipped for result, _ in results.values()):
+        return results[CANDIDATES[0][0]]
+    return results[weakest_node({node: result.charge_fc for node, (result, _) in results.items()})]
 
 
 def weakest_node(critical):

@@ -263,7 +263,7 @@ def main(argv=None):
         text = table_text(strikes, distribution, point, qcrit.sha256(args.cell), datetime.date.today().isoformat())
         Path(args.table).write_text(text)
         print(f"wrote {args.table}")
-    except (MonteCarloError, qcrit.QcritError, OSError) as error:
+    except (MonteCarloError, qcrit.QcritError, qcrit.PredictionError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

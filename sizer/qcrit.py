@@ -3,7 +3,6 @@
 import argparse
 import csv
 import datetime
-import hashlib
 import math
 import multiprocessing
 import os
@@ -13,8 +12,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sizer.benches import DECK_FILE, BenchError, run_bench
-from sizer.netlist import KitError, write_spiceinit
+from sizer.benches import CELL_FILE, BenchError, fill_folder, run_bench, under_title
+from sizer.netlist import KitError
+from sizer.predict import PredictionError, sha256
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "strike_node.sp"
@@ -22,7 +22,6 @@ EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
 BUILD = ROOT / "build" / "qcrit"
 REPORT = ROOT / "build" / "report" / "qcrit.csv"
 TABLE = ROOT / "doc" / "qcrit.rst"
-CELL_FILE = "rsp14t.spice"
 
 NODES = ("Q", "QB", "S0", "S1")
 HIGH = {1: ("Q", "S1"), 0: ("QB", "S0")}
@@ -155,11 +154,7 @@ def deck_text(header, node, stored, charge_fc, template=TEMPLATE):
     params = " ".join([f"charge={charge_fc:.6g}f", f"stored={stored}"] + [f"{key}={value}" for key, value in pulls.items()])
 
     # put the models, the cell and the run's parameters under the title's comment block
-    end = 1
-    while end < len(lines) and lines[end].startswith("*"):
-        end += 1
-    setup = list(header) + [f".include {CELL_FILE}", f".param {params}"]
-    return "\n".join(lines[:end] + setup + lines[end:]) + "\n"
+    return under_title(lines, list(header) + [f".include {CELL_FILE}", f".param {params}"])
 
 
 class Striker:
@@ -174,12 +169,7 @@ class Striker:
             raise QcritError(f"the cell's netlist is missing: {self.cell}")
 
     def flips(self, node, stored, charge_fc):
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        shutil.copyfile(self.cell, self.folder / CELL_FILE)
-        write_spiceinit(self.folder)
-        (self.folder / DECK_FILE).write_text(deck_text(self.header, node, stored, charge_fc))
+        fill_folder(self.folder, self.cell, deck_text(self.header, node, stored, charge_fc))
         self.runs += 1
         try:
             figures = run_bench("strike_node", self.folder)
@@ -256,10 +246,6 @@ def run_pool(jobs, workers, base):
             print(f"  {where}: {state_name(result.node, result.stored)}: {result.text()} ({result.runs} runs)", flush=True)
             results.append((corner, temp, seed, result))
     return results
-
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 # ---------------------------------------------------------------- study table
@@ -390,7 +376,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return study(args) if args.command == "study" else bench(args)
-    except (QcritError, KitError, OSError) as error:
+    except (QcritError, KitError, PredictionError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

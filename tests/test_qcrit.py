@@ -427,3 +427,19 @@ def test_critical_charge_of_qb_matches_a_second_deck(tmp_path):
     print(f"QB stored 1 at ss 125 C: study {study.charge_fc:.2f} fC, second deck {second:.2f} fC")
     assert study.flipped and study.end == qcrit.UPSET
     assert abs(study.charge_fc - second) <= 2 * STEP_FC
+
+
+@pytest.mark.parametrize("qb_fc, q_fc", [(57.9, 56.5), (56.5, 57.9), (57.0, 57.0)], ids=["q_less", "qb_less", "tie"])
+def test_equations_and_bench_pick_the_same_candidate(monkeypatch, qb_fc, q_fc):
+    # the equations' pick and the bench's pick follow one rule, ties included
+    from sizer import equations
+
+    charges = {"QB": qb_fc, "Q": q_fc}
+    monkeypatch.setattr(
+        equations, "critical_charge",
+        lambda cell, node, stored: equations.CriticalCharge(node, charges[node], True, "stand-in"),
+    )
+    predicted, stored = equations.weakest_candidate(None)
+    bench = weakest([Critical("QB", 1, True, qb_fc, qb_fc, 10), Critical("Q", 0, True, q_fc, q_fc, 10)])
+    print(f"QB {qb_fc} fC, Q {q_fc} fC: equations {predicted.node}/{stored}, bench {bench.node}/{bench.stored}")
+    assert (predicted.node, stored) == (bench.node, bench.stored)
