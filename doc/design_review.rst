@@ -260,6 +260,6 @@ Before the strike benches, the second floorplan and the comparator benches were 
      - Which of QB with a stored 1 and Q with a stored 0 is weakest depends on the layout's asymmetry alone, so a Monte Carlo bench that strikes one committed node can strike the wrong one after a layout change.
      - medium
      - ``strike_mc`` strikes both candidates in every sample. A check on the fresh extraction bisects the two and strikes the other six node-states once at the lesser charge, and none may flip.
-     - The ``strike_mc`` bench and the ``qcrit`` command bench, whose project rows ``weakest_candidates`` and ``weakest_critical_charge`` run at tt, ss and ff and three temperatures in every ``signoff run``. On the first floorplan the extracted cell makes Q with a stored 0 the weaker, 56.5 fC against 57.9 fC at ss and 125 °C, the reverse of the lumped schematic of the plan.
+     - The ``strike_mc`` bench and the ``qcrit`` command bench, whose project rows ``weakest_candidates`` and ``weakest_critical_charge`` run at tt, ss and ff and three temperatures in every ``signoff run``. On the first floorplan the extracted cell makes Q with a stored 0 the weaker, 56.5 fC against 57.9 fC at ss and 125 °C (the ``qcrit`` bench in the ``signoff run`` of 23 December 2026), the reverse of the lumped schematic of the plan.
 
-The review also found a strike of 240 fC on Q recovered within 1.62 ns at ss and -40 °C, so that a 2 ns window would decide every flip. That holds for Q with a stored 1 on the extracted cell, but not for its mirror. QB with a stored 0, pulled down by 240 fC at ss and 125 °C, still stands at 0.754 V 2.1 ns after the onset, and rises through 0.9 VDD only 2.53 ns after it (a 12 ns run of ``benches/strike_node.sp``). QB carries 5.9 fF of wiring against 4.6 fF on Q, and its two stacked 0.15/0.13 um pull-ups charge it slowly. Under the specification's rule a cell that is still on its way back at the end of the window counts as flipped, so the critical charge study reports QB with a stored 0 at 144.6 fC at ss and 125 °C, 176.5 fC at 27 °C and 211.2 fC at -40 °C, and marks each "not restored" rather than "upset". These figures are far above the candidates' and do not change the weakest node-state, and the window was not lengthened for them.
+The review also found a strike of 240 fC on Q recovered within 1.62 ns at ss and -40 °C, so that a 2 ns window would decide every flip. That holds for Q with a stored 1 on the extracted cell, but not for its mirror. QB with a stored 0, pulled down by 240 fC at ss and 125 °C, still stands at 0.754 V 2.1 ns after the onset, and rises through 0.9 VDD only 2.53 ns after it (a 12 ns copy of the study's deck ``benches/strike_node.sp``, run on 23 December 2026 on the extracted cell). QB carries 5.9 fF of wiring against 4.6 fF on Q, and its two stacked 0.15/0.13 um pull-ups charge it slowly. Under the specification's rule a cell that is still on its way back at the end of the window counts as flipped, so the critical charge study (``make qcrit`` of 23 December 2026) reports QB with a stored 0 at 144.6 fC at ss and 125 °C, 176.5 fC at 27 °C and 211.2 fC at -40 °C, and marks each "not restored" rather than "upset". These figures are far above the candidates' and do not change the weakest node-state, and the window was not lengthened for them.

@@ -346,7 +346,7 @@ The first cut misses both stretch rows. Offset and decision time trade through t
 Limits of the equations
 -----------------------
 
-- The equations compute the critical charge of the two candidates, QB with a stored 1 and Q with a stored 0, and report the lesser, with which of the two it is, beside the ``qcrit`` bench (``qcrit.critical_charge_fc`` and ``qcrit.weakest_is_qb_stored_1`` in ``make predictions``). They do not compute the critical charge of the other six node-states, which the critical charge study and the ``weakest_candidates`` row cover in ngspice. On the first floorplan both the equations and the bench put Q with a stored 0 below QB with a stored 1 at all nine points (64.6 against 66.4 fC predicted, 56.5 against 57.9 fC measured at ss and 125 °C).
+- The equations compute the critical charge of the two candidates, QB with a stored 1 and Q with a stored 0, and report the lesser, with which of the two it is, beside the ``qcrit`` bench (``qcrit.critical_charge_fc`` and ``qcrit.weakest_is_qb_stored_1`` in ``make predictions``). They do not compute the critical charge of the other six node-states, which the critical charge study and the ``weakest_candidates`` row cover in ngspice. On the first floorplan both the equations and the bench put Q with a stored 0 below QB with a stored 1 at all nine points (64.6 against 66.4 fC predicted by ``make predict``, 56.5 against 57.9 fC from the ``qcrit`` bench, at ss and 125 °C, both in the ``make predictions`` run after the ``signoff run`` of 23 December 2026 in *Strike benches*).
 - The write and strike transients drive the bitlines from ideal sources and leave out the wire resistance of the extraction.
 - The strike rows under mismatch (``strike_mc``) are predicted for nominal devices only.
 - The comparator's ``decides`` assumes a clock phase of 500 ps, which the specification does not give.
