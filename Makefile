@@ -63,6 +63,7 @@ $(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.p
 	$(PYTHON) -m sizer.layout.sheet --gds build/gds/mos_sheet.gds --netlist build/netlist/mos_sheet.spice
 
 include mk/placement.mk
+include mk/wiring.mk
 
 # extract the drawn cell, whose wiring the sizing equations read
 $(EXTRACTED): $(GDS) $(NETLIST)
@@ -98,7 +99,7 @@ mc: $(QCRIT_REPORT) | $(INSTALLED)
 predictions: | $(INSTALLED)
 	$(PYTHON) -m sizer.predictions
 
-test: pytest placement predict signoff predictions
+test: pytest placement wiring predict signoff predictions
 
 pytest: all $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m pytest -q

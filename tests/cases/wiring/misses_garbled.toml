@@ -1,0 +1,3 @@
+# an entry that is not TOML, for the wiring-allowance tests
+[[miss]
+direction = "write_1"

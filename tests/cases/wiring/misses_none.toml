@@ -1,0 +1,1 @@
+# no listed misses, for the wiring-allowance tests

@@ -11,7 +11,7 @@ You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, 
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and prints where they are |
-| `make test` | runs the pytest tests, the placement check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
+| `make test` | runs the pytest tests, the placement check, the wiring check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
 
 Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` or `constraints.txt` is newer than the last install. `constraints.txt` pins every Python package that the environment holds, pip and setuptools included, to one version, and pip reads it both for the install and for the isolated build of the package. A fit rerun on another processor or a later day then differs from the committed device table only where the BLAS kernels round differently, in the last written digit. To move to newer packages, install them into a fresh environment, run the tests, and write the versions of `pip freeze` into `constraints.txt`. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
 
@@ -22,6 +22,7 @@ Other targets:
 | `make netlist` | the schematic netlist only |
 | `make gds` | the layout only |
 | `make placement` | reads the layout back and checks every separation limit and each device's identity, writing `build/layout/placement.json` |
+| `make wiring` | extracts the cell and compares its write time in both directions with that of the same netlist without the storage nodes' wiring, at ss and -40 °C (see below) |
 | `make signoff` | `signoff run` on every configuration |
 | `make variants` | the layouts and netlists of the other sizings and of the MOS primitive sheet |
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
@@ -123,6 +124,12 @@ Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB,
 ## Placement check
 
 `make placement` reads the GDS back, finds each device by its label, and measures the edge-to-edge Activ distance of every pair named in the locked limits `signoff/rsp14t.placement.toml` and in the project's own rows `signoff/rsp14t.placement.project.toml`. It also extracts the devices and their nets from the layout and checks that the device under each label is connected as the connection table says, so a label cannot stand on the wrong device. It fails on any distance below its limit and on any missing or garbled input. The same check runs on the three other sizings.
+
+## Wiring check
+
+`make wiring` reads the extracted cell `build/extracted/rsp14t.spice`, prints the wiring of Q, QB, S0 and S1 with the three largest couplings of each and the couplings of the four pairs that move in opposite directions in a write (Q and QB, S0 and S1, QB and S1, Q and S0), and writes a copy in which every capacitor on the four storage nodes is removed. It then runs the `write_time` bench on both netlists at ss and -40 °C and prints, for a 0 written (QB rises) and a 1 written (Q rises), the two write times and their ratio. A direction whose extracted write time is more than 1.25 times the wireless one fails, unless `sizer/wiring_misses.toml` lists it with a reason. A listed direction prints as a listed miss with its figures, and a listed direction that meets 1.25 fails, so that the list cannot go stale. A missing or garbled netlist, a netlist without a storage node, a storage node without wiring and a bench that prints no figure all stop the check with exit code 2. The figures go to `build/wiring/report.json`.
+
+On the first floorplan both directions are listed misses (`doc/layout.rst`).
 
 ## Sign-off
 
