@@ -266,3 +266,8 @@ The studies, timed with six jobs on eight cores (``make qcrit JOBS=6`` and ``mak
      - 18 min 15 s
 
 The sign-off spec check grew from 75 s to 361 s, about 290 s against the 6 minutes counted above, and the whole CI run on two cores now uses about a third of its 60 minutes.
+
+Entry 7: wiring check
+---------------------
+
+``make test`` now runs ``make wiring`` after the placement check. It makes two ngspice runs of the ``write_time`` bench at ss and -40 °C, one on the extracted cell and one on the copy without the storage nodes' wiring, two at a time. ``make wiring`` took 9.6 s of wall time with two jobs on commit bc20ebb, so the check adds under a minute to CI on two cores.

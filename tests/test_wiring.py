@@ -206,7 +206,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
 
 
 @pytest.mark.parametrize("script, timeout_s, message", [
-    (f"cat {CASES / 'bench_without_write_0.log'}", 60, "0 values of write_0_ps"),
+    (f"cat {CASES / 'bench_without_write_0.txt'}", 60, "0 values of write_0_ps"),
     ("echo 'fatal: stand-in crash' >&2; exit 1", 60, "ngspice failed (exit 1)"),
     ("exec sleep 20", 1, "ngspice ran past 1 s"),
 ], ids=["no_write_0", "crash", "time_out"])
@@ -218,7 +218,7 @@ def test_a_bench_that_gives_no_figure_cannot_be_judged(tmp_path, capsys, monkeyp
 
 
 def test_write_times_take_one_value_of_each_direction():
-    figures = read_figures((CASES / "bench_without_write_0.log").read_text())
+    figures = read_figures((CASES / "bench_without_write_0.txt").read_text())
     print(f"figures of the log: {sorted(figures)}")
     with pytest.raises(wiring.WiringError, match="0 values of write_0_ps"):
         wiring.write_times(figures, "extracted")
