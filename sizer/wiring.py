@@ -1,7 +1,6 @@
 """Wiring allowance of the storage nodes"""
 
 import argparse
-import hashlib
 import json
 import math
 import shutil
@@ -14,6 +13,7 @@ from pathlib import Path
 from sizer.benches import BenchError, run_bench, write_bench
 from sizer.netlist import KitError
 from sizer.parasitics import ExtractionError, read_extracted, wiring_table, write_scaled_wiring
+from sizer.predict import PredictionError, sha256
 from sizer.topology import STORAGE_NODES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,7 +164,7 @@ def prepare(netlist, folder, factor):
         raise WiringError(f"{netlist}: the extracted netlist is missing") from None
     except OSError as error:
         raise WiringError(f"{netlist}: cannot copy the extracted netlist ({error})") from None
-    digest = hashlib.sha256(snapshot.read_bytes()).hexdigest()
+    digest = sha256(snapshot)
     print(f"extracted netlist {netlist}, sha256 {digest}, copied to {snapshot}", flush=True)
     extracted = read_extracted(snapshot)
 
@@ -263,7 +263,7 @@ def check(netlist, folder, misses_path, jobs, factor=0.0, timeout_s=TIMEOUT_S):
             direction: judge(times["extracted"][direction], times["wireless"][direction], LIMIT, direction in misses)
             for direction in DIRECTIONS
         }
-    except (WiringError, ExtractionError, BenchError, KitError, OSError) as error:
+    except (WiringError, ExtractionError, PredictionError, BenchError, KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         report.update(verdict="error", exit=2, error=str(error))
         try:
