@@ -64,6 +64,7 @@ $(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.p
 
 include mk/placement.mk
 include mk/wiring.mk
+include mk/tile.mk
 
 # extract the drawn cell, whose wiring the sizing equations read
 $(EXTRACTED): $(GDS) $(NETLIST)

@@ -7,9 +7,10 @@ from pathlib import Path
 
 from sizer import devices
 from sizer.sizing import SizingError, load_sizing
-from sizer.topology import CONNECTIONS, PORTS
+from sizer.topology import CONNECTIONS, PORTS, TILE, TILE_PORTS
 
 SUBCKT = "rsp14t"
+TILE_SUBCKT = "rsp14t_tile"
 THREAD_LINE = "set num_threads=1"
 
 
@@ -47,11 +48,33 @@ def netlist_lines(sizing, name=SUBCKT):
     return lines
 
 
-def write_netlist(sizing, path, name=SUBCKT):
+def tile_lines(name=TILE_SUBCKT, cell=SUBCKT):
+    lines = [
+        f"* {name}: 2 x 2 tile of {cell}, rows mirrored about y and columns about x as in an array",
+        f".subckt {name} {' '.join(TILE_PORTS)}",
+    ]
+
+    # write one instance for each copy, its ports in the cell's order
+    for instance, _row, _column, nets in TILE:
+        lines.append(f"{instance} {' '.join(nets)} {cell}")
+
+    lines.append(".ends")
+    return lines
+
+
+def write_lines(lines, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(netlist_lines(sizing, name)) + "\n")
+    path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_netlist(sizing, path, name=SUBCKT):
+    return write_lines(netlist_lines(sizing, name), path)
+
+
+def write_tile_netlist(sizing, path, name=TILE_SUBCKT):
+    return write_lines(netlist_lines(sizing) + tile_lines(name), path)
 
 
 def write_spiceinit(folder):
@@ -79,15 +102,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizer.netlist", description="Write the RSP-14T schematic netlist.")
     parser.add_argument("--sizing", required=True, help="sizing file, e.g. sizing/rsp14t.toml")
     parser.add_argument("--out", required=True, help="netlist to write, e.g. build/netlist/rsp14t.spice")
-    parser.add_argument("--cell", default=SUBCKT, help="name of the subcircuit")
+    parser.add_argument("--cell", help=f"name of the subcircuit (default {SUBCKT}, or {TILE_SUBCKT} with --tile)")
+    parser.add_argument("--tile", action="store_true",
+                        help=f"write the cell as {SUBCKT} followed by its 2 x 2 tile, which --cell names")
     args = parser.parse_args(argv)
+    if args.tile and args.cell == SUBCKT:
+        parser.error(f"the tile cannot take the cell's name {SUBCKT}")
 
     try:
         sizing = load_sizing(args.sizing)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(write_netlist(sizing, args.out, args.cell))
+    if args.tile:
+        print(write_tile_netlist(sizing, args.out, args.cell or TILE_SUBCKT))
+    else:
+        print(write_netlist(sizing, args.out, args.cell or SUBCKT))
     return 0
 
 

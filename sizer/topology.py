@@ -22,6 +22,15 @@ PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
 
 STORAGE_NODES = ("Q", "QB", "S0", "S1")
 
+# the 2 x 2 tile: its ports, and each copy's instance, row, column and tile nets in the order of PORTS
+TILE_PORTS = ("BL0", "BLB0", "BL1", "BLB1", "WL0", "WL1", "VDD", "VSS")
+TILE = (
+    ("X00", 0, 0, ("BL0", "BLB0", "WL0", "VDD", "VSS")),
+    ("X01", 0, 1, ("BL1", "BLB1", "WL0", "VDD", "VSS")),
+    ("X10", 1, 0, ("BL0", "BLB0", "WL1", "VDD", "VSS")),
+    ("X11", 1, 1, ("BL1", "BLB1", "WL1", "VDD", "VSS")),
+)
+
 # StrongARM comparator: name: (kind, drain, gate, source), bulk as above
 STRONGARM_CONNECTIONS = {
     "TAIL": ("nmos", "tail", "CLK", "VSS"),      # clocked tail

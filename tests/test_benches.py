@@ -127,16 +127,12 @@ def test_each_bench_prints_its_figure_with_the_state_set(tmp_path, name):
     assert figures["q_minus_qb_v"][0] >= 0.9 * 1.2
 
 
-LUCKY_STATE = pytest.mark.xfail(
-    strict=True,
-    reason="at ss and 125 C the operating point without .ic lands on the intended state of both instances "
-    "(Q - QB = 1.2 V), so the write-time bench prints a figure; the state check cannot tell a lucky state from a set one",
-)
-
-
+# On the first floorplan the operating point without .ic landed on the intended state of both
+# write-time instances at ss and 125 C, so the bench printed a figure from a lucky state. The
+# second floorplan's wiring moves that operating point, and the case now fails as it should.
 @pytest.mark.parametrize(
     "name, corner, temp",
-    [*((name, "tt", 27) for name in benches.NAMES), pytest.param("write_time", "ss", 125, marks=LUCKY_STATE)],
+    [*((name, "tt", 27) for name in benches.NAMES), ("write_time", "ss", 125)],
 )
 def test_each_bench_fails_with_its_state_removed(tmp_path, name, corner, temp):
     template = without_state(name, tmp_path)

@@ -62,7 +62,7 @@ class Chain:
                             tuple(sorted((snap(sign * s[0] + dy), snap(sign * s[1] + dy))))
                             for s in self.contact_span]
         out.gate_x = [snap(x + dx) for x in self.gate_x]
-        out.pad_contact_y = [snap(sign * y + dy) for y in self.pad_contact_y]
+        out.pad_contact_y = [None if y is None else snap(sign * y + dy) for y in self.pad_contact_y]
         return out
 
 
@@ -101,10 +101,14 @@ def contact_rows(height):
     return max(1, int((usable - R["Cnt.a"]) / pitch + 1e-9) + 1)
 
 
-def chain(kind, gates, contacted=None, pad_side=1):
+def chain(kind, gates, contacted=None, pad_side=1, pad_sides=None):
     """Draw a series chain of gates; both ends are contacted, inner diffusions as asked."""
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"unknown device kind {kind!r}")
+    if pad_sides is None:
+        pad_sides = [pad_side] * len(gates)
+    if len(pad_sides) != len(gates) or any(s not in (-1, 0, 1) for s in pad_sides):
+        raise ValueError("a chain needs one pad side of -1, 0 or 1 per gate")
     if contacted is None:
         contacted = [True] * (len(gates) + 1)
     if len(contacted) != len(gates) + 1 or not (contacted[0] and contacted[-1]):
@@ -165,7 +169,14 @@ def chain(kind, gates, contacted=None, pad_side=1):
         cap = gate.w / 2 + R["Gat.c"]
         pad_low = gate.w / 2 + R["Gat.d"]
         pad_high = pad_low + R["Cnt.a"] + 2 * R["Cnt.d"]
-        s = pad_side
+        s = pad_sides[i]
+
+        # leave a gate without a pad with end caps on both sides, for the cell to extend
+        if s == 0:
+            out.add(GATPOLY, gx - gate.l / 2, -cap, gx + gate.l / 2, cap)
+            out.pad_contact_y.append(None)
+            out.labels.append((gate.name, gx, 0.0))
+            continue
         out.add(GATPOLY, gx - gate.l / 2, -s * cap, gx + gate.l / 2, s * pad_low)
         out.add(GATPOLY, gx - gate.pad_half, s * pad_low, gx + gate.pad_half, s * pad_high)
         cy = s * (pad_low + R["Cnt.d"] + R["Cnt.a"] / 2)

@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from sizer.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2,
-                                METAL2_PIN, METAL2_TEXT, NWELL, PSD, VIA1)
+                                METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN, METAL3_TEXT, NWELL,
+                                PSD, VIA1, VIA2)
 from sizer.layout.rules import TEXT as DEVICE_TEXT
 from sizer.topology import CONNECTIONS, PORTS, STORAGE_NODES
 
@@ -18,6 +19,7 @@ TOP_CELL = "rsp14t"
 
 METAL1_LABELS = (METAL1_TEXT, METAL1_PIN)
 METAL2_LABELS = (METAL2_TEXT, METAL2_PIN)
+METAL3_LABELS = (METAL3_TEXT, METAL3_PIN)
 
 NAMED_NETS = frozenset(PORTS) | frozenset(STORAGE_NODES)
 INTERNAL_NETS = frozenset(
@@ -230,7 +232,8 @@ def extract(layout, top):
     """Extract MOS3 devices and nets; return the netlist maker and its layers."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     names = {"activ": ACTIV, "gatpoly": GATPOLY, "cont": CONT, "metal1": METAL1,
-             "via1": VIA1, "metal2": METAL2, "psd": PSD, "nwell": NWELL}
+             "via1": VIA1, "metal2": METAL2, "via2": VIA2, "metal3": METAL3,
+             "psd": PSD, "nwell": NWELL}
     layers = {name: l2n.make_polygon_layer(_layer(layout, layer), name)
               for name, layer in names.items()}
     activ, gatpoly, nwell, psd = (layers[name] for name in ("activ", "gatpoly", "nwell", "psd"))
@@ -254,13 +257,16 @@ def extract(layout, top):
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"),
                         {"SD": derived["psd_fet"], "G": derived["pgate"], "P": gatpoly})
 
-    conductors = ("nsd", "psd_fet", "ntap", "ptap", "gatpoly", "cont", "metal1", "via1", "metal2")
+    conductors = ("nsd", "psd_fet", "ntap", "ptap", "gatpoly", "cont", "metal1", "via1", "metal2",
+                  "via2", "metal3")
     for name in conductors:
         l2n.connect(layers[name])
     for name in ("nsd", "psd_fet", "ntap", "ptap", "gatpoly", "metal1"):
         l2n.connect(layers[name], layers["cont"])
     l2n.connect(layers["metal1"], layers["via1"])
     l2n.connect(layers["via1"], layers["metal2"])
+    l2n.connect(layers["metal2"], layers["via2"])
+    l2n.connect(layers["via2"], layers["metal3"])
 
     # join a tie butted against a source through the silicide, as the kit's LVS does
     l2n.connect(derived["nsd"], derived["ptap"])
@@ -273,7 +279,8 @@ def extract(layout, top):
 def _net_names(layout, top, l2n, layers):
     """Map each labelled net's cluster id to its set of names; list labels on no metal."""
     names, errors = {}, []
-    for label_layers, metal in ((METAL1_LABELS, "metal1"), (METAL2_LABELS, "metal2")):
+    for label_layers, metal in ((METAL1_LABELS, "metal1"), (METAL2_LABELS, "metal2"),
+                                (METAL3_LABELS, "metal3")):
         for layer in label_layers:
             for string, point in _texts(layout, top, layer):
                 net = l2n.probe_net(layers[metal], point)

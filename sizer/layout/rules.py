@@ -13,9 +13,14 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 TEXT = (63, 0)
+PRBOUNDARY = (189, 4)
 
 # drawing grid in um
 GRID = 0.005
@@ -53,6 +58,10 @@ RULES = {
     "Mn.c": 0.005,    # Metal2 enclosure of Via1
     "Mn.c1": 0.05,    # Metal2 endcap enclosure of Via1
     "Mn.d": 0.144,    # Metal2 area
+    "V2.a": 0.19,     # Via2 width, exact (Vn.a)
+    "V2.b": 0.22,     # Via2 space (Vn.b)
+    "V2.c": 0.005,    # Metal2 enclosure of Via2 (Vn.c)
+    "V2.c1": 0.05,    # Metal2 endcap enclosure of Via2 (Vn.c1)
     "NW.a": 0.62,     # NWell width
     "NW.b": 0.62,     # NWell space
     "NW.c": 0.31,     # NWell enclosure of P+Activ

@@ -1,0 +1,155 @@
+"""RSP-14T 2 x 2 tile"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+from sizer.layout import rsp14t
+from sizer.layout.rules import TEXT
+from sizer.sizing import SizingError, load_sizing
+from sizer.topology import PORTS, TILE, TILE_PORTS
+
+BOUNDARY = (189, 4)
+TILE_CELL = "rsp14t_tile"
+
+# Metal1, Metal2 and Metal3 by GDS layer, with the datatypes of their pins and net labels
+METALS = (8, 10, 30)
+PIN = 2
+NET_TEXT = 25
+
+# half the side of the square that stands for a label's origin, so that a label on a pin's edge counts
+REACH = 0.001
+TOLERANCE = 1e-6
+
+
+class TileError(RuntimeError):
+    pass
+
+
+def is_pin(polygon):
+    return polygon.layer in METALS and polygon.datatype == PIN
+
+
+def is_net_text(label):
+    return label.layer in METALS and label.texttype == NET_TEXT
+
+
+def stands_on(label, polygon):
+    x, y = label.origin
+    square = gdstk.rectangle((x - REACH, y - REACH), (x + REACH, y + REACH))
+    return polygon.layer == label.layer and bool(gdstk.boolean(square, polygon, "and"))
+
+
+def boundary_size(cell):
+    """Width and height of the cell's one prBoundary rectangle, which must start at the origin."""
+    boxes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
+    if len(boxes) != 1:
+        raise TileError(f"{cell.name} has {len(boxes)} prBoundary shapes on 189/4, not one")
+    (x0, y0), (x1, y1) = boxes[0].bounding_box()
+    if abs(boxes[0].area() - (x1 - x0) * (y1 - y0)) > TOLERANCE:
+        raise TileError(f"{cell.name}'s prBoundary is not a rectangle")
+    if abs(x0) > TOLERANCE or abs(y0) > TOLERANCE:
+        raise TileError(f"{cell.name}'s prBoundary starts at ({x0:.3f}, {y0:.3f}), not at the origin")
+    return x1, y1
+
+
+def check_ports(cell):
+    """Refuse a port without exactly one label on a pin of its metal in the top cell."""
+    pins = [polygon for polygon in cell.polygons if is_pin(polygon)]
+    for port in PORTS:
+        labels = [label for label in cell.labels if is_net_text(label) and label.text == port]
+        if len(labels) != 1:
+            raise TileError(f"{cell.name} has {len(labels)} labels {port} on metal, not one")
+        if not any(stands_on(labels[0], pin) for pin in pins):
+            raise TileError(f"{cell.name}'s label {port} stands on no pin of its metal")
+
+
+def copies(cell, width, height):
+    """The four copies as (instance, tile nets by cell port, reference)."""
+    placed = []
+    for instance, row, column, nets in TILE:
+        # mirror column 1 about x = W and row 1 about y = H, so the corner turns by 180 degrees
+        reference = gdstk.Reference(
+            cell,
+            origin=(2 * width * column, 2 * height * row),
+            rotation=math.pi if column else 0.0,
+            x_reflection=row != column,
+        )
+        placed.append((instance, dict(zip(PORTS, nets)), reference))
+    return placed
+
+
+def build_tile(cell, name=TILE_CELL):
+    width, height = boundary_size(cell)
+    check_ports(cell)
+    tile = gdstk.Cell(name)
+    port_labels = {net: [] for net in TILE_PORTS}
+    port_pins = {net: [] for net in TILE_PORTS}
+
+    for instance, tile_nets, reference in copies(cell, width, height):
+        polygons = reference.get_polygons(include_paths=True)
+
+        # flatten the copy but its boundary and pins
+        for polygon in polygons:
+            if (polygon.layer, polygon.datatype) != BOUNDARY and not is_pin(polygon):
+                tile.add(polygon)
+
+        # drop the net labels and keep each port label's place and pins
+        pins = [polygon for polygon in polygons if is_pin(polygon)]
+        for label in reference.get_labels():
+            if is_net_text(label):
+                if label.text in tile_nets:
+                    net = tile_nets[label.text]
+                    port_labels[net].append(label)
+                    port_pins[net] += [pin for pin in pins if stands_on(label, pin)]
+                continue
+
+            # keep each device name with its copy's instance, since text on 63/0 joins no net
+            if (label.layer, label.texttype) == TEXT:
+                tile.add(gdstk.Label(f"{instance}_{label.text}", label.origin, layer=TEXT[0], texttype=TEXT[1]))
+                continue
+            raise TileError(f"{cell.name} has label {label.text} on {label.layer}/{label.texttype}, "
+                            f"neither a net nor a device name")
+
+    # label each piece of a port once: pins that abut across copies merge into one piece, so BL, WL and
+    # VDD take one label each and the two VSS rails one label apiece
+    for net in TILE_PORTS:
+        for layer in METALS:
+            shapes = [pin for pin in port_pins[net] if pin.layer == layer]
+            for piece in gdstk.boolean(shapes, [], "or", layer=layer, datatype=PIN):
+                label = next(label for label in port_labels[net] if stands_on(label, piece))
+                tile.add(piece)
+                tile.add(gdstk.Label(net, label.origin, layer=layer, texttype=NET_TEXT))
+
+    tile.add(gdstk.rectangle((0.0, 0.0), (2 * width, 2 * height), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+    return tile
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sizer.layout.tile",
+                                     description="Write the 2 x 2 tile of the RSP-14T cell.")
+    parser.add_argument("--sizing", default="sizing/rsp14t.toml")
+    parser.add_argument("--out", default="build/gds/rsp14t_tile.gds")
+    parser.add_argument("--cell", default=TILE_CELL, help="name of the tile's top cell")
+    args = parser.parse_args(argv)
+
+    try:
+        tile = build_tile(rsp14t.build(load_sizing(args.sizing)), args.cell)
+    except (SizingError, rsp14t.LayoutError, TileError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(tile)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    width, height = boundary_size(tile)
+    print(f"wrote {out}: {args.cell}, {width:.3f} x {height:.3f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,7 +24,7 @@ Other targets:
 | `make placement` | reads the layout back and checks every separation limit and each device's identity, writing `build/layout/placement.json` |
 | `make wiring` | extracts the cell and compares its write time in both directions with that of the same netlist without the storage nodes' wiring, at ss and -40 °C (see below) |
 | `make signoff` | `signoff run` on every configuration |
-| `make variants` | the layouts and netlists of the other sizings and of the MOS primitive sheet |
+| `make variants` | the layouts and netlists of the other sizings, of the MOS primitive sheet and of the 2 x 2 tile |
 | `make two-node` | a 24 fC strike shared between two storage nodes, for three pairs, at tt and 27 °C on the schematic |
 | `make devices` | reruns the single-device sweeps and rewrites the fitted device table `sizer/device_table.toml` (49 s with two jobs on eight cores, `doc/budget.rst` entry 3) |
 | `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 39 s on two cores, `doc/budget.rst` entry 3) |
@@ -120,6 +120,8 @@ Five horizontal Metal2 tracks carry S1, S0, WL, QB and Q (top to bottom) between
 | VSS | the Metal1 rail along the bottom of the cell |
 
 Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one. The MOS primitive is also signed off alone, on a test sheet (`sizer/layout/sheet.py`, cell `mos_sheet`) that draws every arrangement the cell uses (single devices, contacted and uncontacted chains, unequal widths) at sizes from 0.15/0.13 um to 1.0 um wide and 0.5 um long.
+
+The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the cell as an array does. The copy beside the first is mirrored about x, the row above is mirrored about y, and the corner is turned by 180 degrees. The copies are flattened into one cell whose ports are BL0, BLB0, BL1, BLB1, WL0, WL1, VDD and VSS, and whose schematic (`python -m sizer.netlist --tile`) holds four instances of `rsp14t`. The tile is checked by DRC, LVS and extraction beside the cell, with its two VSS rails (bottom and top edge) taken as joined by the level above. A cell without exactly one prBoundary rectangle (189/4) from the origin, or without one of its five port labels, is refused.
 
 ## Placement check
 
