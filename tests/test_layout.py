@@ -1,6 +1,7 @@
 """RSP-14T layout generator"""
 
 import json
+import math
 import subprocess
 import sys
 from dataclasses import replace
@@ -11,7 +12,8 @@ import pytest
 
 from sizer.layout import rsp14t
 from sizer.layout.mos import Gate, chain
-from sizer.layout.rules import METAL1, METAL2, RULES, TEXT
+from sizer.layout.rules import (METAL1, METAL1_PIN, METAL2, METAL2_PIN, METAL3_PIN, PRBOUNDARY,
+                                RULES, TEXT)
 from sizer.topology import CONNECTIONS
 from sizer.sizing import Device, load_sizing
 
@@ -39,7 +41,7 @@ def test_every_device_is_labelled_at_a_gate():
 def test_ports_and_storage_nodes_are_labelled_on_metal():
     print("reading the net labels of the top cell")
     cell = rsp14t.build(load_sizing(SIZING))
-    names = labels(cell, (8, 25)) + labels(cell, (10, 25))
+    names = labels(cell, (8, 25)) + labels(cell, (10, 25)) + labels(cell, (30, 25))
     for net in ("BL", "BLB", "WL", "VDD", "VSS", "Q", "QB", "S0", "S1"):
         assert names.count(net) == 1, net
 
@@ -139,43 +141,78 @@ def test_p2_to_p3_distance_matches_a_hand_calculation(tmp_path):
     report = json.loads(out.read_text())
     pairs = [p for p in report["pairs"] if p["row"] == "p2_from_p3"]
 
-    # five Metal2 tracks at 0.20 + 0.21 um pitch span 4 x 0.41 = 1.64 um, with 0.2 um to each row;
-    # the separation alone needs 1.5 um plus half of N0 and N2 (0.25 um each), which is less
-    row_pitch = max(1.5 + 0.25 + 0.25, 1.64 + 2 * 0.2)
-    # P2 and P3 have 0.15 um gates and 0.30 um tall contact diffusions (0.16 + 2 x 0.07)
-    by_hand = row_pitch - 0.15 - 0.15
+    # every contact stands 0.39 um from its gate (stub 0.21 + Metal1 space 0.18), and a
+    # contacted end reaches 0.15 um past its contact (half of 0.16 + 0.07)
+    pitch, end = 0.39, 0.15
+    n_left = 0.105 + 2 * end + 6 * pitch
+    n1 = n_left + 1.5 + end + 3 * pitch
+    n2 = 0.105 + end + 3 * pitch
+    p2_left = n1 - pitch - end
+    p4_right = n2 + pitch + end
+    p1_gate = (p4_right + p2_left) / 2 - (2 * (2 * end + 2 * pitch) + 0.21) / 2 + end + pitch
+    p3_right = p1_gate + pitch + end
+
+    # row A stands 0.585 um above the pad level, which stands 0.585 um above row B: a pad's
+    # poly (half 0.15) keeps the gate poly space (0.18) from the 0.15 um gates' ends (0.075 + 0.18)
+    rows = 2 * (0.15 + 0.18 + 0.075 + 0.18)
+    by_hand = math.hypot(p2_left - p3_right, rows - 2 * end)
+    print(f"by hand {by_hand:.3f} um, drawn {pairs[0]['distance_um']:.3f} um")
     assert len(pairs) == 1
     assert pairs[0]["distance_um"] == pytest.approx(by_hand, abs=0.001)
 
 
-# pairs of tracks whose stubs share an x, top row first
-SHARED_X = (("S0", "QB"), ("S1", "Q"), ("WL", "Q"))
-NUMBER_WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
+def edge_boxes(cell, layer):
+    return [polygon.bounding_box() for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == layer]
 
 
-def test_tracks_keep_stubs_of_the_two_rows_apart():
-    print(f"reading the track order {rsp14t.TRACKS}")
-    for upper, lower in SHARED_X:
-        assert rsp14t.TRACKS.index(lower) - rsp14t.TRACKS.index(upper) >= 2, (upper, lower)
+def test_rails_and_ports_reach_the_edges_that_mirrored_cells_share():
+    print("reading the boundary, rails, bitlines and word line of the committed cell")
+    cell = rsp14t.build(load_sizing(SIZING))
+    (boundary,) = edge_boxes(cell, PRBOUNDARY)
+    (x0, y0), (width, height) = boundary
+    assert (x0, y0) == (0.0, 0.0)
+    rails = edge_boxes(cell, METAL1_PIN)
+    assert ((0.0, 0.0), (width, rsp14t.RAIL_WIDTH)) in [tuple(map(tuple, b)) for b in rails]
+    assert ((0.0, height - rsp14t.RAIL_WIDTH), (width, height)) in [tuple(map(tuple, b)) for b in rails]
+    bitlines = [b for b in edge_boxes(cell, METAL2_PIN)]
+    assert len(bitlines) == 2
+    assert all(b[0][1] == 0.0 and b[1][1] == height for b in bitlines)
+    (word_line,) = edge_boxes(cell, METAL3_PIN)
+    assert word_line[0][0] == 0.0 and word_line[1][0] == width
 
 
-@pytest.mark.parametrize("order, clash", [
-    (("S1", "WL", "S0", "QB", "Q"), "S0 and QB metal"),
-    (("S1", "QB", "WL", "S0", "Q"), "S0 and QB metal"),
-    (("Q", "S0", "WL", "QB", "S1"), "S1 and Q metal"),
-], ids=["s0_next_to_qb", "s0_under_qb", "s1_under_q"])
-def test_other_track_orders_are_refused(monkeypatch, order, clash):
-    print(f"drawing with the tracks {order}")
-    monkeypatch.setattr(rsp14t, "TRACKS", order)
-    with pytest.raises(rsp14t.LayoutError, match=clash):
-        rsp14t.build(load_sizing(SIZING))
+@pytest.mark.parametrize("case", ["rsp14t_min", "rsp14t_wide", "rsp14t_long"])
+def test_shapes_stay_inside_the_boundary(case):
+    print(f"drawing {case} and comparing every shape with its boundary")
+    cell = rsp14t.build(load_sizing(ROOT / "tests" / "cases" / "layout" / f"{case}.toml"))
+    (boundary,) = edge_boxes(cell, PRBOUNDARY)
+    (low, high) = cell.bounding_box()
+    assert tuple(low) == tuple(boundary[0]) and tuple(high) == tuple(boundary[1])
 
 
-def test_readme_gives_the_drawn_track_distances():
-    print("reading the track distances in README.md")
-    text = " ".join((ROOT / "README.md").read_text().split())
-    distance = {pair: rsp14t.TRACKS.index(pair[1]) - rsp14t.TRACKS.index(pair[0]) for pair in SHARED_X}
-    expected = (f"S0 lies {NUMBER_WORDS[distance['S0', 'QB']]} tracks above QB, "
-                f"WL {NUMBER_WORDS[distance['WL', 'Q']]} above Q and "
-                f"S1 {NUMBER_WORDS[distance['S1', 'Q']]} above Q")
-    assert expected in text
+def test_storage_nodes_stay_off_the_cell_edges():
+    print("measuring how far the Metal1 of each storage node reaches")
+    drawing = rsp14t.Drawing()
+    placement = rsp14t.place(load_sizing(SIZING))
+    rsp14t.route_storage(drawing, placement)
+    for node in ("Q", "QB", "S0", "S1"):
+        boxes = [box for net, box in drawing.metal[METAL1] + drawing.metal[METAL2] if net == node]
+        left, right = min(b[0] for b in boxes), max(b[2] for b in boxes)
+        print(f"{node}: {left:.3f} to {right:.3f} um of {placement.width:.3f} um")
+        assert left > 0.5 and right < placement.width - 0.5
+
+
+def test_chain_draws_each_gate_pad_on_its_own_side():
+    print("an nMOS chain with its pads down, left out and up")
+    placed = chain("nmos", [Gate("N5", 0.3, 0.13), Gate("N2", 0.5, 0.13), Gate("N3", 0.5, 0.13)],
+                   pad_sides=[-1, 0, 1])
+    low, none, high = placed.pad_contact_y
+    assert low < -0.25 and none is None and high > 0.25
+
+
+@pytest.mark.parametrize("sides", [[1, 1], [1, 2, 1]], ids=["too_few", "not_a_side"])
+def test_chain_refuses_a_wrong_list_of_pad_sides(sides):
+    print(f"pad sides {sides} for a chain of three gates")
+    with pytest.raises(ValueError, match="pad side"):
+        chain("nmos", [Gate(f"N{i}", 0.5, 0.13) for i in range(3)], pad_sides=sides)

@@ -14,7 +14,7 @@ from sizer.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1
                                 METAL3_TEXT, NWELL, PRBOUNDARY, PSD, RULES, TEXT, VIA1,
                                 VIA2, snap, snap_up)
 from sizer.sizing import SizingError, load_sizing
-from sizer.topology import PORTS
+from sizer.topology import CONNECTIONS, PORTS
 
 R = RULES
 CELL = "rsp14t"
@@ -76,6 +76,10 @@ class Drawing:
 
     def chain(self, placed):
         """Draw a placed chain but its Metal1 and pSD, which the cell draws over whole rows."""
+        for gate in placed.gates:
+            if CONNECTIONS[gate.name][0] != placed.kind:
+                raise LayoutError(f"{gate.name} is drawn in a {placed.kind} chain, "
+                                  f"but the connection table makes it {CONNECTIONS[gate.name][0]}")
         for layer, boxes in placed.rects.items():
             if layer in (METAL1, PSD):
                 continue
