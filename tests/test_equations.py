@@ -253,11 +253,20 @@ def predicted_peaks():
     return equations.peak_excursions(extracted_cell("tt", 27))
 
 
-PEAK_CASES = [
-    pytest.param(node, part, id=f"{node}_{part}", marks=[pytest.mark.xfail(
+PEAK_MISSES = {
+    ("S1", "blocking"): pytest.mark.xfail(
         strict=False,
         reason="QB moves only about 2 mV when S1 is struck, and the model gives 4 mV, outside the factor of 1.5",
-    )] if (node, part) == ("S1", "blocking") else [])
+    ),
+    ("Q", "blocking"): pytest.mark.xfail(
+        strict=True,
+        reason="on the second floorplan P2 shares the charge of the long a3 link into QB when Q is struck "
+        "(162.6 mV in ngspice, 34.7 mV with a3's wiring removed), and the model gives 67 mV",
+    ),
+}
+PEAK_CASES = [
+    pytest.param(node, part, id=f"{node}_{part}",
+                 marks=[PEAK_MISSES[node, part]] if (node, part) in PEAK_MISSES else [])
     for node in sorted(STRIKE_NODES) for part in ("struck", "blocking")
 ]
 

@@ -335,9 +335,11 @@ def test_striker_refuses_a_missing_cell(tmp_path):
         Striker(tmp_path / "strike", tmp_path / "none.spice", corner_header("tt", 27))
 
 
-def test_q_stored_0_holds_at_50_fc_and_is_upset_at_65_fc(tmp_path):
+# the second floorplan's Q with a stored 0 flips at 47.1 fC at ss and 125 C (the qcrit bench of
+# the sign-off run of 23 December 2026), so 40 fC holds and 55 fC upsets
+def test_q_stored_0_holds_at_40_fc_and_is_upset_at_55_fc(tmp_path):
     strikes = striker(tmp_path / "strike", corner_header("ss", 125))
-    for charge_fc, flipped, state in ((50.0, False, "held"), (65.0, True, "upset")):
+    for charge_fc, flipped, state in ((40.0, False, "held"), (55.0, True, "upset")):
         result = strikes.flips("Q", 0, charge_fc)
         print(f"ss 125 C, Q stored 0 at {charge_fc} fC: {strikes.ends[('Q', 0, charge_fc)]}")
         assert result is flipped
