@@ -123,7 +123,7 @@ The first cell landed clean in DRC, LVS and extraction. Its checks and tests wer
    * - D5
      - ``README.md`` and the comment above ``TRACKS`` said that S1 lies two tracks above Q. The generator puts it four above.
      - Both now give the rule that sets the order (where stubs of the two rows share an x, the top row's track lies at least two tracks higher) and the distances as drawn.
-     - ``tests/test_layout.py``: ``test_tracks_keep_stubs_of_the_two_rows_apart``, ``test_other_track_orders_are_refused`` and ``test_readme_gives_the_drawn_track_distances``.
+     - ``tests/test_layout.py`` held the track order and the README's distances until the second floorplan replaced the tracks. Those tests went with the tracks.
    * - D6
      - ``sizer/netlist.py`` and ``sizer/sizing.py`` imported each other.
      - The connection table and the port list live in ``sizer/topology.py``, which the loader, the netlist writer, the layout generator and the placement check import. The generator uses it to refuse a device drawn in a chain of the wrong kind and a port left without a label.
@@ -263,3 +263,71 @@ Before the strike benches, the second floorplan and the comparator benches were 
      - The ``strike_mc`` bench and the ``qcrit`` command bench, whose project rows ``weakest_candidates`` and ``weakest_critical_charge`` run at tt, ss and ff and three temperatures in every ``signoff run``. On the first floorplan the extracted cell makes Q with a stored 0 the weaker, 56.5 fC against 57.9 fC at ss and 125 °C (the ``qcrit`` bench in the ``signoff run`` of 23 December 2026), the reverse of the lumped schematic of the plan.
 
 The review also found a strike of 240 fC on Q recovered within 1.62 ns at ss and -40 °C, so that a 2 ns window would decide every flip. That holds for Q with a stored 1 on the extracted cell, but not for its mirror. QB with a stored 0, pulled down by 240 fC at ss and 125 °C, still stands at 0.754 V 2.1 ns after the onset, and rises through 0.9 VDD only 2.53 ns after it (a 12 ns copy of the study's deck ``benches/strike_node.sp``, run on 23 December 2026 on the extracted cell). QB carries 5.9 fF of wiring against 4.6 fF on Q, and its two stacked 0.15/0.13 um pull-ups charge it slowly. Under the specification's rule a cell that is still on its way back at the end of the window counts as flipped, so the critical charge study (``make qcrit`` of 23 December 2026) reports QB with a stored 0 at 144.6 fC at ss and 125 °C, 176.5 fC at 27 °C and 211.2 fC at -40 °C, and marks each "not restored" rather than "upset". These figures are far above the candidates' and do not change the weakest node-state, and the window was not lengthened for them.
+
+
+Review of the second floorplan's plan
+-------------------------------------
+
+Before the second floorplan was committed, its plan (rows, diffusion sharing, layers and an estimate of each storage node's wiring) was given with the specification to one reviewer who had no part in it, with the task of breaking it against the wiring allowance, the separation limits and the tiling. The reviewer measured wire capacitance per um on Magic test structures, extracted a sketch of the plan's routing, and ran the write-time bench with that wiring added to a wireless extracted cell. It drew no full cell and ran no DRC or LVS. The generator was written while the review ran, and each finding below was then checked against the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The plan estimated 0.8 fF on Q and QB and 0.35 fF on S0 and S1 at 0.1 fF per um. Magic gives 0.086 fF per um for lone Metal1 and 0.12 fF more beside a neighbour 0.29 um away, and the routes are longer than stated (S1 about 5.5 um). The sketch carried 2.36, 2.20, 1.15 and 1.15 fF and gave ratios of 1.86 and 1.99. Even the plan's own figures give 1.26 and 1.28.
+     - serious
+     - None in this floorplan. The drawn cell carries 2.05, 2.14, 1.04 and 1.00 fF and gives 1.86 and 1.96, close to the sketch. Both directions stay listed misses with the analysis of the node that exceeds (Q and QB) in *Layout of the RSP-14T cell*.
+     - ``make wiring`` and its two listed misses.
+   * - F2
+     - The Q and QB straps run side by side over about 4.5 um of the cell at 0.45 um pitch and couple by 0.5 to 0.9 fF, which breaks the rule that no storage-node track runs the cell's width.
+     - serious
+     - Not fixed. Each node's pMOS drain now stands over its nMOS drain (inverter columns), as the reviewer proposed, but the cross-coupling still has to cross the 1.5 um gap of the nMOS row. The drawn straps couple by 0.78 fF. Another 0.3 um between them gave 0.52 fF and ratios of 1.81 and 1.90, so the spacing was left at one pad pitch. The straps cover 0.93 to 5.67 um and 1.32 to 6.06 um of the 6.99 um cell, which is listed as a miss of the floorplan.
+     - ``tests/test_layout.py::test_storage_nodes_stay_off_the_cell_edges`` (no storage node reaches within 0.5 um of a side edge) and the figures of ``make wiring``.
+   * - F3
+     - Measured at the wireless point, one fF between S1 and QB costs 1345 ps when a 0 is written and one fF between Q and S0 1380 ps when a 1 is written, three and a half times the figure in the plan. Right-angle crossings of the S0 and S1 risers over the straps are therefore not cheap.
+     - serious
+     - The drawn crossings couple QB and S1 by 0.04 fF and Q and S0 by 0.08 fF. They are recorded with their cost, and a floorplan that keeps the risers off the straps' span is left to a later attempt. The measured sensitivities replace the plan's in the layout document.
+     - The table of write time with one node's wiring removed in *Layout of the RSP-14T cell*.
+   * - F4
+     - N2's and N0's QB gates must cross the lower Q strap to reach the upper QB strap, and with row B centred N2's rising poly stands 0.345 um from P2's falling poly, under the poly space. The end of the Q strap is exactly 0.18 um from the QB drain line.
+     - serious
+     - N2 and N1 share their poly columns with P4 and P2, so no gate poly rises or falls beside another. The QB pads sit on the columns at the upper strap level and the columns cross the Q strap in poly. The 0.18 um at the end of the Q strap is the Metal1 space rule and stays.
+     - DRC of the cell and its three other sizings, and the generator's own Metal spacing check.
+   * - F5
+     - P1's and P5's pads at their gates leave the S1 jog 0.085 um from the S0 contact, and S1's Metal2 passes 0.02 um from P7's QB pad.
+     - medium
+     - The pad levels keep the Metal1 space from every contact of the row, and S1's Metal2 jog runs in the channel between the straps, clear of every pad.
+     - DRC, and ``Drawing.check_spacing``.
+   * - F6
+     - The bitline via on its contact comes within 0.05 to 0.2 um of a Metal2 word line.
+     - medium
+     - The word line is Metal3, and its via stacks stand one Metal2 space plus a landing away from each bitline.
+     - DRC of the four sizings.
+   * - F7
+     - BL and BLB at half a space from the side edges face the next column's lines at 0.21 to 0.31 um, 0.67 to 1.06 fF a cell, about a third of the 20 fF bitline load over a 16-row column.
+     - medium
+     - Not fixed in this floorplan. A shielding supply line on each side edge costs about 0.4 um of width. It is left for the array pattern test to measure, and listed as an open item.
+     - Not covered yet.
+   * - F8
+     - With the well kept inside the side edges the cell grows to 7.15 um.
+     - minor
+     - The well runs to both side edges and merges with the mirrored neighbours' wells, and the well ties stand 0.24 um inside it.
+     - DRC of the cell and the 2 x 2 tile.
+   * - F9
+     - ``[QB P2 a3]`` is not the mirror of ``[Q P4 a6]``.
+     - minor
+     - The drawn row B is ``[Q P4 a6]`` and ``[a3 P2 QB]``, mirrors with their drains outside.
+     - ``tests/test_layout.py::test_p2_to_p3_distance_matches_a_hand_calculation``.
+   * - F10
+     - The chain primitive put every pad of a chain on one side, while the plan mixes them.
+     - minor
+     - ``chain`` takes a pad side for each gate, and 0 for a gate whose poly the cell extends.
+     - ``tests/test_layout.py``: ``test_chain_draws_each_gate_pad_on_its_own_side`` and ``test_chain_refuses_a_wrong_list_of_pad_sides``.
+
+Checked and found sound by the reviewer: every separation row in all four sizings, the height of about 4.8 um before the rails moved inside the cell, the rails on the edges, diffusion clearance across the mirrored edges, and the a3, a6 and Q jumper routes. Not checked by the reviewer: DRC, LVS, the tile, wire resistance, critical charge and SNM. Those were run on the drawn cell by ``signoff run``.

@@ -1,53 +1,195 @@
 Layout of the RSP-14T cell
 ==========================
 
-The committed cell is still the first floorplan (9.37 x 3.26 um, 30.5 um2). Its fourteen devices sit in two rows of chains with the nMOS at both ends and the pMOS in the middle, and five Metal2 tracks (S1, S0, WL, QB and Q) run the width of the cell between the rows. It meets every separation limit and is clean in DRC, LVS and extraction, but its wiring sets the write time. It does not tile: BL and BLB are Metal1 pins at the two ends, WL is a track in the middle of the cell, and VDD does not reach the cell's edges.
+The committed cell is the second floorplan, 6.99 x 5.05 um (35.3 um2) at the committed sizing. It stacks an nMOS row and two pMOS rows between a VSS rail on its bottom edge and a VDD rail on its top edge, and it tiles into an array by mirroring. Every separation limit holds, and the cell, its three other sizings and its 2 x 2 tile are clean in DRC, LVS and extraction. Its wiring still makes the write 1.86 to 1.96 times slower than the same extracted devices without wiring, against an allowance of 1.25, so both directions of the wiring check stay listed misses.
 
-This document gives the wiring allowance that a second floorplan must meet, what limits such a floorplan, and the two trial floorplans drawn so far. Neither trial is committed as the cell, because neither comes near the allowance.
+Floorplan
+---------
+
+The rows are listed from the bottom edge up. Each chain is written as its diffusions and gates in order, left to right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Contents
+   * - VSS rail
+     - Metal1, 0.30 um tall, on the bottom edge, so that the mirrored row below shares it.
+   * - Word line
+     - Metal3 across the whole width under the nMOS row. N5 and N4 take their gate pads down to it through a via stack beside each bitline.
+   * - nMOS row
+     - ``[BL N5 Q N2 VSS N3 S0]``, a gap of at least 1.5 um, then ``[S1 N0 VSS N1 QB N4 BLB]``. The gap keeps N0 from N2 and N5 and N3 from N1 and N4, and it widens when row B needs more room. A substrate tie stands in the gap.
+   * - Channel
+     - At least 1.5 um between nMOS and pMOS Activ, which holds every nMOS-to-pMOS separation limit. Three Metal1 levels cross it: the Q strap, the QB strap and the S0 jog.
+   * - pMOS row B
+     - ``[Q P4 a6]`` on N2's gate, ``[a0 P1 S0]`` and ``[S1 P5 a7]`` in the centre with S0 and S1 facing, and ``[a3 P2 QB]`` on N1's gate.
+   * - pMOS row A
+     - ``[VDD P0 a0]``, ``[a3 P3 VDD]`` on P1's gate, ``[VDD P6 a6]`` on P5's gate, and ``[a7 P7 VDD]``, with a well tie at each end.
+   * - VDD rail
+     - Metal1, 0.30 um tall, on the top edge.
+
+N2 and P4 share one poly column (QB), and so do N1 and P2 (Q), P1 and P3 (S1), and P5 and P6 (S0). Each inverter column therefore has its drains straight above each other: Q is one Metal1 line from the nMOS row through P4's drain, and QB is its mirror at the right.
+
+.. list-table:: Routing of the nets
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - Q
+     - Metal1 line through the two Q drains, the lower strap in the channel to N3's pad and a pad on the N1/P2 column, and a jog above row B to P0's pad
+   * - QB
+     - the mirror: the upper strap to N0's pad and a pad on the N2/P4 column, and a jog to P7's pad
+   * - S0
+     - Metal2 up from N3's drain, Metal1 under row B to P1's drain and P5's pad, poly on to P6
+   * - S1
+     - Metal2 from N0's drain to P5's drain, Metal1 over row B to a pad on the P1/P3 column
+   * - a0, a7
+     - Metal1 jogs between the rows
+   * - a3, a6
+     - a3 on Metal2 from P3 to P2, a6 on Metal3 from P6 to P4, where the two cross
+   * - BL, BLB
+     - Metal2 over the whole height, on the contacts at the two ends of the nMOS row
+   * - WL
+     - Metal3 over the whole width
+   * - VDD, VSS
+     - the two rails, with the row A sources, the well ties, the nMOS sources and the substrate tie on stubs
+
+The levels of the channel and of the space between the pMOS rows come from the rule table. Each level is one pad height plus the Metal1 space above the one below, clear of the rows' contacts and, between the pMOS rows, of the gate ends by the poly space. Row A stands far enough from row B that P3 stays 1.5 um from P2 and P6 from P4, and the generator refuses a sizing where it does not.
+
+Tiling
+------
+
+The cell's abutment box is drawn on prBoundary (189/4) from the origin, and no shape leaves it. The rails lie inside the box along the top and bottom edges, so mirrored rows abut them into one rail of 0.60 um. The well runs to both side edges and the top edge, and merges with the mirrored neighbours' wells. Activ keeps half its space from every edge, and the well ties stand 0.24 um inside the well's side edges. BL and BLB end on the top and bottom edges, and WL on the two side edges, so a column and a row of cells join without any wire of their own.
+
+The 2 x 2 tile ``rsp14t_tile`` places four copies as an array does and is signed off as its own cell. With the second floorplan it matches its schematic of four instances (56 devices and 8 ports) and is clean in DRC.
 
 Wiring allowance
 ----------------
 
-``make wiring`` (README, section "Wiring check") runs the write-time bench at ss and -40 °C on the extracted cell and on the same netlist without the wiring capacitances of Q, QB, S0 and S1. The wiring may add at most a quarter to the wireless write time in either direction. The figures below are from ``make wiring`` on commit bc20ebb.
+``make wiring`` runs the write-time bench at ss and -40 °C on the extracted cell and on the same netlist without the wiring capacitances of Q, QB, S0 and S1. The figures below are from ``make wiring`` on commit 9511b3e, 23 December 2026, with the first floorplan's from commit bc20ebb.
 
-.. list-table:: First floorplan at ss and -40 °C
+.. list-table:: Write time at ss and -40 °C
    :header-rows: 1
 
-   * - Direction
+   * - Floorplan
+     - Direction
      - Extracted (ps)
      - Wireless (ps)
      - Ratio
-   * - 0 written (QB rises)
+   * - first
+     - 0 written (QB rises)
      - 2511.5
      - 867.2
      - 2.896
-   * - 1 written (Q rises)
+   * - first
+     - 1 written (Q rises)
      - 2996.1
      - 883.9
      - 3.390
+   * - second
+     - 0 written (QB rises)
+     - 1667.9
+     - 898.7
+     - 1.856
+   * - second
+     - 1 written (Q rises)
+     - 1664.0
+     - 849.7
+     - 1.958
 
-The same run gives the wiring of each node (all capacitors on the net and its pieces) and its largest couplings.
-
-.. list-table:: Wiring of the first floorplan
+.. list-table:: Wiring of each storage node (fF, all capacitors on the net and its pieces)
    :header-rows: 1
 
    * - Node
-     - Wiring (fF)
-     - Largest couplings (fF)
+     - First floorplan
+     - Second floorplan
+     - Largest couplings, second floorplan
    * - Q
      - 4.62
-     - QB 2.37, VSS 1.22, VDD 0.39
+     - 2.05
+     - QB 0.78, VSS 0.67, VDD 0.23
    * - QB
      - 5.94
-     - Q 2.37, WL 1.94, VSS 0.78
+     - 2.14
+     - Q 0.78, VSS 0.54, VDD 0.27
    * - S0
      - 4.16
-     - WL 1.67, S1 1.11, VDD 0.42
+     - 1.04
+     - QB 0.25, S1 0.22, VDD 0.19
    * - S1
      - 2.14
-     - S0 1.11, VDD 0.44, VSS 0.26
+     - 1.00
+     - VDD 0.25, S0 0.22, VSS 0.14
 
-Both directions are listed misses in ``sizer/wiring_misses.toml`` until a floorplan meets the allowance, so CI runs the check and prints them.
+The pairs that move in opposite directions couple by 0.78 fF (Q and QB), 0.22 fF (S0 and S1), 0.04 fF (QB and S1) and 0.08 fF (Q and S0).
+
+Removing the wiring of one node at a time from the extracted second floorplan shows which node exceeds the allowance (write-time bench at ss and -40 °C, 23 December 2026).
+
+.. list-table:: Write time with one node's wiring removed (ps)
+   :header-rows: 1
+
+   * - Wiring removed
+     - 0 written
+     - 1 written
+   * - none
+     - 1668
+     - 1664
+   * - Q
+     - 1464
+     - 999
+   * - QB
+     - 1093
+     - 1424
+   * - S0
+     - 1583
+     - 1308
+   * - S1
+     - 1320
+     - 1586
+   * - all four
+     - 899
+     - 850
+
+QB decides the write of a 0 (575 ps of its 769 ps of wiring cost) and Q the write of a 1 (665 of 814 ps), each with about 2.1 fF of which 0.78 fF couples them to each other. S1 and S0 come next with about 350 ps each in their own direction. The allowance is about 220 ps in each direction, so Q or QB alone exceeds it. Both straps cross most of the cell (Q from 0.93 um to 5.67 um, QB from 1.32 um to 6.06 um of 6.99 um), because N2 and N1, which hold the cross-coupling in the nMOS row, stand on opposite sides of the 1.5 um gap that the separation limits ask for between N0 and N2 and between N3 and N1. Separating the two straps by another 0.3 um cut their coupling to 0.52 fF but the ratios only to 1.81 and 1.90, because most of each strap's wiring is to the substrate. The review of the plan measured at the wireless point 1345 ps for each fF between S1 and QB when a 0 is written and 1380 ps for each fF between Q and S0 when a 1 is written, so the right-angle crossings of the S0 and S1 risers over the straps (0.04 and 0.08 fF) cost 50 to 110 ps alone.
+
+Both directions therefore stay listed misses in ``sizer/wiring_misses.toml`` with these figures. As the plan expected, the allowance is not met at the committed sizing with the separation limits held.
+
+Write-time attempts
+-------------------
+
+The write-time row (at most 300 ps at ss) is the principal risk of this release. Each attempt at it is recorded here with its figures at ss. The extracted figures are the ``write_time`` bench of ``signoff run``, and the wireless figures are the same bench on the extracted netlist with the wiring capacitances of Q, QB, S0 and S1 removed (``sizer.parasitics.write_scaled_wiring``), run on commits c8bb37c and 9511b3e on 23 December 2026.
+
+.. list-table:: Write time at ss (ps, 0 written / 1 written)
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - -40 °C
+     - 27 °C
+     - 125 °C
+     - Wireless at -40 / 27 / 125 °C
+     - Area (um2)
+   * - baseline
+     - first floorplan: five Metal2 tracks across the cell
+     - 2512 / 2996
+     - 1665 / 1929
+     - 1181 / 1317
+     - 867 / 884, 550 / 561, 384 / 389
+     - 30.5
+   * - 1
+     - second floorplan: inverter columns, Q and QB straps in the channel, S0 and S1 crossed in the centre of row B, tileable
+     - 1668 / 1664
+     - 1044 / 1042
+     - 703 / 709
+     - 899 / 850, 559 / 532, 393 / 382
+     - 35.3
+
+The second floorplan cuts the worse write time at ss and -40 °C from 2996 ps to 1668 ps, and the two directions now differ by 4 ps. It is still 5.6 times the row. The wireless cell alone needs 899 ps, three times the row, so no floorplan at this sizing can meet it. The next attempt is the optimiser on extracted trials, which widens the devices and so moves both the write time and the wiring ratio.
+
+Area
+----
+
+``signoff run`` reports 35.3 um2 for the second floorplan, the bounding box of the cell, against the 25 um2 stretch row and the first floorplan's 30.5 um2. The width is set by the nMOS row with its 1.5 um gap (6.99 um), and the height by the 1.5 um channel and the pad levels above and below it. The three other sizings measure 35.3 (least devices), 39.9 (wide devices) and 38.8 um2 (long devices).
 
 What limits a floorplan
 -----------------------
@@ -55,41 +197,15 @@ What limits a floorplan
 The separation limits keep these Activ shapes at least 1.5 um apart: N0 from N2, N5 and P0 to P3, N2 from P0 to P3, N1 from P4 to P7, N3 from N1, N4 and P4 to P7, P2 from P3 and P4 from P6. The placement check measures between whole Activ polygons, so a device that shares a diffusion with another carries that device's distance too. Three consequences decide the layout:
 
 - An nMOS row and a pMOS row that face each other must be 1.5 um apart wherever a separated pair faces across them. Every storage node has a drain or gate in both rows, so each node crosses that gap at least once.
-- In the nMOS row, N0 and N3 must each stand 1.5 um from the two-device chains N2-N5 and N1-N4. A row of width near 6.5 um holds them only in the orders N2-N5, N1-N4, N0, N3 and its mirror, or with N0 and N3 as spacers between the two chains, where each single-device Activ supplies 1.08 um of the 1.5 um.
-- In the pMOS row, the shared diffusions and the cross-coupled gates form a ring: P6, P7, P5, P1, P0, P3, P2, P4 and back to P6 (P6-P7 and P0-P3 share VDD, P7-P5 and P1-P0 share a stack node, P5-P1 and P2-P4 are cross-coupled, P3-P2 and P4-P6 are the split stacks joined by a3 and a6). Drawn along one row, one link of the ring must be long. Keeping P5 beside P1 (short S0 and S1) and P2 beside P4 (short Q and QB) leaves a3 or a6 to run most of the row, and keeping all four stack nodes short breaks either the S0/S1 pair or the Q/QB pair apart.
+- In the nMOS row, N0 and N3 must each stand 1.5 um from the two-device chains N2-N5 and N1-N4. A row that keeps N2 beside N1 (a short cross-coupling of Q and QB) puts N0 and N3 at its two ends, and so S1 and S0 at opposite edges. A row that puts S0 and S1 together in its centre, as the second floorplan does, puts N2 and N1 on opposite sides of the gap, and so Q and QB cross most of the cell.
+- In the pMOS rows, the shared diffusions and the cross-coupled gates form a ring: P6, P7, P5, P1, P0, P3, P2, P4 and back to P6. The second floorplan breaks the ring at the split stacks (a3 and a6), which must stand 1.5 um apart anyway, and pays with two stack links of about 2.7 um each that cross each other.
 
-Trial floorplans
-----------------
-
-Both trials keep the nMOS in a row along the VSS edge and the pMOS in a row along the VDD edge, so that mirrored rows share their rails. BL and BLB are Metal3 lines across the cell and WL is a Metal2 line along the nMOS gate contacts. Metal3 and Via2 take their rules from the kit's Metal(n) and Via(n) rows.
-
-Trial A placed the chains by a search of orders and drew every storage node on its own Metal2 track in a channel between the rows. The generator moved the rows against each other until no two stubs collided, which made the cell 10.18 x 4.45 um (45.3 um2). Its generator was not committed, and its figures come from a copy of the project on 23 December 2026. At ss it wrote in 2706/2905 ps (0 written/1 written) at -40 °C, 1673/1777 ps at 27 °C and 1116/1150 ps at 125 °C. The wireless figures at -40 °C were 739/830 ps, ratios 3.66 and 3.50. The wiring was Q 4.83, QB 4.38, S0 2.27 and S1 2.93 fF.
-
-Trial B aligns the gates that share a net into four poly columns across the channel (P4 with N2 and P7 with N0 on QB, P2 with N1 and P0 with N3 on Q), joins each pair of drains by one vertical wire, runs QB in Metal1 along the nMOS gate contacts and Q, S1 and S0 on three short Metal2 tracks. It is 8.46 x 4.21 um (35.6 um2) and is kept on the branch ``floorplan-trial`` (commit 677578b) with the 2 x 2 tile. ``make wiring`` on a copy of that commit gave:
-
-.. list-table:: Trial B at ss and -40 °C
-   :header-rows: 1
-
-   * - Direction
-     - Extracted (ps)
-     - Wireless (ps)
-     - Ratio
-   * - 0 written (QB rises)
-     - 1916.7
-     - 657.4
-     - 2.916
-   * - 1 written (Q rises)
-     - 2135.3
-     - 797.4
-     - 2.678
-
-Its wiring is Q 3.67, QB 2.73, S0 1.85 and S1 2.40 fF, with 0.95 fF between Q and QB and 0.85 fF between S0 and S1. The extracted write is about a quarter faster than the first floorplan's, but the wireless write is faster too, so the ratio hardly moves. Only extraction (with its layout-to-schematic match) was run on trial B. DRC, the placement check, the strike rows and the other benches were not run on it.
-
-The ratio of the first floorplan and both trials shows that the allowance asks for well under 1 fF on S1 and QB together (about 250 and 140 ps for each fF at ss and -40 °C when a 0 is written), while each trial's vertical crossings and cross-coupling straps alone come to more than that. The next attempt therefore has to shorten the crossings themselves, for example by stacking the split pull-ups in a second pMOS row so that a3 and a6 become vertical, before tracks are tuned.
+Two trial floorplans drawn before the second one kept both rows with per-net Metal2 tracks in a channel (trial A, 45.3 um2, ratios 3.66 and 3.50) and aligned the gates into four poly columns with short Metal2 tracks (trial B, 35.6 um2, ratios 2.92 and 2.68). Neither was committed.
 
 Open items
 ----------
 
-- The second floorplan is not committed, so the cell does not yet tile, the 2 x 2 tile is not signed off, and the faults are not rebased onto a new generator.
-- The plan has not been given to an independent reviewer.
-- The write-time row stays pending with the first floorplan's figures.
+- The wiring allowance is not met in either direction (1.86 and 1.96 against 1.25). Q and QB decide it.
+- The a3 link runs about 2.7 um on Metal2. When a strike pulls Q down with a stored 1, P2 turns on and shares a3's charge into QB, which then rises by 140 to 166 mV at tt, ss and ff and -40 and 27 °C, against 27 to 43 mV on the first floorplan. With a3's wiring removed from the extracted cell it rises by 34.7 mV at tt and 27 °C. The strike rows still hold, and the weakest critical charge is 47.1 fC at ss and 125 °C (56.5 fC on the first floorplan). The equations predict 50 to 75 mV, and those six points are listed misses of ``make predictions``.
+- BL and BLB run half a Metal2 space inside the side edges, so in an array BLB faces the next column's BLB (and BL the BL of the column before) at 0.31 um over the whole height. A shielding supply line on each side edge would cost about 0.4 um of width. This is not drawn, and the array pattern test is where it will show.
+- The primitive sheet does not yet draw a chain with pads on both sides or a gate without a pad, which the second floorplan uses. The cell and its three other sizings carry those arrangements through DRC and LVS.
