@@ -47,7 +47,7 @@ The bench writes a 1 more slowly than a 0 at every point, by 7% at ff and 125 °
 Figures
 -------
 
-The figures below are from ``signoff run signoff/rsp14t.toml`` on the committed sizing and layout, 23 December 2026 (extracted cell, RC).
+The figures below are from ``signoff run signoff/rsp14t.toml`` on the committed sizing and the first floorplan, 23 December 2026 (extracted cell, RC).
 
 .. list-table:: Hold SNM, mV (row: at least 200)
    :header-rows: 1
@@ -189,7 +189,9 @@ The figures below are from ``signoff run signoff/rsp14t.toml`` on the committed 
      - 123.8
      - 3934
 
-Hold SNM, read SNM and write margin are met at every point, with read SNM tightest at ff and 125 °C (151.9 mV) and write margin at sf and -40 °C (371.3 mV). The write-time row is missed at all three ss temperatures by four to ten times, and stays on ``signoff/pending`` with these figures. The wiring of the first floorplan sets the write (see the design review, case R11), and neither the second floorplan nor the optimiser is built yet. The leakage stretch row is missed at nine of the fifteen points. ``write_time_twice`` is met everywhere, with a largest difference of 0.005 ps.
+Hold SNM, read SNM and write margin are met at every point, with read SNM tightest at ff and 125 °C (151.9 mV) and write margin at sf and -40 °C (371.3 mV). The write-time row is missed at all three ss temperatures by four to ten times, and stays on ``signoff/pending`` with these figures. The wiring of the first floorplan sets the write (see the design review, case R11). The leakage stretch row is missed at nine of the fifteen points. ``write_time_twice`` is met everywhere, with a largest difference of 0.005 ps.
+
+On the second floorplan (``signoff run signoff/rsp14t.toml`` of 23 December 2026 on commit 9511b3e's generator) the same rows hold: hold SNM 397.7 mV, read SNM 153.4 mV and write margin 371.3 mV at their worst points (ff and 125 °C, ff and 125 °C, sf and -40 °C). The write time at ss is 1668, 1044 and 709 ps at -40, 27 and 125 °C, against 2996, 1929 and 1317 ps on the first floorplan, and stays on ``signoff/pending``. *Layout of the RSP-14T cell* gives both directions and the wireless figures.
 
 Predictions beside the benches
 ------------------------------

@@ -37,7 +37,7 @@ def failed_devices(result):
 
 @pytest.mark.parametrize("patch, rows, devices", [
     ("labels_n1_n4_swapped.patch", [], ["N1", "N4"]),
-    ("labels_n0_n3_swapped.patch", ["n0_from_off_pmos", "n3_from_off_pmos"], ["N0", "N3"]),
+    ("labels_n0_n3_swapped.patch", ["n0_from_q_nmos", "n3_from_qb_nmos"], ["N0", "N3"]),
 ])
 def test_label_fault(tmp_path, patch, rows, devices):
     print(f"drawing the cell with {patch} and running the placement check")

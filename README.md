@@ -98,28 +98,29 @@ To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp
 
 ## Layout
 
-The layout is drawn by `sizer/layout/rsp14t.py` from the same sizing file, with an own MOS primitive (`sizer/layout/mos.py`) under the kit's ordinary logic rules. Every rule value that the generator uses is in `sizer/layout/rules.py` with its rule name. The cell is a block with its substrate and well ties inside.
+The layout is drawn by `sizer/layout/rsp14t.py` from the same sizing file, with an own MOS primitive (`sizer/layout/mos.py`) under the kit's ordinary logic rules. Every rule value that the generator uses is in `sizer/layout/rules.py` with its rule name. The cell is a block with its substrate and well ties inside, and it tiles into an array by mirroring. The generator works in named steps: `place` puts the chains in their rows and stacks the routing levels, `route_storage` draws Q, QB, S0 and S1, `route_stack_nodes` the four nodes inside the pull-up stacks, `route_supplies` the rails and ties, `route_ports` the bitlines and the word line, and `draw_well_and_boundary` the well, the pSD and the abutment box.
 
-The devices stand in two rows, with the nMOS at the two ends and the pMOS in one well in the middle:
+The devices stand in three rows between a VSS rail on the bottom edge and a VDD rail on the top edge (each chain written as its diffusions and gates, left to right):
 
-| Row | Left nMOS | pMOS, left | pMOS, right | Right nMOS |
-|---|---|---|---|---|
-| top | N0 | P5, P7, P6 on one diffusion | P1, P0, P3 on one diffusion | N1, N4 |
-| bottom | N2, N5 | P4 | P2 | N3, below N4 |
+| Row | Chains |
+|---|---|
+| pMOS row A (top) | `[VDD P0 a0]`, `[a3 P3 VDD]` on P1's gate, `[VDD P6 a6]` on P5's gate, `[a7 P7 VDD]` |
+| pMOS row B | `[Q P4 a6]` on N2's gate, `[a0 P1 S0]` and `[S1 P5 a7]` with S0 and S1 facing, `[a3 P2 QB]` on N1's gate |
+| nMOS row (bottom) | `[BL N5 Q N2 VSS N3 S0]`, a gap of at least 1.5 um, `[S1 N0 VSS N1 QB N4 BLB]` |
 
-P4 to P7 stand on the side of N0 and N2, and P0 to P3 on the side of N1 and N3. The rows are at least 1.5 um apart, so the devices that one strike must not reach together (N0 and N2, P2 and P3, P4 and P6, N0 and N5, N3 and N1 or N4) are in different rows. P6 and P4, and P3 and P2, are drawn on separate diffusions joined in Metal1 straight across the rows (nodes a6 and a3). The well steps down beside N5, so that the P5-P7-P6 chain stands over it.
-
-Five horizontal Metal2 tracks carry S1, S0, WL, QB and Q (top to bottom) between the rows, and a Metal1 stub joins each terminal to its track. Where a stub from the top row and one from the bottom row stand at the same x, the top row's track must lie at least two tracks above the bottom row's, because stubs on neighbouring tracks end closer than the Metal1 space rule. This holds S0 over QB (P6 over P4), S1 over Q (N0 over N2, and P3 over P2) and WL over Q (N4 over N3). In the drawn order S0 lies two tracks above QB, WL two above Q and S1 four above Q. The VDD rail runs on Metal1 along the top of the well and the VSS rail along the bottom of the cell. The substrate ties stand between the nMOS rows on the two VSS straps, and the well ties under the VDD contacts of the top row.
+The gap in the nMOS row keeps N0 from N2 and N5 and N3 from N1 and N4, and a substrate tie stands in it. A channel of at least 1.5 um keeps every nMOS from every pMOS. Row A stands far enough above row B that P3 is 1.5 um from P2 and P6 from P4, and the generator refuses a sizing where it is not. N2 and P4 share one poly column (QB), and so do N1 and P2 (Q), P1 and P3 (S1), and P5 and P6 (S0), so Q and QB each run as one Metal1 line through their two drains. In the channel, a lower Metal1 strap joins Q to N3 and the Q column, and an upper one joins QB to N0 and the QB column. S0 and S1 cross the channel on Metal2 and meet P5 and P1 on Metal1 jogs under and over row B. a0 and a7 are Metal1 jogs between the pMOS rows, and a3 (Metal2) and a6 (Metal3) cross each other there. Well ties stand at the two ends of row A, outside the pSD.
 
 | Port | Where |
 |---|---|
-| BL | Metal1 on the drain of N5, bottom left |
-| BLB | Metal1 on the drain of N4, top right |
-| WL | its Metal2 track |
-| VDD | the Metal1 rail along the top of the well |
-| VSS | the Metal1 rail along the bottom of the cell |
+| BL | Metal2 over the whole height, on the contact at the left end of the nMOS row |
+| BLB | Metal2 over the whole height, on the contact at the right end of the nMOS row |
+| WL | Metal3 over the whole width, under the nMOS row, with a via stack to N5's and N4's gates |
+| VDD | the Metal1 rail along the top edge |
+| VSS | the Metal1 rail along the bottom edge |
 
-Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their tracks in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one. The MOS primitive is also signed off alone, on a test sheet (`sizer/layout/sheet.py`, cell `mos_sheet`) that draws every arrangement the cell uses (single devices, contacted and uncontacted chains, unequal widths) at sizes from 0.15/0.13 um to 1.0 um wide and 0.5 um long.
+The abutment box is drawn on prBoundary (189/4) from the origin, and no shape leaves it. The rails lie inside the box, so mirrored rows abut them into one rail, and the well runs to the side and top edges. `doc/layout.rst` gives the floorplan with its figures, its wiring and the write-time attempts.
+
+Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their Metal1 in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one. The MOS primitive is also signed off alone, on a test sheet (`sizer/layout/sheet.py`, cell `mos_sheet`) that draws single devices, contacted and uncontacted chains and unequal widths at sizes from 0.15/0.13 um to 1.0 um wide and 0.5 um long. The sheet does not draw a chain with pads on both sides or a gate without a pad, which the cell uses, so those arrangements are signed off only in the cell and its three other sizings.
 
 The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the cell as an array does. The copy beside the first is mirrored about x, the row above is mirrored about y, and the corner is turned by 180 degrees. The copies are flattened into one cell whose ports are BL0, BLB0, BL1, BLB1, WL0, WL1, VDD and VSS, and whose schematic (`python -m sizer.netlist --tile`) holds four instances of `rsp14t`. The tile is checked by DRC, LVS and extraction beside the cell, with its two VSS rails (bottom and top edge) taken as joined by the level above. A cell without exactly one prBoundary rectangle (189/4) from the origin, or without one of its five port labels, is refused.
 
@@ -131,7 +132,7 @@ The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the 
 
 `make wiring` reads the extracted cell `build/extracted/rsp14t.spice`, prints the wiring of Q, QB, S0 and S1 with the three largest couplings of each and the couplings of the four pairs that move in opposite directions in a write (Q and QB, S0 and S1, QB and S1, Q and S0), and writes a copy in which every capacitor on the four storage nodes is removed. It then runs the `write_time` bench on both netlists at ss and -40 °C and prints, for a 0 written (QB rises) and a 1 written (Q rises), the two write times and their ratio. A direction whose extracted write time is more than 1.25 times the wireless one fails, unless `sizer/wiring_misses.toml` lists it with a reason. A listed direction prints as a listed miss with its figures, and a listed direction that meets 1.25 fails, so that the list cannot go stale. A missing or garbled netlist, a netlist without a storage node, a storage node without wiring and a bench that prints no figure all stop the check with exit code 2. The figures go to `build/wiring/report.json`.
 
-On the first floorplan both directions are listed misses (`doc/layout.rst`).
+On the second floorplan both directions are still listed misses, at ratios of 1.856 (0 written) and 1.958 (1 written), with Q and QB deciding them (`doc/layout.rst`).
 
 ## Sign-off
 
@@ -141,10 +142,10 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 
 | Fault | Caught by |
 |---|---|
-| P0's gate tied to VSS in the layout | LVS |
-| P2 drawn on one diffusion with P3 | the placement check (`p2_from_p3`) |
-| the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_off_pmos` and `n3_from_off_pmos`) |
-| the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion) |
-| N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (108.3 mV at ff and 125 °C in the `signoff run signoff/rsp14t.toml` of 23 December 2026) |
+| P0's gate taken to the VSS rail in the layout in place of Q | LVS |
+| P3 drawn on one diffusion with P2 in the lower pMOS row | the placement check (`p2_from_p3`) |
+| the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_q_nmos` and `n3_from_qb_nmos`) |
+| the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion with N0) |
+| N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (109.8 mV at ff and 125 °C in the signoff run of 23 December 2026 in a copy of the project) |
 | the numpy write times of the write-time post script taken from WL at 90% of VDD instead of 50% | the project's row `write_time_twice` (at most 1 ps between the `.meas` and numpy write times) |
 | I0 of the strike bench computed from tau_a alone, so each source delivers 18 fC | the project's row `strike_charge` (at most 2% between a source's integrated charge and 24 fC) |
