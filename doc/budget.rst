@@ -271,3 +271,10 @@ Entry 7: wiring check
 ---------------------
 
 ``make test`` now runs ``make wiring`` after the placement check. It makes two ngspice runs of the ``write_time`` bench at ss and -40 °C, one on the extracted cell and one on the copy without the storage nodes' wiring, two at a time. ``make wiring`` took 9.6 s of wall time with two jobs on commit bc20ebb, so the check adds under a minute to CI on two cores.
+
+Entry 8: second floorplan and the 2 x 2 tile
+---------------------------------------------
+
+The second floorplan adds one cell to DRC, LVS and extraction, the 2 x 2 tile ``rsp14t_tile`` (56 devices, four copies of the cell), and rebases the four layout faults, which rebuild the layout and rerun LVS or the placement check. No bench and no row is added, so the ngspice counts of entries 4 to 7 hold. The write-time bench now writes the cell in 1668 ps at ss and -40 °C instead of 2996 ps, so its slowest run is a little shorter.
+
+In the ``make test`` run of 23 December 2026 on eight cores, pytest took 312 s (960 passed, 6 expected failures), and sign-off took 5 s of DRC, under 1 s of LVS and 1 s of extraction for its six cells, 88 s of spec and 88 s of faults.
