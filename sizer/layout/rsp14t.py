@@ -588,6 +588,16 @@ def build(sizing, name=CELL):
     return d.cell
 
 
+def write_gds(cell, path):
+    """Write one cell into a GDS library in um."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the RSP-14T cell layout.")
     parser.add_argument("--sizing", default="sizing/rsp14t.toml")
@@ -600,11 +610,7 @@ def main(argv=None):
     except (SizingError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cell)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
+    out = write_gds(cell, args.out)
     box = [shape for shape in cell.polygons if (shape.layer, shape.datatype) == PRBOUNDARY][0]
     (x0, y0), (x1, y1) = box.bounding_box()
     print(f"wrote {out}: {x1 - x0:.3f} x {y1 - y0:.3f} um")

@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import gdstk
 
@@ -141,11 +140,7 @@ def main(argv=None):
     except (SizingError, rsp14t.LayoutError, TileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(tile)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
+    out = rsp14t.write_gds(tile, args.out)
     width, height = boundary_size(tile)
     print(f"wrote {out}: {args.cell}, {width:.3f} x {height:.3f} um")
     return 0
