@@ -278,3 +278,17 @@ Entry 8: second floorplan and the 2 x 2 tile
 The second floorplan adds one cell to DRC, LVS and extraction, the 2 x 2 tile ``rsp14t_tile`` (56 devices, four copies of the cell), and rebases the four layout faults, which rebuild the layout and rerun LVS or the placement check. No bench and no row is added, so the ngspice counts of entries 4 to 7 hold. The write-time bench now writes the cell in 1668 ps at ss and -40 °C instead of 2996 ps, so its slowest run is a little shorter.
 
 In the ``make test`` run of 23 December 2026 on eight cores, pytest took 312 s (960 passed, 6 expected failures), and sign-off took 5 s of DRC, under 1 s of LVS and 1 s of extraction for its six cells, 88 s of spec and 88 s of faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Two cores (``taskset -c 0,1``)
+   * - pytest, inside the clean-clone CI run below (960 passed, 6 expected failures)
+     - 342 s
+   * - ``signoff run signoff/rsp14t.toml``, spec and faults as printed by that run
+     - spec 382 s, faults 99 s
+   * - ``.ci/run`` on a clean clone of commit 621fa37 with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - 17 min 58 s
+
+The whole CI run on two cores uses under a third of its 60 minutes.
