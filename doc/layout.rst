@@ -54,7 +54,7 @@ N2 and P4 share one poly column (QB), and so do N1 and P2 (Q), P1 and P3 (S1), a
    * - VDD, VSS
      - the two rails, with the row A sources, the well ties, the nMOS sources and the substrate tie on stubs
 
-The levels of the channel and of the space between the pMOS rows come from the rule table. Each level is one pad height plus the Metal1 space above the one below, clear of the rows' contacts and, between the pMOS rows, of the gate ends by the poly space. Row A stands far enough from row B that P3 stays 1.5 um from P2 and P6 from P4, and the generator refuses a sizing where it does not.
+The levels of the channel and of the space between the pMOS rows come from the rule table. Each level is one pad height plus the Metal1 space above the one below, clear of the rows' contacts and, between the pMOS rows, of the gate ends by the poly space. P3 and P6 stand over the centre of row B, at least 1.5 um to the side of P2 and P4, and the generator refuses a sizing where they do not.
 
 Tiling
 ------

@@ -343,12 +343,6 @@ def contact_stub(d, placed, index, net, low=None, high=None):
     return x
 
 
-def gate_bottom(placed, name):
-    i = [g.name for g in placed.gates].index(name)
-    gate = placed.gates[i]
-    return placed.gate_x[i], placed.activ_box[1] + (placed.activ_box[3] - placed.activ_box[1]) / 2 - gate.w / 2
-
-
 def gate_ends(placed, name):
     """x of a gate and the y of its two poly ends."""
     i = [g.name for g in placed.gates].index(name)

@@ -108,7 +108,7 @@ The devices stand in three rows between a VSS rail on the bottom edge and a VDD 
 | pMOS row B | `[Q P4 a6]` on N2's gate, `[a0 P1 S0]` and `[S1 P5 a7]` with S0 and S1 facing, `[a3 P2 QB]` on N1's gate |
 | nMOS row (bottom) | `[BL N5 Q N2 VSS N3 S0]`, a gap of at least 1.5 um, `[S1 N0 VSS N1 QB N4 BLB]` |
 
-The gap in the nMOS row keeps N0 from N2 and N5 and N3 from N1 and N4, and a substrate tie stands in it. A channel of at least 1.5 um keeps every nMOS from every pMOS. Row A stands far enough above row B that P3 is 1.5 um from P2 and P6 from P4, and the generator refuses a sizing where it is not. N2 and P4 share one poly column (QB), and so do N1 and P2 (Q), P1 and P3 (S1), and P5 and P6 (S0), so Q and QB each run as one Metal1 line through their two drains. In the channel, a lower Metal1 strap joins Q to N3 and the Q column, and an upper one joins QB to N0 and the QB column. S0 and S1 cross the channel on Metal2 and meet P5 and P1 on Metal1 jogs under and over row B. a0 and a7 are Metal1 jogs between the pMOS rows, and a3 (Metal2) and a6 (Metal3) cross each other there. Well ties stand at the two ends of row A, outside the pSD.
+The gap in the nMOS row keeps N0 from N2 and N5 and N3 from N1 and N4, and a substrate tie stands in it. A channel of at least 1.5 um keeps every nMOS from every pMOS. P3 and P6 stand over the centre of row B, at least 1.5 um to the side of P2 and P4, and the generator refuses a sizing where they do not. N2 and P4 share one poly column (QB), and so do N1 and P2 (Q), P1 and P3 (S1), and P5 and P6 (S0), so Q and QB each run as one Metal1 line through their two drains. In the channel, a lower Metal1 strap joins Q to N3 and the Q column, and an upper one joins QB to N0 and the QB column. S0 and S1 cross the channel on Metal2 and meet P5 and P1 on Metal1 jogs under and over row B. a0 and a7 are Metal1 jogs between the pMOS rows, and a3 (Metal2) and a6 (Metal3) cross each other there. Well ties stand at the two ends of row A, outside the pSD.
 
 | Port | Where |
 |---|---|
