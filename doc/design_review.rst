@@ -156,7 +156,7 @@ The plan's second round of review read the extraction of the first drawn cell. I
      - The five Metal2 tracks across the cell put most of each storage node's capacitance in wiring, so the write time at ss and -40 °C on the extracted cell is 2.50 ns against 0.90 ns without the wiring.
      - serious
      - The equations take each node's wiring from the extraction of the current layout, and the next floorplan cuts it.
-     - ``tests/test_equations.py``: ``test_node_wiring_is_the_merged_extraction`` and ``test_write_time_at_ss_cold_against_the_extracted_cell`` (both directions, within a factor of 1.5). ``tests/test_parasitics.py`` holds the wiring to the plan's figures within 10%. The second floorplan is not drawn yet.
+     - ``tests/test_equations.py``: ``test_node_wiring_is_the_merged_extraction`` and ``test_write_time_at_ss_cold_against_the_extracted_cell`` (both directions, within a factor of 1.5). ``tests/test_parasitics.py`` holds the wiring to the recorded figures of the committed layout within 10%. The second floorplan cuts the wiring to 2.05, 2.14, 1.04 and 1.00 fF on Q, QB, S0 and S1 and the write time at ss and -40 °C to 1668 ps (*Layout of the RSP-14T cell*).
    * - R12
      - Round wiring targets hid that no layout closes the write-time row at this sizing.
      - serious
@@ -230,7 +230,7 @@ After the equations and the cell benches landed, ``.ci/run`` was run on a clean 
 Third round: strike benches, second floorplan and comparator benches
 ---------------------------------------------------------------------
 
-Before the strike benches, the second floorplan and the comparator benches were built, their plan was reviewed once more by one reviewer who had no part in it, with the requirements, the plan and the work orders, and with its own pair, comparator and strike decks on the kit. The cases below were fixed in the plan. The strike cases are now built and held. The comparator and floorplan cases wait for the parts that carry them.
+Before the strike benches, the second floorplan and the comparator benches were built, their plan was reviewed once more by one reviewer who had no part in it, with the requirements, the plan and the work orders, and with its own pair, comparator and strike decks on the kit. The cases below were fixed in the plan. The strike and floorplan cases are now built and held. The comparator cases wait for the parts that carry them.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ Before the strike benches, the second floorplan and the comparator benches were 
      - The layout rule kept Q from QB and S0 from S1, but allowed QB beside S1 and Q beside S0, which move in opposite directions in a write and cost the most (about 390 ps per fF between S1 and QB at ss and -40 °C).
      - medium
      - Every pair that moves in opposite directions is kept apart (Q and QB, S0 and S1, QB and S1, Q and S0). Q may run with S1 and QB with S0.
-     - Not built yet. ``make wiring`` and its ratio of 1.25 come with the second floorplan, which the first floorplan's five full-width tracks do not meet.
+     - ``make wiring`` and its ratio of 1.25. The second floorplan keeps QB from S1 (0.04 fF) and Q from S0 (0.08 fF) apart but for right-angle crossings, and keeps Q and QB on straps one pad pitch apart (0.78 fF). Its ratios of 1.86 and 1.96 are listed misses.
    * - R20
      - Which of QB with a stored 1 and Q with a stored 0 is weakest depends on the layout's asymmetry alone, so a Monte Carlo bench that strikes one committed node can strike the wrong one after a layout change.
      - medium
