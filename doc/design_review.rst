@@ -255,7 +255,7 @@ Before the strike benches, the second floorplan and the comparator benches were 
      - The layout rule kept Q from QB and S0 from S1, but allowed QB beside S1 and Q beside S0, which move in opposite directions in a write and cost the most (about 390 ps per fF between S1 and QB at ss and -40 °C).
      - medium
      - Every pair that moves in opposite directions is kept apart (Q and QB, S0 and S1, QB and S1, Q and S0). Q may run with S1 and QB with S0.
-     - ``make wiring`` and its ratio of 1.25. The second floorplan keeps QB from S1 (0.04 fF) and Q from S0 (0.08 fF) apart but for right-angle crossings, and keeps Q and QB on straps one pad pitch apart (0.78 fF). Its ratios of 1.86 and 1.96 are listed misses.
+     - ``make wiring`` and its ratio of 1.25. The second floorplan keeps QB from S1 (0.04 fF) and Q from S0 (0.08 fF) apart but for right-angle crossings, but Q and QB run side by side on Metal1 straps 0.31 um apart for about 4.1 um, which breaks the rule, and couple by 0.78 fF. Its ratios of 1.86 and 1.96 are listed misses.
    * - R20
      - Which of QB with a stored 1 and Q with a stored 0 is weakest depends on the layout's asymmetry alone, so a Monte Carlo bench that strikes one committed node can strike the wrong one after a layout change.
      - medium
