@@ -6,11 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import klayout.db as db
 import pytest
 
 from placement_cell import draw_cell
-from sizer.layout import placement
+from sizer.layout import placement, rsp14t
+from sizer.sizing import load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 LOCKED = ROOT / "signoff" / "rsp14t.placement.toml"
@@ -254,3 +256,28 @@ def test_command_line(tmp_path):
     assert finished.returncode == 0
     assert "least n0_from_q_nmos: 2.000 um to N2" in finished.stdout
     assert json.loads(out.read_text())["pass"]
+
+
+def write_generated_cell(path, drop_layers=()):
+    cell = rsp14t.build(load_sizing(ROOT / "sizing" / "rsp14t.toml"))
+    if drop_layers:
+        cell.filter(list(drop_layers), remove=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(path)
+    return path
+
+
+def test_generated_cell_passes_through_metal3(tmp_path):
+    print("checking the generated cell, whose word line and a6 run on Metal3")
+    code, report = check(tmp_path, write_generated_cell(tmp_path / "rsp14t.gds"))
+    assert code == 0 and report["identity"]["pass"]
+
+
+def test_generated_cell_without_via2_fails(tmp_path):
+    print("checking the generated cell with every Via2 removed")
+    code, report = check(tmp_path, write_generated_cell(tmp_path / "rsp14t.gds", [(29, 0)]))
+    assert code == 1 and not report["identity"]["pass"]
+    failed = sorted(item["device"] for item in report["identity"]["devices"] if not item["pass"])
+    print(f"devices that fail: {failed}")
+    assert {"N4", "N5"} <= set(failed)
