@@ -7,17 +7,18 @@ import sys
 import gdstk
 
 from sizer.layout import rsp14t
-from sizer.layout.rules import TEXT
+from sizer.layout.rules import (METAL1_PIN, METAL1_TEXT, METAL2_PIN, METAL3_PIN, PRBOUNDARY,
+                                TEXT)
 from sizer.sizing import SizingError, load_sizing
 from sizer.topology import PORTS, TILE, TILE_PORTS
 
-BOUNDARY = (189, 4)
+BOUNDARY = PRBOUNDARY
 TILE_CELL = "rsp14t_tile"
 
 # Metal1, Metal2 and Metal3 by GDS layer, with the datatypes of their pins and net labels
-METALS = (8, 10, 30)
-PIN = 2
-NET_TEXT = 25
+METALS = (METAL1_PIN[0], METAL2_PIN[0], METAL3_PIN[0])
+PIN = METAL1_PIN[1]
+NET_TEXT = METAL1_TEXT[1]
 
 # half the side of the square that stands for a label's origin, so that a label on a pin's edge counts
 REACH = 0.001
