@@ -287,7 +287,7 @@ Before the second floorplan was committed, its plan (rows, diffusion sharing, la
    * - F2
      - The Q and QB straps run side by side over about 4.5 um of the cell at 0.45 um pitch and couple by 0.5 to 0.9 fF, which breaks the rule that no storage-node track runs the cell's width.
      - serious
-     - Not fixed. Each node's pMOS drain now stands over its nMOS drain (inverter columns), as the reviewer proposed, but the cross-coupling still has to cross the 1.5 um gap of the nMOS row. The drawn straps couple by 0.78 fF. Another 0.3 um between them gave 0.52 fF and ratios of 1.81 and 1.90, so the spacing was left at one pad pitch. The straps cover 0.93 to 5.67 um and 1.32 to 6.06 um of the 6.99 um cell, which is listed as a miss of the floorplan.
+     - Not fixed. Each node's pMOS drain now stands over its nMOS drain (inverter columns), as the reviewer proposed, but the cross-coupling still has to cross the 1.5 um gap of the nMOS row. The drawn straps couple by 0.78 fF. Another 0.3 um between them (``make wiring`` on a trial copy of the generator, 23 December 2026) gave 0.52 fF and ratios of 1.81 and 1.90, so the spacing was left at one pad pitch. The straps cover 0.93 to 5.67 um and 1.32 to 6.06 um of the 6.99 um cell, which is listed as a miss of the floorplan.
      - ``tests/test_layout.py::test_storage_nodes_stay_off_the_cell_edges`` (no storage node reaches within 0.5 um of a side edge) and the figures of ``make wiring``.
    * - F3
      - Measured at the wireless point, one fF between S1 and QB costs 1345 ps when a 0 is written and one fF between Q and S0 1380 ps when a 1 is written, three and a half times the figure in the plan. Right-angle crossings of the S0 and S1 risers over the straps are therefore not cheap.
