@@ -8,6 +8,8 @@ INSTALLED := $(VENV)/installed
 
 SIZING := sizing/rsp14t.toml
 NETLIST := build/netlist/rsp14t.spice
+COMPARATOR_SIZING := sizing/strongarm.toml
+COMPARATOR_NETLIST := build/netlist/strongarm.spice
 GDS := build/gds/rsp14t.gds
 GENERATOR := $(wildcard sizer/layout/*.py) sizer/sizing.py sizer/devices.py sizer/topology.py
 WRITER := sizer/netlist.py sizer/sizing.py sizer/devices.py sizer/topology.py
@@ -25,13 +27,16 @@ EXTRACTED := build/extracted/rsp14t.spice
 PREDICTIONS := build/report/predictions.csv
 JOBS ?= 2
 
-.PHONY: all netlist gds variants placement test pytest signoff clean two-node devices predict predictions benches qcrit mc
+.PHONY: all netlist comparator gds variants placement test pytest signoff clean two-node devices predict predictions benches qcrit mc mc-offset
 
-all: netlist gds
+all: netlist gds comparator
 	@echo "schematic: $(NETLIST)"
 	@echo "layout:    $(GDS)"
+	@echo "comparator schematic: $(COMPARATOR_NETLIST)"
 
 netlist: $(NETLIST)
+
+comparator: $(COMPARATOR_NETLIST)
 
 gds: $(GDS)
 
@@ -52,6 +57,10 @@ $(NETLIST): $(SIZING) $(WRITER) | $(INSTALLED)
 
 $(GDS): $(SIZING) $(GENERATOR) | $(INSTALLED)
 	$(PYTHON) -m sizer.layout.rsp14t --sizing $(SIZING) --out $@
+
+# the comparator has no layout in this release, so its schematic is its only view
+$(COMPARATOR_NETLIST): $(COMPARATOR_SIZING) $(WRITER) | $(INSTALLED)
+	$(PYTHON) -m sizer.netlist --comparator --sizing $(COMPARATOR_SIZING) --out $@
 
 build/netlist/rsp14t_%.spice: tests/cases/layout/rsp14t_%.toml $(WRITER) | $(INSTALLED)
 	$(PYTHON) -m sizer.netlist --sizing $< --cell rsp14t_$* --out $@
@@ -92,9 +101,14 @@ $(QCRIT_REPORT): $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m sizer.qcrit study --jobs $(JOBS) --cell $(EXTRACTED) --report $@
 
 # 500 mismatch samples of the strike_mc bench at the study's weakest point and at tt and 27 C,
-# and the critical charge of the two candidates over 100 samples at the weakest point
-mc: $(QCRIT_REPORT) | $(INSTALLED)
+# the critical charge of the two candidates over 100 samples at the weakest point,
+# and the comparator's offset over 500 samples at tt and 27 C
+mc: $(QCRIT_REPORT) $(COMPARATOR_NETLIST) | $(INSTALLED)
 	$(PYTHON) -m sizer.montecarlo --jobs $(JOBS) --cell $(EXTRACTED) --report $(QCRIT_REPORT)
+
+# the comparator's offset alone, keeping the strike part of doc/montecarlo.rst as it stands
+mc-offset: $(COMPARATOR_NETLIST) | $(INSTALLED)
+	$(PYTHON) -m sizer.montecarlo --jobs $(JOBS) --only offset
 
 # set each predicted figure beside the last sign-off run's figure
 predictions: | $(INSTALLED)

@@ -292,3 +292,26 @@ In the ``make test`` run of 23 December 2026 on eight cores, pytest took 312 s (
      - 17 min 58 s
 
 The whole CI run on two cores uses under a third of its 60 minutes.
+
+Entry 9: comparator schematic and benches
+-----------------------------------------
+
+Sign-off of the comparator now runs its two benches on the schematic. The ``decision`` bench runs at the 15 points of ``decides`` and ``decision_time`` (one run serves both rows) and with 40 mismatch samples at tt, ss and ff at three temperatures for ``decides_mismatch``. The ``offset`` bench runs 40 samples at the same nine points for ``offset_sigma``. The planted fault ``offset_law_no_area`` reruns ``tests/test_offset_law.py``, 80 operating points of the static pair and a few short decks. pytest adds the bench cases of ``tests/test_comparator_benches.py`` (about 25 s) and the static pair of ``tests/test_offset_law.py`` (about 9 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added runs
+     - ngspice runs
+     - Transients a run
+   * - ``decision``, 15 points and 360 samples
+     - 375
+     - 2 of 1.1 ns
+   * - ``offset``, 360 samples
+     - 360
+     - 9 of 0.6 ns in every sample of the committed sizing (19 at most)
+   * - fault ``offset_law_no_area``
+     - about 85
+     - operating points
+
+``signoff run signoff/strongarm.toml`` pinned to two cores (``taskset -c 0,1``) on 23 December 2026 took 440 s in all, of which the spec check took 420 s and the fault 18 s, so a run of either bench costs about 1.1 CPU-seconds. On eight cores the same run took 96 s of spec. ``make mc-offset JOBS=6`` (500 offset samples) took about 3 min on eight cores.

@@ -29,7 +29,7 @@ First review
      - Near 1 um2 the offset law with and without its area term gives nearly the same sigma, so a dropped area term would pass a test at the design's own pair.
      - serious
      - The law is tested against pair-only Monte Carlo at 0.15/0.13 um and at 4/4 um, 40 samples each, within 30%.
-     - ``tests/test_strongarm.py`` holds the pair's area term to hand calculations at 0.15/0.13 um and 4/4 um and shows that dropping it changes the small pair's share from 50.7 to 30.4 mV. The pair-only Monte Carlo test and its planted fault are not built yet.
+     - ``tests/test_offset_law.py`` holds the offset law to 40-sample Monte Carlo of a static nMOS pair at the comparator's current density, at 0.15/0.13 um and 4/4 um, within 30% (42.1 against 38.3 mV and 1.46 against 1.35 mV), and the planted fault ``offset_law_no_area`` fails it at both sizes (11.2 and 0.36 mV). ``tests/test_strongarm.py`` holds the pair's area term to hand calculations at 0.15/0.13 um and 4/4 um.
    * - R4
      - A write-time estimate of capacitance times swing over mean current gives about 0.3 ns at ss and -40 °C against 1.12 ns, because N4 raises QB as a source follower into subthreshold.
      - serious
@@ -59,7 +59,7 @@ First review
      - With the inputs near VDD the latch sets most of the comparator's offset. A first cut had 52 mV of sigma and decided a third of its samples wrongly at 50 mV.
      - serious
      - The latch is sized for offset, the prediction refers the latch to the input with the measured gain, and the ``decides_mismatch`` row holds every mismatch sample.
-     - ``tests/test_strongarm.py`` refers the latch to the input through a gain held to the committed deck ``latch_gain.sp``, and holds the first cut of the plan to its measured shares within a factor of 2 and the committed sizing's offset to a 40-sample ngspice run within a factor of 1.5. The ``decides_mismatch`` row waits for the comparator's schematic and bench.
+     - ``tests/test_strongarm.py`` refers the latch to the input through a gain held to the committed deck ``latch_gain.sp``, and holds the first cut of the plan to its measured shares within a factor of 2 and the committed sizing's offset to a 40-sample ngspice run within a factor of 1.5. The ``decision`` bench now holds every one of the 360 mismatch samples of ``decides_mismatch`` on the schematic, with a rule that the losing output never rises through half of VDD. At the sizing committed now the equations read the offset 1.8 to 2.2 times high, because the gain rule was read at the first cut, so the 40-sample case and the three gain cases of ``tests/test_strongarm.py`` and five ``offset_sigma`` points of ``make predictions`` are listed misses (*Sizing equations*, section "The StrongARM comparator").
    * - R10
      - The double exponential's tail is still 2% of the charge 840 ps after onset, so a short window fails the charge check on a correct source.
      - medium
@@ -245,12 +245,12 @@ Before the strike benches, the second floorplan and the comparator benches were 
      - The offset law was to be held to Monte Carlo of the comparator with only its pair mismatched. At 4/4 um the comparator gives 5.6 mV (2.7 mV in a second comparator) against 1.38 mV from the law's area term, because its dynamics add to the pair's mismatch, so the test would fail on correct code and its planted fault would prove nothing.
      - serious
      - The law is tested on a static pair of two nMOS at the comparator's current density, 40 samples at 0.15/0.13 um and at 4/4 um, within 30%. The comparator's own offset is held to its prediction by the factor-2 test of ``make predictions``.
-     - Not built yet. The static-pair test and the planted fault that drops the area term come with the comparator's schematic and benches, and ``missing:fault-offset-law`` stays on ``signoff/pending`` until then.
+     - ``tests/test_offset_law.py`` runs the static pair (``tests/cases/strongarm/static_pair.sp``) at the input pair's current per square at the onset of regeneration, and the ``[[fault]]`` ``offset_law_no_area`` of ``signoff/strongarm.toml`` fails it at both sizes. The law's length term now follows the device's threshold roll-off with length, because the earlier constant of 1 mV a nm gave about 2.8 mV at 4/4 um, twice the Monte Carlo sigma there. The factor-2 test of ``make predictions`` holds the comparator's own offset sigma to its prediction at tt, ss and ff.
    * - R18
      - The CI budget counted 120 comparator decisions under mismatch where the locked row needs 360, and an offset search as one short run where 14 transients take 4.9 s, about 65 CPU-minutes in all.
      - medium
      - The counts are corrected, and the offset search opens at plus and minus 50 mV and widens only when its bracket fails.
-     - The strike benches' runs are counted in *CI budget*, entry 6, with one measured extracted run of each bench, a reserve of a third and a timed clean-clone CI run on two cores. The comparator's runs are counted when its benches are built.
+     - The strike benches' runs are counted in *CI budget*, entry 6, with one measured extracted run of each bench, a reserve of a third and a timed clean-clone CI run on two cores. The comparator's 735 runs (375 decisions and 360 offset searches) are counted in *CI budget*, entry 9. Every offset search of the committed sizing ended in its first bracket, in 9 transients.
    * - R19
      - The layout rule kept Q from QB and S0 from S1, but allowed QB beside S1 and Q beside S0, which move in opposite directions in a write and cost the most (about 390 ps per fF between S1 and QB at ss and -40 °C).
      - medium

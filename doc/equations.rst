@@ -302,7 +302,7 @@ The StrongARM comparator
 
 ``sizer/strongarm.py`` holds the comparator's equations and writes its first cut (``python -m sizer.strongarm --write sizing/strongarm.toml``). The input-referred offset sums in quadrature the Pelgrom shares of the input pair, of the latch nMOS and of the latch pMOS, each referred to the input, and the mismatched charge of the latch resets. The latch nMOS share is referred through the pair's gm/I at the onset of regeneration times a constant swing, which the deck ``tests/cases/strongarm/latch_gain.sp`` measures. The decision time is the reset-to-regeneration time of the pair's drains and the latch nodes under the tail current, then the latch time constant C/gm times the log of the swing over the initial imbalance, then the output inverter into 5 fF.
 
-.. list-table:: The committed first cut (``pytest -s tests/test_strongarm.py``)
+.. list-table:: The committed sizing (``pytest -s tests/test_strongarm.py``, 23 December 2026)
    :header-rows: 1
 
    * - Figure
@@ -312,36 +312,71 @@ The StrongARM comparator
      - Limit
    * - offset sigma
      - tt, 27 °C, 40 samples
-     - 9.11 mV
-     - 7.89 mV
+     - 13.11 mV
+     - 7.11 mV
      - at most 8 mV (stretch)
    * - offset sigma, worst
      - ff, 125 °C
-     - 11.78 mV
+     - 16.08 mV
      - not run in the tests
      - at most 8 mV (stretch)
    * - decision time
      - tt, 27 °C
-     - 149.2 ps
-     - 147.7 ps
+     - 122.1 ps
+     - 101.4 ps
      - at most 150 ps (stretch)
    * - decision time, worst
      - ss, 125 °C
-     - 195.9 ps
-     - 194.4 ps
+     - 159.9 ps
+     - 134.3 ps
      - at most 150 ps (stretch)
    * - latch gain
      - tt, 27 °C
-     - 0.886
-     - 0.965
+     - 0.624
+     - 1.326
      -
    * - latch gain
      - ff, 125 °C
-     - 0.693
-     - 0.651
+     - 0.505
+     - 1.035
      -
 
-The first cut misses both stretch rows. Offset and decision time trade through the tail current, because the latch nMOS sets most of the offset with the inputs near VDD. A weaker tail lowers the offset and lengthens the decision, which is slowest at ss and 125 °C, while the offset is worst at ff and 125 °C. The binding rows hold by the equations: ``decides`` is 1 at all 15 points, and the probability that all 40 mismatch samples decide right at 50 mV is at least 0.9991 at tt, ss and ff. The pair-only law is held to hand calculations at 0.15/0.13 um and 4/4 um, and the area term changes the 0.15/0.13 um pair's share from 30.4 mV to 50.7 mV, so dropping it is visible there.
+The ngspice column comes from the decks under ``tests/cases/strongarm/``, which drive the inputs from ideal sources. The sign-off benches, with floating 20 fF bitlines, give 141.7 ps at ss and 125 °C and 7.39 mV at ff and 125 °C (*StrongARM comparator*). The equations read the decision time 1.05 to 1.21 times slow and the offset 1.8 to 2.2 times high on this sizing. The offset error comes from the latch gain rule, gm/I of the pair at the onset times a constant swing of 0.113 V, which was read at the first cut (0.886 against 0.965 there). The sizing has twice the tail and a smaller pair, so gm/I at the onset falls from 8.5 to 5.5 per volt, while the gain in ngspice rises from 0.965 to 1.326. The latch nMOS share is therefore referred to the input about twice too high. The three gain cases and the 40-sample offset case of ``tests/test_strongarm.py`` are listed misses, as is the equations' verdict that not all 40 mismatch samples decide right at tt and 125 °C (0.977 against 0.99). The first cut of the plan is still held to its measured shares within a factor of 2. The pair-only law is held to hand calculations at 0.15/0.13 um and 4/4 um, and the area term changes the 0.15/0.13 um pair's share from 30.4 mV to 50.7 mV, so dropping it is visible there.
+
+The offset law against a static pair
+------------------------------------
+
+The pair terms of the offset law are held to Monte Carlo of a static pair, which carries the kit's mismatch and nothing else, so the test judges the law alone. The pair is two diode-connected ``sg13_lv_nmos`` fed the same DC current, with sources and bulks at ground, and the difference of their gate-source voltages is the pair's input offset. The deck ``tests/cases/strongarm/static_pair.sp`` runs one operating point a sample with ``mos_tt_mismatch`` at 27 °C, and the test runs 40 samples (seeds 1 to 40) at 0.15/0.13 um and at 4/4 um, two workers at a time. The two sizes lie far either side of 1 um2, where the law with and without its area term would give nearly the same figure.
+
+Both pairs run at the comparator's current density, the current per square (I L / W) of its input pair at the onset of regeneration at tt and 27 °C in the committed sizing. That is 8.416 uA per square, or 9.711 uA in the small pair and 8.416 uA in the large one. The gate then sits at 0.667 V in the small pair and 0.425 V in the large one in ngspice. The comparator's own pair has only 0.229 V from drain to source at the onset, and so stands at a higher gate-source voltage (0.813 V) than a diode-connected pair at the same current per square.
+
+``static_pair_mv`` gives the law's sigma for the pair: the threshold-area term, the length term and the current-factor term of ``device_pair_mv``, the function that the comparator's prediction uses, with I/gm taken from the device table at the pair's diode-connected bias. The test holds it within 30% of the 40-sample sigma (ddof = 1) at both sizes.
+
+.. list-table:: Static pair at 8.416 uA per square, tt and 27 °C (``.venv/bin/python -m pytest -q -s tests/test_offset_law.py``, 23 December 2026)
+   :header-rows: 1
+
+   * - Pair
+     - Monte Carlo sigma
+     - Law
+     - Area, length, current terms
+     - Law over Monte Carlo
+     - Law without the area term
+   * - 0.15/0.13 um
+     - 38.32 mV
+     - 42.12 mV
+     - 40.59, 3.51, 10.68 mV
+     - 1.10
+     - 11.24 mV
+   * - 4/4 um
+     - 1.35 mV
+     - 1.46 mV
+     - 1.42, 0.00, 0.36 mV
+     - 1.08
+     - 0.36 mV
+
+The planted fault ``offset_law_no_area`` drops the area term, and the test then fails at both sizes.
+
+The length term follows the device's threshold roll-off with length. ``length_shift_mv`` finds the diode-connected bias at which the device has the given I/gm, lengthens the device by the kit's length deviation of 2 nm at the same current per square, and takes the change of gate-source voltage from the fitted table. Holding the current per square keeps the change of squares out of this term, because the current-factor term already counts it. At 0.15/0.13 um the table gives 2.48 mV for 2 nm against 2.24 mV from the deck ``tests/cases/strongarm/length_shift.sp``, 10.7% high, so ``test_length_shift_against_ngspice`` is a listed miss at its 10% (at the first cut's 3.138 uA per square it gave 2.60 against 2.56 mV). At 4/4 um it gives 0 against 0.010 mV, because the table scales past its longest swept length of 1 um as squares. A constant 1 mV per nm, or 2.83 mV for a pair of any size, would alone be about twice the Monte Carlo sigma of the 4/4 um pair. Inside the comparator every device is taken diode-connected at its own I/gm, so the equations do not see the low drain voltage of the input pair at the onset.
 
 Limits of the equations
 -----------------------

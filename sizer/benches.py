@@ -1,4 +1,4 @@
-"""RSP-14T bench writer and post scripts"""
+"""Bench writer and post scripts"""
 
 import argparse
 import os
@@ -17,9 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches"
 BUILD = ROOT / "build" / "benches"
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
-NAMES = ("snm", "write_trip", "write_time", "leakage", "strike", "strike_mc")
+COMPARATOR_SCHEMATIC = ROOT / "build" / "netlist" / "strongarm.spice"
+CELL_BENCHES = ("snm", "write_trip", "write_time", "leakage", "strike", "strike_mc")
+COMPARATOR_BENCHES = ("decision", "offset")
+NAMES = CELL_BENCHES + COMPARATOR_BENCHES
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CELL_FILE = "rsp14t.spice"
+COMPARATOR_FILE = "strongarm.spice"
 DECK_FILE = "deck.sp"
 LOG_FILE = "run.log"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -37,17 +41,32 @@ def template_path(name):
     return TEMPLATES / f"{name}.sp"
 
 
-def deck_text(template_text, corner, temp):
+def cell_file(name):
+    return COMPARATOR_FILE if name in COMPARATOR_BENCHES else CELL_FILE
+
+
+def default_cell(name):
+    return COMPARATOR_SCHEMATIC if name in COMPARATOR_BENCHES else EXTRACTED
+
+
+def deck_text(template_text, corner, temp, cell=CELL_FILE, seed=None):
     if corner not in CORNERS:
         raise BenchError(f"no corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise BenchError(f"seed {seed!r} is not a positive whole number")
     lines = template_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("a bench template begins with its title line")
     if any(re.match(r"\s*\.(lib|temp)\b", line, re.I) for line in lines):
         raise BenchError("a bench template holds no .lib or .temp line, because the corner supplies them")
 
-    # put the corner, the cell and the temperature under the title's comment block
-    setup = [f".lib cornerMOSlv.lib mos_{corner}", f".include {CELL_FILE}", f".temp {float(temp):g}"]
+    # put the corner, the cell and the temperature under the title's comment block; a seed
+    # draws one mismatch sample from the corner's mismatch section
+    if seed is None:
+        setup = [f".lib cornerMOSlv.lib mos_{corner}"]
+    else:
+        setup = [f".lib cornerMOSlv.lib mos_{corner}_mismatch", f".option seed={seed}"]
+    setup += [f".include {cell}", f".temp {float(temp):g}"]
     return under_title(lines, setup)
 
 
@@ -58,27 +77,28 @@ def under_title(lines, setup):
     return "\n".join(lines[:end] + list(setup) + lines[end:]) + "\n"
 
 
-def fill_folder(folder, cell, text):
+def fill_folder(folder, cell, text, name=CELL_FILE):
     # start from an empty folder, so that no file of an earlier run is read as this run's
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copyfile(cell, folder / CELL_FILE)
+    shutil.copyfile(cell, folder / name)
     write_spiceinit(folder)
     (folder / DECK_FILE).write_text(text)
     return folder / DECK_FILE
 
 
-def write_bench(name, corner, temp, cell=EXTRACTED, folder=None, template=None):
+def write_bench(name, corner, temp, cell=None, folder=None, template=None, seed=None):
     template = Path(template) if template else template_path(name)
     folder = Path(folder) if folder else BUILD / name
-    cell = Path(cell)
+    cell = Path(cell) if cell else default_cell(name)
     if not cell.is_file():
         raise BenchError(f"the cell's netlist is missing: {cell}")
     if not template.is_file():
         raise BenchError(f"the bench template is missing: {template}")
-    return fill_folder(folder, cell, deck_text(template.read_text(), corner, temp))
+    text = deck_text(template.read_text(), corner, temp, cell_file(name), seed)
+    return fill_folder(folder, cell, text, cell_file(name))
 
 
 def read_figures(text):
@@ -263,15 +283,17 @@ def post(name, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sizer.benches", description="Write, run and post-process the RSP-14T benches.")
+    parser = argparse.ArgumentParser(prog="python -m sizer.benches",
+                                     description="Write, run and post-process the benches of the cell and the comparator.")
     commands = parser.add_subparsers(dest="command", required=True)
     for command in ("write", "run"):
         sub = commands.add_parser(command, help=f"{command} a bench at one corner and temperature")
         sub.add_argument("name", choices=NAMES)
         sub.add_argument("--corner", default="tt", choices=CORNERS)
         sub.add_argument("--temp", type=float, default=27.0)
-        sub.add_argument("--cell", default=str(EXTRACTED), help="the cell's netlist (default: the extracted cell)")
+        sub.add_argument("--cell", help="the netlist (default: the extracted cell, or the comparator's schematic)")
         sub.add_argument("--folder", help="the run folder (default: build/benches/NAME)")
+        sub.add_argument("--seed", type=int, help="draw mismatch sample SEED from the corner's mismatch section")
     sub = commands.add_parser("post", help="print a bench's figures from the files of its run")
     sub.add_argument("name", choices=sorted(POSTS))
     sub.add_argument("--folder", help="the run folder (default: $SIGNOFF_DIR)")
@@ -285,7 +307,7 @@ def main(argv=None):
             post(args.name, folder)
             return 0
 
-        deck = write_bench(args.name, args.corner, args.temp, args.cell, args.folder)
+        deck = write_bench(args.name, args.corner, args.temp, args.cell, args.folder, seed=args.seed)
         print(f"{args.name}: {deck}")
         if args.command == "run":
             for key, values in run_bench(args.name, deck.parent).items():

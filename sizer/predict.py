@@ -192,14 +192,14 @@ def sha256(path):
         raise PredictionError(f"{path}: cannot read ({error.strerror})") from None
 
 
-def check_netlist(sizing_path, netlist_path):
+def check_netlist(sizing_path, netlist_path, cell="rsp14t"):
     # write the schematic from the sizing in memory and compare it with the file
     try:
         data = Path(netlist_path).read_bytes()
     except OSError as error:
         raise PredictionError(f"{netlist_path}: cannot read ({error.strerror})") from None
     try:
-        expected = netlist_lines(load_sizing(sizing_path))
+        expected = netlist_lines(load_sizing(sizing_path, cell=cell))
     except ValueError as error:
         raise PredictionError(f"{sizing_path}: cannot write its netlist ({error})") from None
     written = data.decode(errors="replace").split("\n")
@@ -207,9 +207,10 @@ def check_netlist(sizing_path, netlist_path):
         last = min(len(written), len(expected) + 1) + 1
         number = next((n for n, (a, b) in enumerate(zip(written, expected + [""]), start=1) if a != b), last)
         found = written[number - 1] if number <= len(written) else "(end of file)"
+        option = "" if cell == "rsp14t" else " --comparator"
         raise PredictionError(
             f"{netlist_path}: not the netlist of {sizing_path}: line {number} reads '{found.strip()}'; "
-            f"write it with python -m sizer.netlist --sizing {sizing_path} --out {netlist_path}"
+            f"write it with python -m sizer.netlist{option} --sizing {sizing_path} --out {netlist_path}"
         )
     return hashlib.sha256(data).hexdigest()
 
@@ -242,6 +243,13 @@ def cell_sources(cell_sizing, netlist_path, extracted_path, gds_path):
     )
 
 
+def comparator_sources(comparator_sizing, netlist_path):
+    # the comparator has a schematic and no layout in this release, so no extraction
+    if not netlist_path:
+        return NO_SOURCES
+    return (str(netlist_path), check_netlist(comparator_sizing, netlist_path, cell="strongarm"), NO_NETLIST, "")
+
+
 def layout_area(sizing_path):
     from sizer.layout.rsp14t import build
 
@@ -249,11 +257,14 @@ def layout_area(sizing_path):
     return (x1 - x0) * (y1 - y0)
 
 
-def predict(cell_sizing, comparator_sizing, extracted_path, jobs, netlist_path=None, gds_path=None):
+def predict(cell_sizing, comparator_sizing, extracted_path, jobs, netlist_path=None, gds_path=None, comparator_netlist=None):
     points = read_rows("rsp14t", LIMITS["rsp14t"]) + read_rows("strongarm", LIMITS["strongarm"])
 
-    # check the cell's views before the long run, and record none for the comparator, which has no netlist yet
-    sources = {"rsp14t": cell_sources(cell_sizing, netlist_path, extracted_path, gds_path), "strongarm": NO_SOURCES}
+    # check the views of both blocks before the long run
+    sources = {
+        "rsp14t": cell_sources(cell_sizing, netlist_path, extracted_path, gds_path),
+        "strongarm": comparator_sources(comparator_sizing, comparator_netlist),
+    }
 
     # gather the kinds of figure needed at each corner and temperature
     cell_jobs, comparator_jobs = {}, {}
@@ -309,6 +320,8 @@ def predict(cell_sizing, comparator_sizing, extracted_path, jobs, netlist_path=N
     # refuse views that changed while the workers read them
     if sources["rsp14t"] != cell_sources(cell_sizing, netlist_path, extracted_path, gds_path):
         raise PredictionError("the netlist or the extracted netlist of the cell changed while the predictions ran")
+    if sources["strongarm"] != comparator_sources(comparator_sizing, comparator_netlist):
+        raise PredictionError("the netlist of the comparator changed while the predictions ran")
     return lines, extras
 
 
@@ -386,6 +399,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sizer.predict", description="Predict every specification row from the sizings.")
     parser.add_argument("--sizing", default="sizing/rsp14t.toml")
     parser.add_argument("--comparator", default="sizing/strongarm.toml")
+    parser.add_argument("--comparator-netlist", default="build/netlist/strongarm.spice",
+                        help="schematic netlist written from the comparator's sizing; 'none' records none")
     parser.add_argument("--netlist", default="build/netlist/rsp14t.spice", help="schematic netlist written from the sizing; 'none' records none")
     parser.add_argument("--gds", default="build/gds/rsp14t.gds", help="layout that the extracted netlist must not be older than")
     parser.add_argument("--extracted", default="build/extracted/rsp14t.spice", help="extracted netlist of the current layout; 'none' leaves the wiring out")
@@ -395,12 +410,16 @@ def main(argv=None):
 
     extracted = None if args.extracted == NO_NETLIST else args.extracted
     netlist = None if args.netlist == NO_NETLIST else args.netlist
+    comparator_netlist = None if args.comparator_netlist == NO_NETLIST else args.comparator_netlist
     if extracted is None:
         print("note: no extracted netlist, so the predictions leave out the wiring of the drawn cell")
     if netlist is None:
         print("note: no schematic netlist, so predictions.csv ties the cell's figures to no netlist")
+    if comparator_netlist is None:
+        print("note: no comparator netlist, so predictions.csv ties the comparator's figures to no netlist")
     try:
-        lines, extras = predict(args.sizing, args.comparator, extracted, args.jobs, netlist_path=netlist, gds_path=args.gds)
+        lines, extras = predict(args.sizing, args.comparator, extracted, args.jobs, netlist_path=netlist, gds_path=args.gds,
+                                comparator_netlist=comparator_netlist)
         path = write_csv(lines, args.out)
         print_table(lines)
         print_ratios(args.sizing, lines)

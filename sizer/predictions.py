@@ -311,18 +311,41 @@ class Signoff:
             if "samples" not in spec:
                 return values.get((row, where))
 
+            if "statistic" not in spec:
+                return self.worst_sample(block, row, spec, where)
+
             # a row over mismatch names its statistic after the point (tt temp=27, mean of 40 samples)
-            suffix = f" of {spec['samples']} samples"
-            found = [
-                entry for (name, place), entry in values.items()
-                if name == row and (place == where or (place.startswith(f"{where}, ") and place.endswith(suffix)))
-            ]
+            statistic = f"{where}, {spec['statistic']} of {spec['samples']} samples"
+            found = [entry for (name, place), entry in values.items() if name == row and place in (where, statistic)]
             if len(found) > 1:
                 raise InputError(f"values.csv of {block} gives row {row} at {where} {len(found)} times")
             return found[0] if found else None
         bench, _, name = base.partition(".")
         found = read_log_figure(self.folder / block / "spec" / bench / f"{corner}_temp_{temp}", name)
         return (found[0], found[1], None) if found else None
+
+    def worst_sample(self, block, row, spec, where):
+        # a row that every sample must hold gives one value a sample (tt temp=27 sample 7); take the worst
+        values = self.values[block] or {}
+        found = {}
+        for (name, place), entry in values.items():
+            sample = place.removeprefix(f"{where} sample ")
+            if name == row and place != sample and sample.isdigit():
+                found[int(sample)] = entry
+        if not found:
+            return None
+        expected = set(range(1, spec["samples"] + 1))
+        if set(found) != expected:
+            missing = sorted(expected - set(found))
+            extra = sorted(set(found) - expected)
+            raise InputError(
+                f"values.csv of {block} gives row {row} at {where} for {len(found)} samples, not samples 1 to {spec['samples']}"
+                f" (missing {missing[:5]}, beyond {extra[:5]})"
+            )
+        if ("min" in spec) == ("max" in spec):
+            raise InputError(f"row {row} of {block} needs exactly one of min and max to pick its worst sample")
+        pick = max if "max" in spec else min
+        return pick(found.values(), key=lambda entry: entry[1])
 
     def judge(self, line):
         block, row, figure, corner, _ = line.point
@@ -401,7 +424,7 @@ def print_table(lines):
     print(f"{'block':<9} {'row':<16} {'figure':<44} {'corner':<6} {'temp':>5} {'predicted':>10} {'ngspice':>10} {'unit':<4} {'ratio':>7}  verdict")
     for line in lines:
         f = line.fields
-        ngspice = line.ngspice if line.ngspice != NOT_MEASURED else "-"
+        ngspice = f"{float(line.ngspice):.4g}" if line.ngspice != NOT_MEASURED else "-"
         ratio = f"{float(line.ratio):.3g}" if line.ratio else "-"
         print(
             f"{f['block']:<9} {f['row']:<16} {f['figure']:<44} {f['corner']:<6} {f['temp']:>5} "

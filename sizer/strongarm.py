@@ -31,22 +31,24 @@ CORNERS = devices.CORNERS
 TEMPERATURES = devices.TEMPERATURES
 OFFSET_CORNERS = ("tt", "ss", "ff")
 
-# allow each clock phase 500 ps (a 1 GHz clock), an assumed figure that the specification does not give
-PHASE_PS = 500.0
+# the benches' clock, which the specification does not give: 1 GHz with 20 ps edges, so that
+# evaluation and reset each have half the period
+CLOCK_PERIOD_PS = 1000.0
+CLOCK_EDGE_PS = 20.0
+PHASE_PS = CLOCK_PERIOD_PS / 2
 
 # kit mismatch: absolute width and length deviations of every device
 WIDTH_DEVIATION_UM = 0.004
 LENGTH_DEVIATION_UM = 0.002
 
-# a pair at VDD moves its offset by about 1 mV for each nm of length, whatever its size
-LENGTH_SHIFT_MV_PER_NM = 1.0
-
 # the kit subcircuit draws each diffusion z1 = 0.34 um long: area W z1, perimeter 2 (W + z1)
 DIFFUSION_UM = 0.34
 
 # take the latch gain as gm / I of the pair at the onset times this drain swing. latch_gain.sp
-# reads a gain of 0.965 at the committed sizing at tt 27 C, where gm / I is 8.52 / V; over the
-# sizings and corners tried the swing that ngspice implies lies between 0.07 and 0.22 V
+# read a gain of 0.965 at the first cut (tt 27 C, gm / I of 8.52 / V), where the constant was
+# set. At the sizing committed now it reads 1.326 at tt 27 C and 1.035 at ff 125 C against 0.62
+# and 0.51 from this rule, which falls with gm / I where ngspice rises, so the rule refers the
+# latch nMOS to the input about twice too high there
 LATCH_GAIN_V = 0.113
 
 # bound the regeneration before the latch pMOS turn on
@@ -78,19 +80,26 @@ REFERENCE = {
     "inverter_p": (0.6, 0.13),
 }
 
-# search grid of the first cut, widths and lengths in um. A latch nMOS of 8 um left the latch pMOS
-# of 0.75 um unable to restore the losing node in ngspice at ss 125 C, and a 24 um pair decided
-# in 222 ps there against 188 ps at 16 um while the equations move only from 206 to 200 ps,
-# so both stop short of those sizes
+# search grid, widths and lengths in um, held to the sizing that ngspice chose: the least
+# kickback that meets both stretch rows with margin. The equations put every sizing tried over
+# both targets and rank them unlike ngspice, so the grid gives them no neighbours to pick from.
+# In ngspice each size stops where a neighbour failed: a 10 um pair gave 7.95 mV of offset
+# sigma at ff 125 C, no margin, pairs of 8 um 11.2 to 11.8 mV, and one of 16 um kicked the
+# bitline by 610 mV against 536; a 7 um tail under the 12 um pair gave 7.8 mV; a latch-node
+# reset of 0.45 um length left an output at 117 mV of the 120 allowed at the end of reset in a
+# mismatch sample at ss 125 C, and resets of 0.52 um failed the reset at 125 C without mismatch;
+# a latch pMOS of 0.2 um length, or a latch nMOS of 7/0.26 um, let the losing output rise past
+# half of VDD at ff 125 C; an inverter nMOS of 0.3 um left the losing output at 498 mV and a
+# reset output at 35 mV in the worst mismatch samples, against 456 and 5 mV at 0.4 um
 SEARCH_GRID = {
-    "pair": ((12.0, 16.0), (0.13,)),
-    "tail": ((2.0, 3.0, 4.0), (0.13,)),
-    "latch_n": ((4.0, 6.0), (0.26,)),
-    "latch_p": ((0.75,), (0.13,)),
-    "reset_drain": ((1.0,), (0.13,)),
-    "reset_latch": ((4.0,), (0.13,)),
-    "inverter_n": ((0.2,), (0.13,)),
-    "inverter_p": ((2.0, 3.0), (0.13,)),
+    "pair": ((12.0,), (0.13,)),
+    "tail": ((6.0,), (0.13,)),
+    "latch_n": ((6.0,), (0.26,)),
+    "latch_p": ((2.0,), (0.13,)),
+    "reset_drain": ((1.0,), (0.39,)),
+    "reset_latch": ((4.0,), (0.39,)),
+    "inverter_n": ((0.4,), (0.13,)),
+    "inverter_p": ((2.0,), (0.13,)),
 }
 SEARCH_LIMIT = 20000
 
@@ -292,7 +301,7 @@ def device_pair_mv(pelgrom, transistor, current_per_gm_v):
     """Threshold, length-shift and current shares of one matched pair"""
     width, length = transistor.w_um, transistor.l_um
     threshold = math.sqrt(2) * pelgrom.sigma_vt_mv(width, length)
-    length_shift = math.sqrt(2) * LENGTH_DEVIATION_UM * 1000 * LENGTH_SHIFT_MV_PER_NM
+    length_shift = math.sqrt(2) * length_shift_mv(transistor, current_per_gm_v)
     fraction = math.sqrt(2) * math.sqrt(
         (pelgrom.sigma_beta_pct(width, length) / 100) ** 2
         + (WIDTH_DEVIATION_UM / width) ** 2
@@ -300,6 +309,47 @@ def device_pair_mv(pelgrom, transistor, current_per_gm_v):
     )
     current = fraction * current_per_gm_v * 1000
     return threshold, length_shift, current
+
+
+def _diode_current(transistor, gate_v):
+    # drive the device diode-connected, source and bulk at ground, in the nMOS sense
+    sign = 1.0 if transistor.model.kind == "nmos" else -1.0
+    return abs(transistor.current(sign * gate_v, sign * gate_v, 0.0, 0.0))
+
+
+def _diode_gm(transistor, gate_v, step=1e-3):
+    sign = 1.0 if transistor.model.kind == "nmos" else -1.0
+    up = abs(transistor.current(sign * gate_v, sign * (gate_v + step), 0.0, 0.0))
+    down = abs(transistor.current(sign * gate_v, sign * (gate_v - step), 0.0, 0.0))
+    return (up - down) / (2 * step)
+
+
+def diode_bias_v(transistor, current_a):
+    """Gate-source voltage of the diode-connected device at a current"""
+    return float(_solve_falling(lambda gate_v: current_a - _diode_current(transistor, gate_v), 0.0, VDD))
+
+
+def length_shift_mv(transistor, current_per_gm_v):
+    """Gate-source shift of one device for its length deviation, at the inversion level of its I/gm"""
+
+    # find the diode-connected bias with this I/gm; I/gm is nearly flat in weak inversion, where
+    # the shift barely depends on the bias, and a ratio out of reach settles at an end of the range
+    level_v = float(_solve_falling(
+        lambda gate_v: current_per_gm_v - _diode_current(transistor, gate_v) / _diode_gm(transistor, gate_v),
+        0.05, VDD))
+
+    # lengthen the device and hold its current per square, so that the shift is the threshold's
+    # roll-off alone; the current term already counts the change of squares
+    longer = transistor.model.at(transistor.w_um, transistor.l_um + LENGTH_DEVIATION_UM)
+    current_a = _diode_current(transistor, level_v) * transistor.l_um / longer.l_um
+    return abs(diode_bias_v(longer, current_a) - level_v) * 1000
+
+
+def static_pair_mv(pelgrom, transistor, current_a):
+    """Offset sigma of two diode-connected devices fed one current, and its three terms"""
+    gate_v = diode_bias_v(transistor, current_a)
+    terms = device_pair_mv(pelgrom, transistor, current_a / _diode_gm(transistor, gate_v))
+    return math.sqrt(sum(term**2 for term in terms)), terms
 
 
 def _effective_latch_gm(bias):

@@ -25,7 +25,7 @@ ROW_FIGURES = {
     "strike_mc": "flip_weakest",
 }
 # benches whose instances all store a 1, or whose stored 0 keeps BLB low, which the fixed-state stand-in can serve
-FIXED_STATE_BENCHES = [name for name in benches.NAMES if name != "strike_mc"]
+FIXED_STATE_BENCHES = [name for name in benches.CELL_BENCHES if name != "strike_mc"]
 
 
 # ---------------------------------------------------------------- writer
@@ -74,7 +74,7 @@ def test_writer_empties_the_run_folder_and_sets_one_thread(tmp_path):
     assert deck.read_text().startswith("* RSP-14T static noise margin")
 
 
-@pytest.mark.parametrize("name", benches.NAMES)
+@pytest.mark.parametrize("name", benches.CELL_BENCHES)
 def test_every_template_follows_the_deck_rules(name):
     text = benches.template_path(name).read_text()
     assert text.startswith("* RSP-14T ")
@@ -94,7 +94,7 @@ def test_every_bench_of_the_configuration_is_a_template():
     config = tomllib.loads((ROOT / "signoff" / "rsp14t.toml").read_text())
     configured = {bench["name"]: bench for bench in config["bench"] if "deck" in bench}
     commands = {bench["name"]: bench for bench in config["bench"] if "deck" not in bench}
-    assert sorted(configured) == sorted(benches.NAMES)
+    assert sorted(configured) == sorted(benches.CELL_BENCHES)
     assert commands == {"qcrit": {"name": "qcrit", "command": ".venv/bin/python -m sizer.qcrit bench", "cell": "rsp14t"}}
     for name, bench in configured.items():
         assert bench["deck"] == f"benches/{name}.sp"
@@ -117,7 +117,7 @@ def without_state(name, folder):
     return path
 
 
-@pytest.mark.parametrize("name", benches.NAMES)
+@pytest.mark.parametrize("name", benches.CELL_BENCHES)
 def test_each_bench_prints_its_figure_with_the_state_set(tmp_path, name):
     corner, temp = ("ss", 125) if name == "write_time" else ("tt", 27)
     deck = write_bench(name, corner, temp, cell=EXTRACTED, folder=tmp_path / name)
@@ -132,7 +132,7 @@ def test_each_bench_prints_its_figure_with_the_state_set(tmp_path, name):
 # second floorplan's wiring moves that operating point, and the case now fails as it should.
 @pytest.mark.parametrize(
     "name, corner, temp",
-    [*((name, "tt", 27) for name in benches.NAMES), ("write_time", "ss", 125)],
+    [*((name, "tt", 27) for name in benches.CELL_BENCHES), ("write_time", "ss", 125)],
 )
 def test_each_bench_fails_with_its_state_removed(tmp_path, name, corner, temp):
     template = without_state(name, tmp_path)

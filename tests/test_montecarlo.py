@@ -1,6 +1,7 @@
 """Monte Carlo strike tests"""
 
 import math
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -18,7 +19,9 @@ from sizer.montecarlo import (
     table_text,
     weakest_point,
 )
+from sizer.netlist import write_netlist
 from sizer.qcrit import REPORT_COLUMNS, Critical
+from sizer.sizing import load_sizing
 
 BOUND_FC = 240.0
 STEP_FC = BOUND_FC / 2**9
@@ -579,3 +582,269 @@ def test_samples_with_one_charge_are_refused():
     print("three samples at 55.25 fC")
     with pytest.raises(MonteCarloError, match="same critical charge"):
         qcrit_statistics(results)
+
+
+# ---------------------------------------------------------------- comparator offset
+
+
+COMPARATOR_SIZING = Path(__file__).resolve().parent / "cases" / "strongarm" / "valid.toml"
+
+
+def offset_folder(out, sample, corner="tt", temp=27):
+    return Path(out) / "spec" / "offset" / f"{corner}_temp_{temp}_sample_{sample}"
+
+
+# the tail of an offset run log, as the bench prints it
+OFFSET_LOG = "xp_end              =  2.542828e-01\nxn_end              =  5.312701e-01\noffset_steps = 9\noffset_mv = {value}\n"
+BOUND_LOG = "offset_steps = 19\nthe search ended at its bound of 200 mV, so it prints no offset\n"
+
+
+def test_sigma_interval_of_500_samples_at_7_mv():
+    # chi-square quantiles of 499 degrees of freedom at 0.975 and 0.025, written out
+    upper_quantile, lower_quantile = 562.7895, 438.9980
+    low, high = montecarlo.sigma_interval(7.0, 500)
+    expected = (7.0 * math.sqrt(499 / upper_quantile), 7.0 * math.sqrt(499 / lower_quantile))
+    print(f"500 samples, sigma 7 mV: [{low}, {high}], by hand [{expected[0]}, {expected[1]}]")
+    assert low == pytest.approx(expected[0], rel=1e-6)
+    assert high == pytest.approx(expected[1], rel=1e-6)
+    assert f"{low:.2f} {high:.2f}" == "6.59 7.46"
+
+
+@pytest.mark.parametrize("sigma, samples", [(7.0, 1), (7.0, 0), (7.0, 500.0), (7.0, True), (0.0, 500), (-7.0, 500), (math.nan, 500), (math.inf, 500)])
+def test_sigma_interval_refuses_a_bad_sigma_or_count(sigma, samples):
+    print(f"sigma {sigma!r}, samples {samples!r}")
+    with pytest.raises(MonteCarloError):
+        montecarlo.sigma_interval(sigma, samples)
+
+
+@pytest.mark.parametrize("value, expected", [("-7.32422", -7.32422), ("12.5", 12.5), ("0", 0.0), ("-1.995117e+02", -199.5117)])
+def test_offset_reads_one_number(tmp_path, value, expected):
+    log = write_log(offset_folder(tmp_path, 1), OFFSET_LOG.format(value=value))
+    print(f"offset_mv = {value}: {montecarlo.read_offset(log)}")
+    assert montecarlo.read_offset(log) == expected
+
+
+@pytest.mark.parametrize(
+    "label, text",
+    [
+        ("search at its bound", BOUND_LOG),
+        ("garbled", OFFSET_LOG.format(value="-7.3x")),
+        ("text", OFFSET_LOG.format(value="failed")),
+        ("nan", OFFSET_LOG.format(value="nan")),
+        ("inf", OFFSET_LOG.format(value="inf")),
+        ("minus inf", OFFSET_LOG.format(value="-inf")),
+        ("two values", OFFSET_LOG.format(value="1.0") + "offset_mv = 1.0\n"),
+        ("empty log", ""),
+    ],
+)
+def test_offset_refuses_a_log_without_one_finite_figure(tmp_path, label, text):
+    log = write_log(offset_folder(tmp_path, 1), text)
+    print(f"log with {label}")
+    with pytest.raises(MonteCarloError):
+        montecarlo.read_offset(log)
+
+
+def test_offsets_name_every_sample_without_a_figure(tmp_path):
+    for sample in range(1, 6):
+        text = BOUND_LOG if sample in (2, 5) else OFFSET_LOG.format(value=sample)
+        write_log(offset_folder(tmp_path, sample), text)
+    with pytest.raises(MonteCarloError) as error:
+        montecarlo.read_offsets(tmp_path, 5)
+    print(error.value)
+    assert "2 of 5 samples have no offset" in str(error.value)
+    assert "sample 2: " in str(error.value) and "sample 5: " in str(error.value)
+
+
+def test_offsets_refuse_a_missing_sample(tmp_path):
+    for sample in (1, 2, 4):
+        write_log(offset_folder(tmp_path, sample), OFFSET_LOG.format(value=sample))
+    print("samples 1, 2 and 4 of 4")
+    with pytest.raises(MonteCarloError):
+        montecarlo.read_offsets(tmp_path, 4)
+
+
+def test_offsets_come_in_sample_order(tmp_path):
+    for sample in (3, 1, 2):
+        write_log(offset_folder(tmp_path, sample), OFFSET_LOG.format(value=-sample))
+    offsets = montecarlo.read_offsets(tmp_path, 3)
+    print(offsets)
+    assert offsets == [-1.0, -2.0, -3.0]
+
+
+def test_offset_statistics_by_hand():
+    offsets = [-4.0, 2.0, 8.0, -50.0, 51.0]
+    statistics = montecarlo.offset_statistics(offsets)
+    print(statistics)
+    mean = sum(offsets) / 5
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / 4)
+    assert statistics["samples"] == 5
+    assert statistics["mean_mv"] == pytest.approx(mean, rel=1e-12)
+    assert statistics["sigma_mv"] == pytest.approx(sigma, rel=1e-12)
+    assert (statistics["sigma_low_mv"], statistics["sigma_high_mv"]) == pytest.approx(montecarlo.sigma_interval(sigma, 5), rel=1e-12)
+    assert statistics["largest_mv"] == 51.0
+    assert statistics["beyond_input"] == 1
+
+
+@pytest.mark.parametrize("offsets, largest", [([-60.0, 10.0, 3.0], 60.0), ([60.0, -10.0, 3.0], 60.0), ([10.0, -3.0, -60.5], 60.5)])
+def test_offset_largest_magnitude_in_both_signs_and_orders(offsets, largest):
+    statistics = montecarlo.offset_statistics(offsets)
+    print(f"{offsets}: largest {statistics['largest_mv']}, beyond 50 mV {statistics['beyond_input']}")
+    assert statistics["largest_mv"] == largest
+    assert statistics["beyond_input"] == 1
+
+
+@pytest.mark.parametrize("edge, beyond", [(50.0, 0), (-50.0, 0), (50.01, 1), (-50.01, 1)])
+def test_offset_beyond_the_input_is_strictly_past_50_mv(edge, beyond):
+    statistics = montecarlo.offset_statistics([edge, 1.0, -1.0])
+    print(f"{edge} mV: {statistics['beyond_input']} beyond")
+    assert statistics["beyond_input"] == beyond
+
+
+@pytest.mark.parametrize("offsets", [[], [7.0], [7.0, math.nan, 1.0], [7.0, math.inf], [3.0, 3.0, 3.0]], ids=["none", "one", "nan", "inf", "equal"])
+def test_offset_statistics_refuse_too_few_or_bad_samples(offsets):
+    print(offsets)
+    with pytest.raises(MonteCarloError):
+        montecarlo.offset_statistics(offsets)
+
+
+def fake_offset_signoff(returncode, texts):
+    calls = []
+
+    def run(command, cwd, capture_output, text):
+        calls.append(list(command))
+        out = Path(cwd) / command[command.index("--out") + 1]
+        for sample, log in enumerate(texts, 1):
+            write_log(offset_folder(out, sample), log)
+        return subprocess.CompletedProcess(command, returncode, "sim done\n", "")
+
+    return run, calls
+
+
+def test_offset_command_runs_the_comparator_bench(tmp_path, monkeypatch):
+    run, calls = fake_offset_signoff(0, [OFFSET_LOG.format(value=value) for value in (-7.5, 3.25)])
+    monkeypatch.setattr(montecarlo, "ROOT", tmp_path)
+    monkeypatch.setattr(montecarlo.subprocess, "run", run)
+    offsets, command = montecarlo.run_offset("tt", 27, 2, 4, tmp_path / "build" / "mc" / "offset_tt_27")
+    print(f"command: {command}, offsets {offsets}")
+    assert offsets == [-7.5, 3.25]
+    assert command == "signoff sim signoff/strongarm.toml offset --corner tt --at temp=27 --samples 2 -j 4 --out build/mc/offset_tt_27"
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_offset_run_with_a_sample_at_its_bound_fails_and_names_it(tmp_path, monkeypatch, returncode):
+    run, _ = fake_offset_signoff(returncode, [OFFSET_LOG.format(value=1.5), BOUND_LOG, OFFSET_LOG.format(value=-2.5)])
+    monkeypatch.setattr(montecarlo, "ROOT", tmp_path)
+    monkeypatch.setattr(montecarlo.subprocess, "run", run)
+    with pytest.raises(MonteCarloError) as error:
+        montecarlo.run_offset("tt", 27, 3, 2, tmp_path / "build" / "mc" / "offset_tt_27")
+    print(error.value)
+    assert "1 of 3 samples have no offset: sample 2: " in str(error.value)
+
+
+def test_offset_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    run, _ = fake_offset_signoff(1, [OFFSET_LOG.format(value=1.5), OFFSET_LOG.format(value=-2.5)])
+    monkeypatch.setattr(montecarlo, "ROOT", tmp_path)
+    monkeypatch.setattr(montecarlo.subprocess, "run", run)
+    print("signoff sim exits with 1 after writing every log")
+    with pytest.raises(MonteCarloError, match="exited with 1"):
+        montecarlo.run_offset("tt", 27, 2, 2, tmp_path / "build" / "mc" / "offset_tt_27")
+
+
+def offset_statistics_example():
+    return {
+        "samples": 500, "mean_mv": -0.4, "sigma_mv": 7.0, "sigma_low_mv": 6.59, "sigma_high_mv": 7.46,
+        "largest_mv": 23.1, "beyond_input": 0,
+    }
+
+
+def test_offset_section_gives_each_figure():
+    command = "signoff sim signoff/strongarm.toml offset --corner tt --at temp=27 --samples 500 -j 4 --out build/mc/offset_tt_27"
+    text = montecarlo.offset_text(offset_statistics_example(), command, "tt", 27, DIGEST, "2000-01-01")
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == montecarlo.OFFSET_TITLE
+    assert f"sha256 ``{DIGEST}``" in text
+    assert f"Command: ``{command}``" in lines
+    assert lines[lines.index("   * - samples") + 1] == "     - 500"
+    assert lines[lines.index("   * - mean") + 1] == "     - -0.40 mV"
+    assert lines[lines.index("   * - sigma") + 1] == "     - 7.00 mV"
+    assert lines[lines.index("   * - 95% interval of the sigma") + 1] == "     - 6.59 to 7.46 mV"
+    assert lines[lines.index("   * - largest magnitude") + 1] == "     - 23.10 mV"
+    assert lines[lines.index("   * - samples beyond 50 mV") + 1] == "     - 0"
+
+
+def test_table_keeps_the_other_part_as_it_stands():
+    strike = "Monte Carlo strikes\n===================\n\nstrike figures\n"
+    old = montecarlo.offset_text(offset_statistics_example(), "old command", "tt", 27, DIGEST, "2000-01-01")
+    new = montecarlo.offset_text(offset_statistics_example() | {"sigma_mv": 8.0}, "new command", "tt", 27, DIGEST, "2000-01-02")
+    text = montecarlo.join_table(strike, old)
+    print(text)
+    assert text.startswith(montecarlo.NOTE + "\n\nMonte Carlo strikes\n")
+
+    # replace the offset part and keep the strike part, then the reverse
+    kept_strike, _ = montecarlo.split_table(text)
+    assert montecarlo.join_table(kept_strike, new) == montecarlo.join_table(strike, new)
+    _, kept_offset = montecarlo.split_table(text)
+    assert montecarlo.join_table("other strikes\n", kept_offset) == montecarlo.join_table("other strikes\n", old)
+
+
+def test_table_without_an_offset_part_splits_to_its_strike_part():
+    strike = "Monte Carlo strikes\n===================\n\nstrike figures"
+    assert montecarlo.split_table(montecarlo.join_table(strike, "")) == (strike, "")
+
+
+def test_table_without_its_note_is_refused():
+    print("a table that begins with its title")
+    with pytest.raises(MonteCarloError):
+        montecarlo.split_table("Monte Carlo strikes\n===================\n")
+
+
+def test_only_offset_keeps_the_strike_part_of_the_table(tmp_path, monkeypatch):
+    sizing = COMPARATOR_SIZING
+    netlist = write_netlist(load_sizing(sizing, cell="strongarm"), tmp_path / "strongarm.spice")
+    table = tmp_path / "montecarlo.rst"
+    strike = "Monte Carlo strikes\n===================\n\nstrike figures of an earlier run\n"
+    table.write_text(montecarlo.join_table(strike, ""))
+
+    run, calls = fake_offset_signoff(0, [OFFSET_LOG.format(value=value) for value in (-7.5, 3.25, 1.0)])
+    monkeypatch.setattr(montecarlo, "ROOT", tmp_path)
+    monkeypatch.setattr(montecarlo, "BUILD", tmp_path / "build" / "mc")
+    monkeypatch.setattr(montecarlo.subprocess, "run", run)
+    code = montecarlo.main(["--only", "offset", "--offset-samples", "3", "--jobs", "4", "--table", str(table),
+                            "--comparator-sizing", str(sizing), "--comparator-netlist", str(netlist)])
+    text = table.read_text()
+    print(text)
+    assert code == 0
+    assert len(calls) == 1 and calls[0][3] == "offset"
+    assert text.startswith(montecarlo.NOTE + "\n\n" + strike + "\n" + montecarlo.OFFSET_TITLE + "\n")
+    assert "     - 3\n" in text
+
+
+def test_only_offset_refuses_a_netlist_of_another_sizing(tmp_path, monkeypatch):
+    sizing = COMPARATOR_SIZING
+    netlist = tmp_path / "strongarm.spice"
+    netlist.write_text("* another comparator\n")
+    run, calls = fake_offset_signoff(0, [])
+    monkeypatch.setattr(montecarlo.subprocess, "run", run)
+    code = montecarlo.main(["--only", "offset", "--table", str(tmp_path / "montecarlo.rst"),
+                            "--comparator-sizing", str(sizing), "--comparator-netlist", str(netlist)])
+    print(f"exit {code}")
+    assert code == 1
+    assert calls == []
+    assert not (tmp_path / "montecarlo.rst").exists()
+
+
+def test_make_mc_offset_writes_the_comparator_netlist_and_runs_the_offset_alone(tmp_path):
+    # dry-run the target on a copy without build/, so that make names every step
+    root = Path(__file__).resolve().parent.parent
+    tree = tmp_path / "tree"
+    shutil.copytree(root, tree, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info", ".pytest_cache"))
+    assert shutil.which("make"), "make is not on the PATH"
+    result = subprocess.run(["make", "-n", "mc-offset", "JOBS=4"], cwd=tree, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    netlist = next(i for i, line in enumerate(lines) if "-m sizer.netlist --comparator --sizing sizing/strongarm.toml" in line)
+    offset = next(i for i, line in enumerate(lines) if "-m sizer.montecarlo --jobs 4 --only offset" in line)
+    assert netlist < offset
+    assert not any("sizer.qcrit" in line or "signoff extract" in line for line in lines)

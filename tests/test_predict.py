@@ -188,3 +188,30 @@ def test_the_sources_of_the_cell_name_each_view_or_none(tmp_path):
         str(extracted), hashlib.sha256(extracted.read_bytes()).hexdigest(),
     )
     assert predict.cell_sources(sizing_path, None, None, gds) == predict.NO_SOURCES
+
+
+def comparator_netlist(tmp_path, sizing):
+    return write_netlist(load_sizing(sizing, cell="strongarm"), tmp_path / "strongarm.spice")
+
+
+def test_the_comparator_netlist_of_its_sizing_is_hashed_with_no_extraction(tmp_path):
+    sizing = ROOT / "tests" / "cases" / "strongarm" / "valid.toml"
+    netlist = comparator_netlist(tmp_path, sizing)
+    sources = predict.comparator_sources(sizing, netlist)
+    print(sources)
+    assert sources == (str(netlist), hashlib.sha256(netlist.read_bytes()).hexdigest(), predict.NO_NETLIST, "")
+    assert predict.comparator_sources(sizing, None) == predict.NO_SOURCES
+
+
+def test_a_comparator_netlist_of_another_sizing_is_refused(tmp_path):
+    sizing = ROOT / "tests" / "cases" / "strongarm" / "valid.toml"
+    netlist = comparator_netlist(tmp_path, sizing)
+    netlist.write_text(netlist.read_text().replace(" w=", " w=1", 1))
+    with pytest.raises(predict.PredictionError, match="not the netlist of .* --comparator") as error:
+        predict.comparator_sources(sizing, netlist)
+    print(error.value)
+
+
+def test_a_missing_comparator_netlist_is_refused(tmp_path):
+    with pytest.raises(predict.PredictionError, match="none.spice: cannot read"):
+        predict.comparator_sources(ROOT / "tests" / "cases" / "strongarm" / "valid.toml", tmp_path / "none.spice")

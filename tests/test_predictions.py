@@ -853,3 +853,175 @@ def test_a_mismatch_figure_given_twice_at_one_point_fails(tmp_path, capsys):
     code, _, err = run(root, capsys)
     assert code == 2
     assert "gives row strike_mc at tt temp=27 2 times" in err
+
+
+# ---------------------------------------------------------------- comparator rows beside its sign-off run
+
+COMPARATOR_CASE = ROOT / "tests" / "cases" / "predictions_strongarm"
+
+
+def comparator_tree(tmp_path, samples=None):
+    # copy the comparator case and write one decides_mismatch value for each of its 40 samples
+    root = tmp_path / "comparator"
+    shutil.copytree(COMPARATOR_CASE, root)
+    samples = samples if samples is not None else {number: "1.0" for number in range(1, 41)}
+    with (root / "signoff" / "strongarm" / "spec" / "values.csv").open("a") as handle:
+        for number, value in samples.items():
+            handle.write(f"decides_mismatch,tt temp=27 sample {number},{value},,schematic\n")
+    return root
+
+
+def set_comparator(root, row, predicted=None, measured=None):
+    # replace the predicted figure of a row, or its value in values.csv
+    if predicted is not None:
+        path = root / "predictions.csv"
+        lines = list(csv.reader(path.read_text().splitlines()))
+        for line in lines[1:]:
+            if line[1] == row:
+                line[5] = str(predicted)
+        with path.open("w", newline="") as handle:
+            csv.writer(handle).writerows(lines)
+    if measured is not None:
+        path = root / "signoff" / "strongarm" / "spec" / "values.csv"
+        lines = list(csv.reader(path.read_text().splitlines()))
+        for line in lines[1:]:
+            if line[0] == row:
+                line[2] = str(measured)
+        with path.open("w", newline="") as handle:
+            csv.writer(handle).writerows(lines)
+
+
+def test_the_comparator_case_agrees(tmp_path, capsys):
+    root = comparator_tree(tmp_path)
+    code, out, _ = run(root, capsys)
+    table = verdicts(root)
+    assert code == 0
+    assert {line["verdict"] for line in table.values()} == {"agree"}
+    assert table[("offset_sigma", "offset.offset_mv", "tt", "27")]["ngspice"] == "6"
+    assert table[("decision_time", "decision.decision_ps", "tt", "27")]["ngspice"] == "140"
+    assert table[("decides_mismatch", "decision.correct", "tt", "27")]["ngspice"] == "1.0"
+    assert out.rstrip().endswith("PASS")
+
+
+@pytest.mark.parametrize("row", ["offset_sigma", "decision_time"])
+@pytest.mark.parametrize(
+    "predicted, measured, verdict",
+    [(19.9, 10, "agree"), (20.1, 10, "miss"), (5.1, 10, "agree"), (4.9, 10, "miss")],
+    ids=["above_inside", "above_outside", "below_inside", "below_outside"],
+)
+def test_a_comparator_figure_is_held_to_a_factor_of_two_in_both_orders(tmp_path, capsys, row, predicted, measured, verdict):
+    root = comparator_tree(tmp_path)
+    set_comparator(root, row, predicted, measured)
+    code, out, _ = run(root, capsys)
+    figure = {"offset_sigma": "offset.offset_mv", "decision_time": "decision.decision_ps"}[row]
+    line = verdicts(root)[(row, figure, "tt", "27")]
+    assert line["verdict"] == verdict
+    assert float(line["ratio"]) == pytest.approx(predicted / measured)
+    assert code == (0 if verdict == "agree" else 1)
+    assert out.rstrip().endswith("PASS" if verdict == "agree" else "FAIL")
+
+
+def test_a_comparator_miss_can_stand_as_a_listed_miss(tmp_path, capsys):
+    root = comparator_tree(tmp_path)
+    set_comparator(root, "offset_sigma", 13, 6)
+    (root / "misses.toml").write_text(
+        '[[miss]]\nblock = "strongarm"\nrow = "offset_sigma"\nfigure = "offset.offset_mv"\ncorner = "tt"\ntemp = "27"\n'
+        'reason = "predicted 13 mV against 6 mV"\n'
+    )
+    code, out, _ = run(root, capsys)
+    assert code == 0
+    assert verdicts(root)[("offset_sigma", "offset.offset_mv", "tt", "27")]["verdict"] == "listed miss"
+
+
+def test_an_offset_sigma_under_another_statistic_is_missing(tmp_path, capsys):
+    root = comparator_tree(tmp_path)
+    path = root / "signoff" / "strongarm" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("sigma of 40 samples", "mean of 40 samples"))
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert verdicts(root)[("offset_sigma", "offset.offset_mv", "tt", "27")]["verdict"] == "missing"
+
+
+@pytest.mark.parametrize("wrong", [1, 40], ids=["first_sample", "last_sample"])
+def test_decides_mismatch_takes_its_least_sample(tmp_path, capsys, wrong):
+    samples = {number: "1.0" for number in range(1, 41)}
+    samples[wrong] = "0.0"
+    root = comparator_tree(tmp_path, samples)
+    code, out, _ = run(root, capsys)
+    line = verdicts(root)[("decides_mismatch", "decision.correct", "tt", "27")]
+    assert line["ngspice"] == "0.0"
+    assert line["verdict"] == "miss"
+    assert code == 1
+
+
+@pytest.mark.parametrize(
+    "samples",
+    [{number: "1.0" for number in range(1, 40)}, {number: "1.0" for number in range(1, 42)}, {number: "1.0" for number in range(2, 42)}],
+    ids=["39_samples", "41_samples", "samples_2_to_41"],
+)
+def test_decides_mismatch_needs_every_sample_once(tmp_path, capsys, samples):
+    root = comparator_tree(tmp_path, samples)
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "gives row decides_mismatch at tt temp=27 for" in err
+
+
+def test_a_comparator_run_without_its_figures_fails(tmp_path, capsys):
+    root = comparator_tree(tmp_path, samples={})
+    (root / "signoff" / "strongarm" / "spec" / "values.csv").write_text(VALUES_HEADER)
+    code, out, _ = run(root, capsys)
+    assert code == 1
+    assert {line["verdict"] for line in verdicts(root).values()} == {"missing"}
+    assert "missing 4" in out
+    assert out.rstrip().endswith("FAIL")
+
+
+def test_a_comparator_run_without_its_report_fails(tmp_path, capsys):
+    root = comparator_tree(tmp_path)
+    (root / "signoff" / "strongarm" / "report.json").unlink()
+    code, out, err = run(root, capsys)
+    assert code == 2
+    assert "report.json: missing" in err
+    assert "PASS" not in out
+
+
+def test_a_comparator_report_that_lists_another_netlist_fails(tmp_path, capsys):
+    root = comparator_tree(tmp_path)
+    path = root / "signoff" / "strongarm" / "report.json"
+    report = json.loads(path.read_text())
+    digest = report["inputs"]["build/netlist/strongarm.spice"]
+    report["inputs"]["build/netlist/strongarm.spice"] = other_digest(digest)
+    path.write_text(json.dumps(report))
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "strongarm: the predictions were made from build/netlist/strongarm.spice" in err
+
+
+def test_a_missing_comparator_run_fails(tmp_path, capsys):
+    root = comparator_tree(tmp_path)
+    shutil.rmtree(root / "signoff" / "strongarm")
+    code, out, err = run(root, capsys)
+    assert code == 2
+    assert "values.csv: missing, yet strongarm" in err
+    assert "PASS" not in out
+
+
+@pytest.mark.parametrize("worst", [1, 40], ids=["first_sample", "last_sample"])
+def test_a_row_held_to_a_greatest_value_takes_its_greatest_sample(tmp_path, capsys, monkeypatch, worst):
+    # hold decides_mismatch to at most 0 in a copy of the specification, so that its worst sample is the greatest
+    limits = tmp_path / "strongarm.limits.toml"
+    text = predict.LIMITS["strongarm"].read_text()
+    held = 'name = "decides_mismatch"\nfigure = "decision.correct"\nmin = 1\n'
+    assert held in text
+    limits.write_text(text.replace(held, held.replace("min = 1", "max = 0")))
+    monkeypatch.setitem(predictions.LIMITS, "strongarm", limits)
+
+    samples = {number: "0.0" for number in range(1, 41)}
+    samples[worst] = "1.0"
+    root = comparator_tree(tmp_path, samples)
+    set_comparator(root, "decides_mismatch", predicted=0)
+    code, _, _ = run(root, capsys)
+    line = verdicts(root)[("decides_mismatch", "decision.correct", "tt", "27")]
+    assert line["ngspice"] == "1.0"
+    assert line["verdict"] == "miss"
+    assert code == 1

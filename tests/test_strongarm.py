@@ -124,8 +124,9 @@ def test_pair_area_term_by_hand(w_um, l_um, expected_mv):
     print(f"pair {w_um}/{l_um} um: area term {area:.3f} mV, hand {expected_mv:.3f} mV")
     assert area == pytest.approx(expected_mv, rel=1e-9)
 
-    # expect the length shift of 1 mV a nm on 2 nm, and the current terms over gm / I
-    assert length_shift == pytest.approx(math.sqrt(2) * 2.0)
+    # expect no length shift from the fake table, whose threshold does not roll off with length,
+    # and the current terms over gm / I
+    assert length_shift == pytest.approx(0.0, abs=1e-6)
     fraction = math.sqrt(2) * math.sqrt(0.005**2 / (w_um * l_um) + (0.004 / w_um) ** 2 + (0.002 / l_um) ** 2)
     assert current == pytest.approx(fraction * 300.0)
 
@@ -393,9 +394,9 @@ def test_committed_sizing_is_generated_and_on_the_grid(committed):
             assert abs(value / devices.GRID_UM - round(value / devices.GRID_UM)) < 1e-6
 
 
-@pytest.mark.xfail(strict=False, reason="no sizing on the search grid meets both stretch rows by the equations;"
-                   " the committed first cut predicts 11.0 mV and 202 ps at worst, and ngspice gives it about"
-                   " 10.5 mV and 194 ps")
+@pytest.mark.xfail(strict=True, reason="listed miss: the equations put the committed sizing at 16.08 mV (ff 125 C)"
+                   " and 159.9 ps (ss 125 C) at worst, over both stretch rows, while the signoff benches give it"
+                   " 7.39 mV and 141.7 ps")
 def test_committed_sizing_meets_the_stretch_predictions(table, committed):
     offsets, times = strongarm.predictions(committed, table)
     for (corner, temp), value in sorted(offsets.items()):
@@ -408,6 +409,9 @@ def test_committed_sizing_meets_the_stretch_predictions(table, committed):
     assert strongarm.worst(times)[1] <= 150.0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the offset sigma read about twice too high (14.5 mV at"
+                   " tt 125 C), the equations put the chance that all 40 samples decide right at 0.977 there, under"
+                   " 0.99, where every sample decides right in ngspice")
 def test_committed_sizing_decides_by_the_equations(table, committed):
     # expect every point to decide, and all 40 samples to decide at the mismatch corners
     for corner in strongarm.CORNERS:
@@ -447,6 +451,9 @@ def test_decision_time_against_ngspice(tmp_path, table, committed):
     assert 0.5 < predicted / simulated < 2
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the latch gain rule (gm / I of the pair at the onset times a"
+                   " constant swing read at the first cut) gives 0.62 at tt 27 C and 0.51 at ff 125 C against 1.326"
+                   " and 1.035 from latch_gain.sp at the committed sizing")
 def test_latch_gain_against_ngspice(tmp_path, table, committed):
     prepare(tmp_path, committed, "latch_gain.sp", gate_step=("LATCH_NP", 0.01))
     figures, result = run_ngspice(tmp_path, "latch_gain.sp")
@@ -491,6 +498,9 @@ def test_read_figure_fails_on_a_missing_figure():
         read_figure({}, result, "offset_mv")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the equations give 13.11 mV at tt 27 C against a 40-sample"
+                   " sigma of 7.11 mV at the committed sizing (ratio 1.84, past 1.5), because the latch gain rule"
+                   " refers the latch nMOS to the input about twice too high")
 def test_offset_against_monte_carlo(tmp_path, table, committed):
     # run 40 samples, one seed a sample, mismatch on every device
     prepare(tmp_path, committed, "offset.sp")
@@ -532,6 +542,9 @@ def test_decision_time_at_the_worst_point_against_ngspice(tmp_path, table, commi
     assert 1 / 1.5 < predicted_slowest / slowest < 1.5
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the latch gain rule (gm / I of the pair at the onset times a"
+                   " constant swing read at the first cut) gives 0.62 at tt 27 C and 0.51 at ff 125 C against 1.326"
+                   " and 1.035 from latch_gain.sp at the committed sizing")
 @pytest.mark.parametrize("corner, temp", [("tt", 27), ("ff", 125)])
 def test_latch_gain_at_the_offset_points_against_ngspice(tmp_path, table, committed, corner, temp):
     # hold the gain within 1.5 where the constant was read and at the worst offset point

@@ -1,0 +1,1 @@
+# no point is listed as a miss

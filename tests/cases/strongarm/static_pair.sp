@@ -1,0 +1,22 @@
+* Static nMOS pair offset of one mismatch sample at tt 27 C
+.lib cornerMOSlv.lib mos_tt_mismatch
+.option seed=1
+.temp 27
+
+* the offset-law test sets the size, the current per square and the seed
+.param width=0.15u length=0.13u density=3.138u
+
+* feed each diode-connected device the same current
+i1 0 g1 {density * width / length}
+i2 0 g2 {density * width / length}
+x1 g1 g1 0 0 sg13_lv_nmos w={width} l={length} ng=1
+x2 g2 g2 0 0 sg13_lv_nmos w={width} l={length} ng=1
+
+.control
+op
+let offset_mv = (v(g1) - v(g2)) * 1000
+let gate_v = (v(g1) + v(g2)) / 2
+echo offset_mv = $&offset_mv
+echo gate_v = $&gate_v
+.endc
+.end

@@ -10,7 +10,7 @@ You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, 
 
 | Command | What it does |
 |---|---|
-| `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and prints where they are |
+| `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and the comparator's schematic `build/netlist/strongarm.spice` from `sizing/strongarm.toml`, and prints where they are |
 | `make test` | runs the pytest tests, the placement check, the wiring check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
 
 Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` or `constraints.txt` is newer than the last install. `constraints.txt` pins every Python package that the environment holds, pip and setuptools included, to one version, and pip reads it both for the install and for the isolated build of the package. A fit rerun on another processor or a later day then differs from the committed device table only where the BLAS kernels round differently, in the last written digit. To move to newer packages, install them into a fresh environment, run the tests, and write the versions of `pip freeze` into `constraints.txt`. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
@@ -21,6 +21,7 @@ Other targets:
 |---|---|
 | `make netlist` | the schematic netlist only |
 | `make gds` | the layout only |
+| `make comparator` | the comparator's schematic only (`python -m sizer.netlist --comparator`) |
 | `make placement` | reads the layout back and checks every separation limit and each device's identity, writing `build/layout/placement.json` |
 | `make wiring` | extracts the cell and compares its write time in both directions with that of the same netlist without the storage nodes' wiring, at ss and -40 °C (see below) |
 | `make signoff` | `signoff run` on every configuration |
@@ -30,10 +31,11 @@ Other targets:
 | `make predict` | extracts the drawn cell and writes the predicted figure of every specification row to `build/report/predictions.csv`, with a printed table (2 min 39 s on two cores, `doc/budget.rst` entry 3) |
 | `make benches` | writes the six cell benches into `build/benches/` at one corner (`CORNER=ss TEMP=-40`, default tt and 27 °C) on the extracted cell, for running by hand |
 | `make qcrit` | bisects the critical charge of every storage node in both stored states at tt, ss and ff and -40, 27 and 125 °C on the extracted cell, through a process pool, and rewrites `doc/qcrit.rst` and `build/report/qcrit.csv` (42 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
-| `make mc` | 500 mismatch samples of the `strike_mc` bench through `signoff sim` at the study's weakest point and at tt and 27 °C, with the 95% Clopper-Pearson interval of the flips, and the critical charge of both candidates over 100 samples at the weakest point; rewrites `doc/montecarlo.rst` (8 min 10 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
+| `make mc` | 500 mismatch samples of the `strike_mc` bench through `signoff sim` at the study's weakest point and at tt and 27 °C, with the 95% Clopper-Pearson interval of the flips, and the critical charge of both candidates over 100 samples at the weakest point; and 500 samples of the comparator's `offset` bench at tt and 27 °C, with the sigma and its 95% chi-square interval; rewrites `doc/montecarlo.rst` (the strike part took 8 min 10 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
+| `make mc-offset` | the comparator's 500-sample offset run alone, rewriting only its section of `doc/montecarlo.rst` (3 min 47 s with four jobs on eight cores) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 
-`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit` and `make mc` (default 2). `make qcrit` and `make mc` are studies outside `make test`.
+`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit`, `make mc` and `make mc-offset` (default 2). `make qcrit`, `make mc` and `make mc-offset` are studies outside `make test`.
 
 ## The RSP-14T cell
 
@@ -48,6 +50,22 @@ The cell holds four storage nodes (Q, QB, S0, S1). With a stored 1, Q = S1 = VDD
 | VSS | supply | ground and substrate |
 
 The device connections are in `sizer/topology.py` (`CONNECTIONS`), which the loader, the netlist writer, the layout generator and the placement check all import. The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
+
+## The StrongARM comparator
+
+The comparator reads the bitlines, so its inputs sit near VDD. A clocked nMOS tail feeds an nMOS input pair, whose drains (DP, DN) feed a cross-coupled nMOS and pMOS latch (XP, XN). Four pMOS devices reset DP, DN, XP and XN to VDD while the clock is low, and two inverters drive the outputs from the latch nodes. OUTP rises when INP is above INN.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | evaluates while high, resets while low |
+| INP | input | bitline side whose higher level raises OUTP |
+| INN | input | bitline side whose higher level raises OUTN |
+| OUTP | output | high after a decision for INP |
+| OUTN | output | high after a decision for INN |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground and substrate |
+
+The connections are in `sizer/topology.py` (`STRONGARM_CONNECTIONS`), and `sizing/strongarm.toml` gives each of the fifteen devices a width and a length under the same loader rules as the cell. `make comparator` writes the schematic `build/netlist/strongarm.spice`. The comparator's layout belongs to the next release.
 
 ## Device constants
 
@@ -80,13 +98,13 @@ A device between the swept sizes takes the log current per square interpolated i
 | leakage | the supply and bitline currents of the stored state with every stack node at rest, plus the on-state gate current of the devices that are on, interpolated at each device's width and length, with the figures of extracted devices when the cell is extracted |
 | comparator offset and decision time | `sizer/strongarm.py`: Pelgrom shares of the input pair and of the latch pairs referred to the input, and the reset, fall and regeneration times of the latch |
 
-`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet". Beside each strike row it writes the continuous figures that the 0/1 row is compared through. Each line also names the schematic netlist and the extracted netlist that the prediction was made from, each with its sha256 (columns `netlist`, `netlist_sha256`, `extracted` and `extracted_sha256`). The comparator has no schematic yet, so its lines name `none` for both. Before anything is predicted, the schematic netlist is written from the sizing in memory, and `make predict` stops if `build/netlist/rsp14t.spice` differs from it. It also stops if the file time of the extracted netlist is earlier than that of the schematic netlist or the layout, because the extraction would then hold the wiring of an earlier layout. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
+`make predict` writes one line for each row at each corner and temperature where the row is held, with the predicted figure, its unit, the limit and an ngspice column that reads "not measured yet". Beside each strike row it writes the continuous figures that the 0/1 row is compared through. Each line also names the schematic netlist and the extracted netlist that the prediction was made from, each with its sha256 (columns `netlist`, `netlist_sha256`, `extracted` and `extracted_sha256`). The comparator's lines name its schematic `build/netlist/strongarm.spice`, after a check that it was written from `sizing/strongarm.toml`, and `none` for the extracted netlist, which it does not have in this release. Before anything is predicted, the schematic netlist is written from the sizing in memory, and `make predict` stops if `build/netlist/rsp14t.spice` differs from it. It also stops if the file time of the extracted netlist is earlier than that of the schematic netlist or the layout, because the extraction would then hold the wiring of an earlier layout. `doc/equations.rst` gives the figures of the committed sizings and the runs that hold each kind of prediction to ngspice.
 
 ### Predictions beside ngspice
 
 `make predictions` (`python -m sizer.predictions`) sets every figure of `build/report/predictions.csv` beside the figure of the last sign-off run of its configuration, and writes `build/report/predictions_vs_ngspice.csv` with the ngspice figure, the ratio predicted/ngspice and a verdict. It reads a row's own figure from `build/signoff/BLOCK/spec/values.csv`, and the other figures (such as `write_time.write_0_ps`) from the `name = number` lines of that run's `run.log` and `post.log`. It neither remakes the predictions nor reruns sign-off, so run `make predict` and `signoff run` first. `make test` does so in that order.
 
-The predictions of each block must come from the views of its sign-off run. The sha256 of the schematic netlist in `predictions.csv` must equal the one that `build/signoff/BLOCK/report.json` lists under `inputs` for the schematic of the block's `[[cell]]`. The sha256 of the extracted netlist must equal that of the run's own extracted cell, `build/signoff/BLOCK/netlists/BLOCK.spice`. Predictions that name `none` for a view pass that check only when the sign-off run has no such view either. This holds for the comparator today, which has neither a schematic nor an extracted cell. Any other difference stops the command with exit code 2 and a one-line message that names the file and hash of each side. A `report.json` that is missing beside a `values.csv`, garbled, or without `inputs` stops it in the same way.
+The predictions of each block must come from the views of its sign-off run. The sha256 of the schematic netlist in `predictions.csv` must equal the one that `build/signoff/BLOCK/report.json` lists under `inputs` for the schematic of the block's `[[cell]]`. The sha256 of the extracted netlist must equal that of the run's own extracted cell, `build/signoff/BLOCK/netlists/BLOCK.spice`. Predictions that name `none` for a view pass that check only when the sign-off run has no such view either. This holds for the comparator's extracted netlist. Any other difference stops the command with exit code 2 and a one-line message that names the file and hash of each side. A `report.json` that is missing beside a `values.csv`, garbled, or without `inputs` stops it in the same way.
 
 A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides figures agree only when both sides are equal. A factor of 2 or more is a miss and fails the command, unless the point is listed in `sizer/prediction_misses.toml` with its figures and a reason. A listed point that agrees again also fails, so that the list cannot go stale. A figure that has not been measured fails as `missing` when its configuration has the bench that measures it, even if its row is pending. A pending row may miss its limit, but its figure must still be there. A figure without a configured bench reads `pending` if `signoff/pending` lists its row, and `no bench yet` otherwise. A missing area fails unless its row is pending. A missing or garbled input file stops the command with exit code 2 and a one-line message naming the file. The last line counts each verdict and ends in PASS or FAIL.
 
@@ -94,7 +112,9 @@ A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides
 
 The cell's static and write rows are measured by four ngspice decks under `benches/`: `snm` (hold and read SNM from the butterfly of the two tied halves), `write_trip` (write margin from a bitline sweep), `write_time` (a 0 and a 1 written through bitline drivers with 20 fF, the worse reported) and `leakage` (supply and bitline current in hold). Its strike rows are measured by two more: `strike` (Q pulled down, S0 pushed up and S1 pulled down by a 24 fC double exponential, one instance each) and `strike_mc` (QB with a stored 1 and Q with a stored 0 pushed up by 24 fC, one mismatch sample a run). A command bench, `qcrit` (`python -m sizer.qcrit bench`), bisects the critical charge of those two candidates and strikes the other six node-states once with the lesser. `signoff run signoff/rsp14t.toml` runs them on the extracted cell at every corner and temperature of the locked rows, and the `snm`, `write_time` and `strike` benches finish in a post script, `python -m sizer.benches post NAME`. Every bench sets the stored state and prints no figure unless Q - QB is at least 0.9 VDD before its stimulus. `doc/benches.rst` and `doc/strike.rst` describe them.
 
-To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp -40` (add `--cell build/netlist/rsp14t.spice` for the schematic). The deck, the cell, the corner's library line and the one-thread `.spiceinit` are written into `build/benches/NAME/`, where `ngspice -b deck.sp` runs it again by hand. `doc/benches.rst` describes each bench, its second method and its figures at every corner.
+The comparator has two benches, which `signoff run signoff/strongarm.toml` runs on its schematic. `decision` reads VDD against VDD - 50 mV from two 20 fF bitline capacitors, precharged and then left floating before the clock rises, in both orders, and prints `correct`, `decision_ps` and the kickback dip of each input. `offset` bisects the input-referred offset of one mismatch sample inside one run. Both use a 1 GHz clock with 20 ps edges, which the equations share. `doc/comparator.rst` describes them.
+
+To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp -40` (add `--cell build/netlist/rsp14t.spice` for the cell's schematic, and `--seed N` for mismatch sample N; the comparator's benches take its schematic). The deck, the cell, the corner's library line and the one-thread `.spiceinit` are written into `build/benches/NAME/`, where `ngspice -b deck.sp` runs it again by hand. `doc/benches.rst` describes each bench, its second method and its figures at every corner.
 
 ## Layout
 
@@ -149,3 +169,4 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (109.8 mV at ff and 125 °C in the signoff run of 23 December 2026 in a copy of the project) |
 | the numpy write times of the write-time post script taken from WL at 90% of VDD instead of 50% | the project's row `write_time_twice` (at most 1 ps between the `.meas` and numpy write times) |
 | I0 of the strike bench computed from tau_a alone, so each source delivers 18 fC | the project's row `strike_charge` (at most 2% between a source's integrated charge and 24 fC) |
+| the area term dropped from the offset law in `device_pair_mv` | the offset-law test `tests/test_offset_law.py` (11.24 against 38.32 mV at 0.15/0.13 um and 0.36 against 1.35 mV at 4/4 um, each a 40-sample static pair), a `[[fault]]` of `signoff/strongarm.toml` |
