@@ -314,4 +314,20 @@ Sign-off of the comparator now runs its two benches on the schematic. The ``deci
      - about 85
      - operating points
 
-``signoff run signoff/strongarm.toml`` pinned to two cores (``taskset -c 0,1``) on 23 December 2026 took 440 s in all, of which the spec check took 420 s and the fault 18 s, so a run of either bench costs about 1.1 CPU-seconds. On eight cores the same run took 96 s of spec. ``make mc-offset JOBS=6`` (500 offset samples) took about 3 min on eight cores.
+``signoff run signoff/strongarm.toml`` pinned to two cores (``taskset -c 0,1``) on 23 December 2026 took 440 s in all, of which the spec check took 420 s and the fault 18 s, so a run of either bench costs about 1.1 CPU-seconds. On eight cores the same run took 96 s of spec. ``make mc-offset JOBS=4`` (500 offset samples) took 3 min 47 s on eight cores on the sizing before the committed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Two cores (``taskset -c 0,1``)
+   * - pytest, inside the clean-clone CI run below (1081 passed, 12 expected failures)
+     - 369 s
+   * - ``signoff run signoff/rsp14t.toml``, spec and faults as printed by that run
+     - spec 455 s, faults 136 s
+   * - ``signoff run signoff/strongarm.toml``, spec and faults as printed by that run
+     - spec 518 s, faults 23 s
+   * - ``.ci/run`` on a clean clone of commit edefc54 with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it
+     - 29 min 20 s
+
+The whole CI run on two cores uses about half of its 60 minutes.

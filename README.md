@@ -32,7 +32,7 @@ Other targets:
 | `make benches` | writes the six cell benches into `build/benches/` at one corner (`CORNER=ss TEMP=-40`, default tt and 27 °C) on the extracted cell, for running by hand |
 | `make qcrit` | bisects the critical charge of every storage node in both stored states at tt, ss and ff and -40, 27 and 125 °C on the extracted cell, through a process pool, and rewrites `doc/qcrit.rst` and `build/report/qcrit.csv` (42 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
 | `make mc` | 500 mismatch samples of the `strike_mc` bench through `signoff sim` at the study's weakest point and at tt and 27 °C, with the 95% Clopper-Pearson interval of the flips, and the critical charge of both candidates over 100 samples at the weakest point; and 500 samples of the comparator's `offset` bench at tt and 27 °C, with the sigma and its 95% chi-square interval; rewrites `doc/montecarlo.rst` (the strike part took 8 min 10 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
-| `make mc-offset` | the comparator's 500-sample offset run alone, rewriting only its section of `doc/montecarlo.rst` (3 min 47 s with four jobs on eight cores) |
+| `make mc-offset` | the comparator's 500-sample offset run alone, rewriting only its section of `doc/montecarlo.rst` (3 min 47 s with four jobs on eight cores on 23 December 2026, on the sizing before the committed one) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 
 `make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit`, `make mc` and `make mc-offset` (default 2). `make qcrit`, `make mc` and `make mc-offset` are studies outside `make test`.
@@ -156,7 +156,7 @@ On the second floorplan both directions are still listed misses, at ratios of 1.
 
 ## Sign-off
 
-`signoff/rsp14t.toml` includes the locked limits `signoff/rsp14t.limits.toml` and names the layout and the schematic from `build/`. `signoff/strongarm.toml` does the same for the comparator, which has no layout in this release. Both set one ngspice thread (`set num_threads=1`), because ngspice otherwise starts a second thread that spins and slows pooled runs many times over.
+`signoff/rsp14t.toml` includes the locked limits `signoff/rsp14t.limits.toml` and names the layout and the schematic from `build/`. `signoff/strongarm.toml` does the same for the comparator, which has no layout in this release, so sign-off holds its `decides` and `decides_mismatch` rows on the schematic (the items `decides/schematic` and `decides_mismatch/schematic`), and the rows themselves stay on `signoff/pending` until the layout comes. Both set one ngspice thread (`set num_threads=1`), because ngspice otherwise starts a second thread that spins and slows pooled runs many times over.
 
 Planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project and caught by the check that its `[[fault]]` entry names:
 
