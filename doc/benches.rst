@@ -40,7 +40,7 @@ Benches
      - ``leakage_pa``, with ``supply_pa`` and ``bitline_pa``
      - the sum of the devices' terminal currents on VDD, BL and BLB in the same run, within 5%
 
-The post scripts run as ``.venv/bin/python -m sizer.benches post NAME`` in the run's folder. The ``snm`` script takes the largest square of each pair of halves with ``sizer/measure.py``, the function that the sizing equations use. The ``write_time`` script reads the raw file with spicelib and times the crossings with ``sizer.measure.crossing``, each inside a window that opens at WL's 50% crossing. A row of the project's own configuration, ``write_time_twice``, holds the largest difference between the two methods (either direction, or the worse) to 1 ps at all fifteen corner and temperature points, so sign-off judges the agreement wherever the bench runs.
+The post scripts run as ``.venv/bin/python -m sizer.benches post NAME`` in the run's folder. The ``snm`` script takes the largest square of each pair of halves with ``sizer/measure.py``, the function that the sizing equations use. The ``write_time`` script reads the raw file with spicelib and times the crossings with ``sizer.measure.crossing``, each inside a window that opens at WL's 50% crossing. A row of the project's own configuration, ``write_time_twice``, holds the largest difference between the two methods (either direction, or the worse) to 1 ps at all fifteen corner and temperature points, so sign-off judges the agreement wherever the bench runs. A figure that is not a finite number, read from ``run.log`` or computed by a post script, stops the post script with exit 1 before it prints anything, so that a NaN cannot pass as the clean figure through ``max()``.
 
 The bench writes a 1 more slowly than a 0 at every point, by 7% at ff and 125 °C to 19% at ss and -40 °C, because QB carries more wiring than Q and WL couples only into QB and S0. The worse of the two is the row's figure.
 

@@ -227,6 +227,36 @@ After the equations and the cell benches landed, ``.ci/run`` was run on a clean 
      - ``tests/test_equations.py``: ``test_gate_current_of_one_device_at_sf_and_minus_40`` (an on and an off device of each kind, schematic and extracted, against single-device ngspice runs), ``test_on_gate_current_of_narrow_devices_at_tt_and_27`` and ``test_leakage_at_sf_and_minus_40_against_the_extracted_cell`` (within 1.5). The drain-to-gate current of the off pMOS on extracted devices stays 2.2 times high, a listed miss, because it is a small part of the cell's leakage.
 
 
+Review of the strike benches and the wiring check
+-------------------------------------------------
+
+After the strike benches, the critical charge study and the wiring check landed, their figures were held to independent decks, and a probe on a copy of the project found the four cases below. Each was repaired and is held by the test that it names. The tests fail on the code before the repair and pass after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - The wiring check kept its listed misses in a list of its own, which CI does not print, while every other unmet figure stands in ``signoff/pending``.
+     - The two directions stand in ``signoff/pending`` as ``wiring:write_0`` and ``wiring:write_1`` with their figures. ``make wiring`` reads them there (``--pending``), and its own list is gone. The rules are unchanged: an unlisted direction over 1.25 fails, and a listed direction within 1.25 fails and names the row to remove. A pending line without a reason or without a key of the form NAME:CHECK, a wiring row of another direction and a repeated wiring row stop the check.
+     - ``tests/test_wiring.py``: ``test_a_listed_miss_that_is_over_passes_with_its_reason``, ``test_a_listed_miss_that_is_met_fails``, ``test_a_listed_miss_that_is_met_names_its_pending_row``, ``test_a_listed_miss_does_not_cover_the_other_direction``, ``test_a_pending_list_without_the_wiring_rows_fails_a_direction_over``, ``test_a_bad_pending_list_cannot_be_judged`` (a reason run on to a second line, a key without a check, a key without a reason, an unknown direction, a repeated row and a missing list) and ``test_make_wiring_reads_the_pending_list``.
+   * - G2
+     - The specification asks for a transistor-level write-and-read pattern test on an array of at most 16 x 16, or a trimmed one, in this release, and ``signoff/pending`` listed only the next release's 8 x 8 array.
+     - ``signoff/pending`` holds ``missing:array-pattern`` until the test is built.
+     - ``signoff run``, which compares the pending list with the locked one.
+   * - G3
+     - In a copy of a ``write_time`` run folder at ss and -40 °C, ``write_1_ps = nan`` in ``run.log`` gave exit 0 and ``write_time_difference_ps = 0.00368``, because Python's ``max()`` keeps a NaN only as its first argument.
+     - The post scripts refuse a printed figure that is not a finite number, and ``python -m sizer.benches post`` refuses every figure that it would print unless it is finite, printing none.
+     - ``tests/test_benches.py``: ``test_write_time_post_refuses_a_figure_that_is_not_finite`` (``nan``, ``inf`` and ``-inf`` in each of ``write_0_ps``, ``write_1_ps`` and ``write_time_ps``, on copies of a real run of the bench on a ramp stand-in cell), ``test_write_time_post_command_exits_1_on_a_nan_write_1`` and ``test_post_prints_nothing_when_a_computed_figure_is_not_finite``.
+   * - G4
+     - When neither candidate flipped up to 240 fC, the ``qcrit`` bench stopped with exit 1, so a cell that meets the critical-charge row by a wide margin failed it as missing, and the other six node-states were never struck.
+     - The bench prints the bound as ``critical_charge_fc`` with ``critical_charge_censored = 1``, prints no ``weakest_is_qb_stored_1``, and strikes the other six at the bound. Every other run prints ``critical_charge_censored = 0``. A censored figure is a lower bound (*Strike benches*).
+     - ``tests/test_qcrit.py``: ``test_command_bench_prints_the_bound_as_a_censored_figure_when_nothing_flips``, ``test_command_bench_counts_an_other_flip_at_the_bound``, ``test_command_bench_with_one_candidate_flipping`` (each candidate alone) and ``test_command_bench_with_both_candidates_flipping_takes_the_lesser`` (both orders), on a stand-in striker.
+
 Third round: strike benches, second floorplan and comparator benches
 ---------------------------------------------------------------------
 

@@ -152,7 +152,7 @@ Removing the wiring of one node at a time from the extracted second floorplan sh
 
 QB decides the write of a 0 (575 ps of its 769 ps of wiring cost) and Q the write of a 1 (665 of 814 ps), each with about 2.1 fF of which 0.78 fF couples them to each other. S1 and S0 come next with about 350 ps each in their own direction. The allowance is about 220 ps in each direction, so Q or QB alone exceeds it. Both straps cross most of the cell (Q from 0.93 um to 5.67 um, QB from 1.32 um to 6.06 um of 6.99 um), because N2 and N1, which hold the cross-coupling in the nMOS row, stand on opposite sides of the 1.5 um gap that the separation limits ask for between N0 and N2 and between N3 and N1. Separating the two straps by another 0.3 um (``make wiring`` on a trial copy of the generator with the QB strap raised, 23 December 2026) cut their coupling to 0.52 fF but the ratios only to 1.81 and 1.90, because most of each strap's wiring is to the substrate. The review of the plan measured at the wireless point 1345 ps for each fF between S1 and QB when a 0 is written and 1380 ps for each fF between Q and S0 when a 1 is written, so the right-angle crossings of the S0 and S1 risers over the straps (0.04 and 0.08 fF) cost 50 to 110 ps alone.
 
-Both directions therefore stay listed misses in ``sizer/wiring_misses.toml`` with these figures. As the plan expected, the allowance is not met at the committed sizing with the separation limits held.
+Both directions therefore stay listed misses, as the rows ``wiring:write_0`` and ``wiring:write_1`` of ``signoff/pending`` with these figures, which CI prints. As the plan expected, the allowance is not met at the committed sizing with the separation limits held.
 
 Write-time attempts
 -------------------

@@ -1,6 +1,7 @@
 """Bench writer and post scripts"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -199,11 +200,18 @@ def read_raw(path, names):
     return {name: np.asarray(wave, dtype=float) for name, wave in traces.items()}
 
 
+def finite(name, value):
+    # a figure that is not a finite number is refused, since max() and abs() would carry or hide it
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+        raise BenchError(f"{name} = {value}, not a finite number")
+    return float(value)
+
+
 def printed_figure(text, name):
     values = read_figures(text).get(name, [])
     if len(values) != 1:
         raise BenchError(f"the log holds {len(values)} values of {name}, not one")
-    return values[0]
+    return finite(name, values[0])
 
 
 def write_times_ps(waves):
@@ -275,7 +283,9 @@ POSTS = {"snm": post_snm, "write_time": post_write_time, "strike": post_strike}
 def post(name, folder):
     if name not in POSTS:
         raise BenchError(f"bench {name!r} has no post script")
-    for key, value in POSTS[name](folder):
+    # check every figure before printing any, so that a refused one leaves no partial list
+    figures = [(key, finite(key, value)) for key, value in POSTS[name](folder)]
+    for key, value in figures:
         print(f"{key} = {value:.6g}")
 
 

@@ -338,6 +338,34 @@ def study(args):
     return 0
 
 
+def bench_lines(check, bound_fc=BOUND_FC):
+    # the figures of the command bench; when neither candidate flips, the bound stands as a censored lower bound
+    lines = []
+    for result in check.candidates:
+        if result.flipped:
+            lines.append(f"critical_charge_{state_name(result.node, result.stored)}_fc = {result.charge_fc:.6g}")
+        else:
+            lines.append(f"{state_name(result.node, result.stored)}: {result.text(bound_fc)}")
+    if any(result.flipped for result in check.candidates):
+        least = check.weakest
+        lines += [
+            f"critical_charge_fc = {least.charge_fc:.6g}",
+            "critical_charge_censored = 0",
+            f"weakest_is_qb_stored_1 = {int((least.node, least.stored) == ('QB', 1))}",
+        ]
+    else:
+        lines += [
+            f"no candidate flips up to {bound_fc:g} fC, so the critical charge is at least the bound",
+            f"critical_charge_fc = {bound_fc:.6g}",
+            "critical_charge_censored = 1",
+        ]
+    lines.append(f"other_strike_fc = {check.charge_fc:.6g}")
+    for (node, stored), flipped in check.others.items():
+        lines.append(f"flip_{state_name(node, stored)} = {int(flipped)}")
+    lines.append(f"other_flips = {check.other_flips}")
+    return lines
+
+
 def bench(args):
     # run under sign-off as a command bench, at the corner, temperature and sample that it sets
     needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -348,18 +376,8 @@ def bench(args):
     header = [f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}"]
     striker = Striker(folder, os.environ["SIGNOFF_NETLIST"], header)
     check = check_candidates(striker.critical, striker.flips)
-    for result in check.candidates:
-        if result.flipped:
-            print(f"critical_charge_{state_name(result.node, result.stored)}_fc = {result.charge_fc:.6g}")
-        else:
-            print(f"{state_name(result.node, result.stored)}: {result.text()}")
-    least = check.weakest
-    print(f"critical_charge_fc = {least.charge_fc:.6g}")
-    print(f"weakest_is_qb_stored_1 = {int((least.node, least.stored) == ('QB', 1))}")
-    print(f"other_strike_fc = {check.charge_fc:.6g}")
-    for (node, stored), flipped in check.others.items():
-        print(f"flip_{state_name(node, stored)} = {int(flipped)}")
-    print(f"other_flips = {check.other_flips}")
+    for line in bench_lines(check):
+        print(line)
     print(f"strike_runs = {striker.runs}")
     return 0
 

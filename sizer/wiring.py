@@ -19,7 +19,9 @@ from sizer.topology import STORAGE_NODES
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
 FOLDER = ROOT / "build" / "wiring"
-MISSES = ROOT / "sizer" / "wiring_misses.toml"
+PENDING = ROOT / "signoff" / "pending"
+# a listed direction stands in the pending list as wiring:write_0 or wiring:write_1
+KEY_PREFIX = "wiring:"
 GENERATOR = "python -m sizer.wiring"
 
 CORNER = "ss"
@@ -89,31 +91,33 @@ def exit_code(judgements):
 
 
 def read_misses(path):
+    # the wiring rows of the pending list, a direction each, with the reason that the row gives
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        text = path.read_text()
     except FileNotFoundError:
-        raise WiringError(f"{path}: the list of misses is missing") from None
+        raise WiringError(f"{path}: the pending list is missing") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise WiringError(f"{path}: cannot read the list of misses ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise WiringError(f"{path}: {error}") from None
+        raise WiringError(f"{path}: cannot read the pending list ({error})") from None
 
-    entries = table.get("miss", [])
-    if set(table) - {"miss"} or not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise WiringError(f"{path}: only [[miss]] entries belong here")
     misses = {}
-    for index, entry in enumerate(entries, start=1):
-        if set(entry) != {"direction", "reason"}:
-            raise WiringError(f"{path}: entry {index} has keys {', '.join(sorted(entry))}, not direction and reason")
-        direction, reason = entry["direction"], entry["reason"]
-        if not isinstance(direction, str) or direction not in DIRECTIONS:
-            raise WiringError(f"{path}: entry {index} names direction {direction!r}, not {' or '.join(DIRECTIONS)}")
-        if not isinstance(reason, str) or not reason.strip():
-            raise WiringError(f"{path}: entry {index} gives no reason")
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        key = parts[0]
+        if len(parts) < 2 or not parts[1].strip():
+            raise WiringError(f"{path}: line {number} gives key {key} without a reason")
+        if ":" not in key.strip(":") or line[0].isspace():
+            raise WiringError(f"{path}: line {number} does not begin with a key NAME:CHECK: {line.strip()!r}")
+        if not key.startswith(KEY_PREFIX):
+            continue
+        direction = key[len(KEY_PREFIX):]
+        if direction not in DIRECTIONS:
+            raise WiringError(f"{path}: line {number} names direction {direction!r}, not {' or '.join(DIRECTIONS)}")
         if direction in misses:
-            raise WiringError(f"{path}: entry {index} lists {direction} a second time")
-        misses[direction] = reason.strip()
+            raise WiringError(f"{path}: line {number} lists {key} a second time")
+        misses[direction] = parts[1].strip()
     return misses
 
 
@@ -208,7 +212,7 @@ def print_directions(judgements, misses, compared_label):
             )
 
 
-def verdict_line(judgements, misses_path):
+def verdict_line(judgements, pending_path):
     direction = worse(judgements)
     judgement = judgements[direction]
     over = [name for name, entry in judgements.items() if entry.verdict == OVER]
@@ -218,7 +222,8 @@ def verdict_line(judgements, misses_path):
     if over:
         line += f", {' and '.join(over)} over"
     if stale:
-        line += f", {' and '.join(stale)} listed as a miss but within {LIMIT:g}, so its entry must be removed from {misses_path}"
+        rows = " and ".join(KEY_PREFIX + name for name in stale)
+        line += f", {' and '.join(stale)} listed as a miss but within {LIMIT:g}, so the row {rows} must be removed from {pending_path}"
     if over or stale:
         return f"{line}: FAIL"
     if listed:
@@ -231,7 +236,7 @@ def write_report(path, report):
     path.write_text(json.dumps(report, indent=2) + "\n")
 
 
-def check(netlist, folder, misses_path, jobs, factor=0.0, timeout_s=TIMEOUT_S):
+def check(netlist, folder, pending_path, jobs, factor=0.0, timeout_s=TIMEOUT_S):
     folder = Path(folder)
     report_path = folder / REPORT_FILE
     label = "wireless" if factor == 0 else f"wiring x{factor:g}"
@@ -245,7 +250,7 @@ def check(netlist, folder, misses_path, jobs, factor=0.0, timeout_s=TIMEOUT_S):
     try:
         if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
             raise WiringError(f"--jobs {jobs!r} is not a whole number of at least 1")
-        misses = read_misses(misses_path)
+        misses = read_misses(pending_path)
         snapshot, digest, extracted, compared, changed = prepare(Path(netlist), folder, factor)
         wiring, largest, pairs = wiring_figures(extracted)
         report.update(netlist_sha256=digest, capacitors_scaled=changed, wiring_ff=wiring, largest_couplings_ff=largest, pairs_ff=pairs)
@@ -287,7 +292,7 @@ def check(netlist, folder, misses_path, jobs, factor=0.0, timeout_s=TIMEOUT_S):
         line = f"no verdict: the comparison netlist keeps {factor:g} of the storage nodes' wiring, so this run is not the wiring allowance"
         code = 2
     else:
-        line = verdict_line(judgements, misses_path)
+        line = verdict_line(judgements, pending_path)
         code = exit_code(judgements)
     report.update(verdict=line, exit=code)
     write_report(report_path, report)
@@ -304,12 +309,12 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(EXTRACTED), help="extracted netlist of the cell")
     parser.add_argument("--jobs", type=int, default=2, help="benches run at once (two in all)")
     parser.add_argument("--folder", default=str(FOLDER), help="folder of the run folders and the report")
-    parser.add_argument("--misses", default=str(MISSES), help="listed misses, [[miss]] with direction and reason")
+    parser.add_argument("--pending", default=str(PENDING), help="the pending list, whose wiring:write_0 and wiring:write_1 rows are the listed misses")
     parser.add_argument("--factor", type=float, default=0.0,
                         help="scale of the storage nodes' wiring in the comparison netlist; any value but 0 checks the bench and gives no verdict")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds that one ngspice run may take")
     args = parser.parse_args(argv)
-    return check(args.netlist, args.folder, args.misses, args.jobs, args.factor, args.timeout)
+    return check(args.netlist, args.folder, args.pending, args.jobs, args.factor, args.timeout)
 
 
 if __name__ == "__main__":

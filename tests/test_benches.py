@@ -1,6 +1,7 @@
 """Cell benches: writer, stored state, post scripts and hand checks"""
 
 import re
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -284,6 +285,76 @@ def test_write_time_post_needs_each_measure_once(tmp_path, log, message):
     (tmp_path / "run.log").write_text(log)
     with pytest.raises(BenchError, match=message):
         benches.post_write_time(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def ramp_run(tmp_path_factory):
+    # one write_time run on the ramp stand-in, whose folder each case copies
+    folder = tmp_path_factory.mktemp("ramp_write_time")
+    cell = pwl_cell(folder, "500p", "1500p", "300p", "2300p")
+    deck = write_bench("write_time", "tt", 27, cell=cell, folder=folder / "run")
+    run_bench("write_time", deck.parent)
+    return deck.parent
+
+
+def copy_with_figure(source, target, name, text):
+    # copy a run folder and print one figure of its log as the given text
+    shutil.copytree(source, target)
+    log = target / benches.LOG_FILE
+    lines, found = [], 0
+    for line in log.read_text().splitlines():
+        match = benches.FIGURE.match(line)
+        if match and match.group(1) == name:
+            line, found = f"{name} = {text}", found + 1
+        lines.append(line)
+    assert found == 1, f"{name} is printed {found} times in {log}"
+    log.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def test_write_time_post_of_the_clean_ramp_run(ramp_run):
+    figures = dict(benches.post_write_time(ramp_run))
+    print(figures)
+    assert figures["write_time_difference_ps"] < 0.01
+
+
+# a NaN as the second argument of max() used to vanish, so that a NaN write_1_ps passed with the clean figure
+@pytest.mark.parametrize("name", ["write_0_ps", "write_1_ps", "write_time_ps"])
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_write_time_post_refuses_a_figure_that_is_not_finite(tmp_path, ramp_run, name, text):
+    folder = copy_with_figure(ramp_run, tmp_path / "run", name, text)
+    with pytest.raises(BenchError, match=rf"{name} = {text}, not a finite number") as error:
+        benches.post_write_time(folder)
+    print(error.value)
+
+
+def test_write_time_post_command_exits_1_on_a_nan_write_1(tmp_path, ramp_run, capsys):
+    folder = copy_with_figure(ramp_run, tmp_path / "run", "write_1_ps", "nan")
+    code = benches.main(["post", "write_time", "--folder", str(folder)])
+    out, err = capsys.readouterr()
+    print(out + err)
+    assert code == 1
+    assert "write_1_ps = nan, not a finite number" in err
+    assert "write_time_difference_ps" not in out
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_post_prints_nothing_when_a_computed_figure_is_not_finite(monkeypatch, capsys, value):
+    monkeypatch.setitem(benches.POSTS, "snm", lambda folder: [("hold_snm_mv", 250.0), ("read_snm_mv", value)])
+    with pytest.raises(BenchError, match="read_snm_mv = .*, not a finite number"):
+        benches.post("snm", "unused")
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("value", [1.5, np.float64(2.5), 3])
+def test_finite_takes_a_number(value):
+    assert benches.finite("x", value) == float(value)
+
+
+@pytest.mark.parametrize("value", [True, "1.0", None])
+def test_finite_refuses_what_is_not_a_number(value):
+    with pytest.raises(BenchError, match="not a finite number"):
+        benches.finite("x", value)
 
 
 def fixed_state_cell(folder, difference_v):

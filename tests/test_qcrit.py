@@ -321,6 +321,83 @@ def test_others_are_struck_at_the_one_candidate_that_flips():
     assert (check.weakest.node, check.weakest.stored) == ("Q", 0)
 
 
+class ThresholdStriker:
+    # a stand-in for Striker: each node-state flips at and above its threshold, never when it is None
+    thresholds = {}
+
+    def __init__(self, folder, cell, header):
+        self.runs = 0
+        self.strikes = []
+        ThresholdStriker.last = self
+
+    def flips(self, node, stored, charge_fc):
+        self.runs += 1
+        self.strikes.append((node, stored, charge_fc))
+        threshold = self.thresholds.get((node, stored))
+        return threshold is not None and charge_fc >= threshold
+
+    def critical(self, node, stored, bound_fc=BOUND_FC, runs=qcrit.RUNS):
+        return bisect(lambda charge: self.flips(node, stored, charge), node, stored, bound_fc, runs)
+
+
+def run_command_bench(monkeypatch, capsys, tmp_path, thresholds):
+    monkeypatch.setattr(ThresholdStriker, "thresholds", thresholds)
+    monkeypatch.setattr(qcrit, "Striker", ThresholdStriker)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    code = qcrit.main(["bench"])
+    out, err = capsys.readouterr()
+    print(out + err)
+    return code, out, read_figures(out)
+
+
+def test_command_bench_prints_the_bound_as_a_censored_figure_when_nothing_flips(monkeypatch, capsys, tmp_path):
+    code, out, figures = run_command_bench(monkeypatch, capsys, tmp_path, {})
+    assert code == 0
+    assert figures["critical_charge_fc"] == [BOUND_FC]
+    assert figures["critical_charge_censored"] == [1]
+    assert "weakest_is_qb_stored_1" not in figures
+    assert figures["other_strike_fc"] == [BOUND_FC]
+    assert figures["other_flips"] == [0]
+    # each of the six others is struck once, at the bound
+    others = [strike for strike in ThresholdStriker.last.strikes if (strike[0], strike[1]) not in CANDIDATES]
+    assert sorted(others) == sorted((node, stored, BOUND_FC) for node, stored in OTHERS)
+    assert figures["strike_runs"] == [2 + 6]
+    assert "qb_stored_1: no flip up to 240 fC" in out
+
+
+def test_command_bench_counts_an_other_flip_at_the_bound(monkeypatch, capsys, tmp_path):
+    code, _, figures = run_command_bench(monkeypatch, capsys, tmp_path, {("S1", 1): 200.0})
+    assert code == 0
+    assert figures["critical_charge_censored"] == [1]
+    assert figures["flip_s1_stored_1"] == [1]
+    assert figures["other_flips"] == [1]
+
+
+@pytest.mark.parametrize("flipping, weakest_is_qb", [(("Q", 0), 0), (("QB", 1), 1)], ids=["q_stored_0", "qb_stored_1"])
+def test_command_bench_with_one_candidate_flipping(monkeypatch, capsys, tmp_path, flipping, weakest_is_qb):
+    code, out, figures = run_command_bench(monkeypatch, capsys, tmp_path, {flipping: 57.5})
+    name = qcrit.state_name(*flipping)
+    assert code == 0
+    assert figures[f"critical_charge_{name}_fc"][0] == pytest.approx(57.5, abs=STEP_FC)
+    assert figures["critical_charge_fc"] == figures[f"critical_charge_{name}_fc"]
+    assert figures["critical_charge_censored"] == [0]
+    assert figures["weakest_is_qb_stored_1"] == [weakest_is_qb]
+    # the others are struck at the least charge that flipped the one candidate
+    assert figures["other_strike_fc"][0] == pytest.approx(57.5, abs=STEP_FC)
+    other = [state for state in CANDIDATES if state != flipping][0]
+    assert f"{qcrit.state_name(*other)}: no flip up to 240 fC" in out
+
+
+@pytest.mark.parametrize("qb_fc, q_fc", [(60.0, 55.0), (55.0, 60.0)])
+def test_command_bench_with_both_candidates_flipping_takes_the_lesser(monkeypatch, capsys, tmp_path, qb_fc, q_fc):
+    code, _, figures = run_command_bench(monkeypatch, capsys, tmp_path, {("QB", 1): qb_fc, ("Q", 0): q_fc})
+    assert code == 0
+    assert figures["critical_charge_fc"][0] == pytest.approx(min(qb_fc, q_fc), abs=STEP_FC)
+    assert figures["critical_charge_censored"] == [0]
+    assert figures["weakest_is_qb_stored_1"] == [int(qb_fc < q_fc)]
+
+
 # ---------------------------------------------------------------- ngspice runs
 
 

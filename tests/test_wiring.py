@@ -20,7 +20,7 @@ CASES = ROOT / "tests" / "cases" / "wiring"
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
 SIZING = ROOT / "sizing" / "rsp14t.toml"
 CELL = CASES / "cell_rc.spice"
-NO_MISSES = CASES / "misses_none.toml"
+NO_MISSES = CASES / "pending_none.txt"
 WIRELESS_PS = 1000.0
 
 # each storage node's capacitors in cell_rc.spice, added up and written out here
@@ -117,7 +117,7 @@ def test_the_worse_direction_decides(tmp_path, capsys, monkeypatch, times, code,
 
 def test_a_listed_miss_that_is_over_passes_with_its_reason(tmp_path, capsys, monkeypatch):
     fake_benches(monkeypatch, {"write_0": 1260.0, "write_1": 1240.0}, {"write_0": WIRELESS_PS, "write_1": WIRELESS_PS})
-    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "misses_write_0.toml")
+    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "pending_write_0.txt")
     assert code == 0
     assert re.search(r"^write_0 \(QB rises\) +1260\.0 +1000\.0 +1\.260  listed miss$", out, re.M)
     assert "listed miss: write_0: extracted 1260.0 ps, wireless 1000.0 ps, ratio 1.260 over 1.25; S1 still runs beside S0" in out
@@ -126,27 +126,28 @@ def test_a_listed_miss_that_is_over_passes_with_its_reason(tmp_path, capsys, mon
 
 def test_a_listed_miss_that_is_met_fails(tmp_path, capsys, monkeypatch):
     fake_benches(monkeypatch, {"write_0": 1240.0, "write_1": 1200.0}, {"write_0": WIRELESS_PS, "write_1": WIRELESS_PS})
-    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "misses_write_0.toml")
+    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "pending_write_0.txt")
     assert code == 1
     assert re.search(r"^write_0 \(QB rises\) .*  listed but met$", out, re.M)
-    assert "write_0 listed as a miss but within 1.25, so its entry must be removed from" in out
+    assert "write_0 listed as a miss but within 1.25, so the row wiring:write_0 must be removed from" in out
 
 
 def test_a_listed_miss_does_not_cover_the_other_direction(tmp_path, capsys, monkeypatch):
     fake_benches(monkeypatch, {"write_0": 1300.0, "write_1": 1260.0}, {"write_0": WIRELESS_PS, "write_1": WIRELESS_PS})
-    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "misses_write_0.toml")
+    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "pending_write_0.txt")
     assert code == 1
     assert "worse direction write_0, ratio 1.300 against 1.25, write_1 over: FAIL" in out
 
 
 @pytest.mark.parametrize("case, message", [
-    ("misses_unknown_direction.toml", "names direction 'write_2'"),
-    ("misses_no_reason.toml", "gives no reason"),
-    ("misses_repeated.toml", "lists write_1 a second time"),
-    ("misses_garbled.toml", "misses_garbled.toml"),
-    ("misses_absent.toml", "the list of misses is missing"),
+    ("pending_unknown_direction.txt", "line 2 names direction 'write_2'"),
+    ("pending_no_reason.txt", "line 2 gives key wiring:write_1 without a reason"),
+    ("pending_repeated.txt", "line 3 lists wiring:write_1 a second time"),
+    ("pending_garbled.txt", "line 3 does not begin with a key NAME:CHECK"),
+    ("pending_no_check.txt", "line 2 does not begin with a key NAME:CHECK"),
+    ("pending_absent.txt", "the pending list is missing"),
 ])
-def test_a_bad_list_of_misses_cannot_be_judged(tmp_path, capsys, monkeypatch, case, message):
+def test_a_bad_pending_list_cannot_be_judged(tmp_path, capsys, monkeypatch, case, message):
     fake_benches(monkeypatch, {"write_0": 1000.0, "write_1": 1000.0}, {"write_0": WIRELESS_PS, "write_1": WIRELESS_PS})
     code, out, err = run_check(tmp_path, capsys, misses=CASES / case)
     assert code == 2
@@ -154,10 +155,39 @@ def test_a_bad_list_of_misses_cannot_be_judged(tmp_path, capsys, monkeypatch, ca
     assert "cannot be judged: FAIL" in out
 
 
-def test_the_committed_list_of_misses_reads():
-    misses = wiring.read_misses(wiring.MISSES)
+@pytest.mark.parametrize("times", [{"write_0": 1856.0, "write_1": 1958.0}, {"write_0": 1260.0, "write_1": 1000.0}], ids=["both_over", "write_0_over"])
+def test_a_pending_list_without_the_wiring_rows_fails_a_direction_over(tmp_path, capsys, monkeypatch, times):
+    # the other rows of the list cover no direction
+    fake_benches(monkeypatch, times, {"write_0": WIRELESS_PS, "write_1": WIRELESS_PS})
+    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "pending_none.txt")
+    assert code == 1
+    assert re.search(r"^write_0 \(QB rises\) .*  over$", out, re.M)
+    assert out.rstrip().splitlines()[-2].endswith(": FAIL")
+
+
+def test_a_listed_miss_that_is_met_names_its_pending_row(tmp_path, capsys, monkeypatch):
+    fake_benches(monkeypatch, {"write_0": 1200.0, "write_1": 1000.0}, {"write_0": WIRELESS_PS, "write_1": WIRELESS_PS})
+    code, out, _ = run_check(tmp_path, capsys, misses=CASES / "pending_write_0.txt")
+    assert code == 1
+    assert f"so the row wiring:write_0 must be removed from {CASES / 'pending_write_0.txt'}: FAIL" in out
+
+
+def test_rows_of_other_keys_are_no_wiring_misses():
+    misses = wiring.read_misses(CASES / "pending_write_0.txt")
+    assert misses == {"write_0": "S1 still runs beside S0 on Metal2 in this floorplan"}
+    assert wiring.read_misses(CASES / "pending_none.txt") == {}
+
+
+def test_the_committed_pending_list_reads():
+    misses = wiring.read_misses(wiring.PENDING)
     print(f"listed misses: {misses or 'none'}")
     assert set(misses) <= set(wiring.DIRECTIONS)
+
+
+def test_make_wiring_reads_the_pending_list():
+    text = (ROOT / "mk" / "wiring.mk").read_text()
+    assert "--pending signoff/pending" in text
+    assert not (ROOT / "sizer" / "wiring_misses.toml").exists()
 
 
 # ---------------------------------------------------------------- inputs that cannot be judged
@@ -254,7 +284,7 @@ def run_module(folder, *options):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing; make pytest extracts the cell first")
     command = [sys.executable, "-m", "sizer.wiring", "--netlist", str(EXTRACTED), "--folder", str(folder),
-               "--misses", str(NO_MISSES), "--jobs", "2", *options]
+               "--pending", str(NO_MISSES), "--jobs", "2", *options]
     print(f"running {' '.join(command[1:])}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
                             env=dict(os.environ, PDK="ihp-sg13g2"))

@@ -1,1 +1,0 @@
-# no listed misses, for the wiring-allowance tests

@@ -150,7 +150,7 @@ The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the 
 
 ## Wiring check
 
-`make wiring` reads the extracted cell `build/extracted/rsp14t.spice`, prints the wiring of Q, QB, S0 and S1 with the three largest couplings of each and the couplings of the four pairs that move in opposite directions in a write (Q and QB, S0 and S1, QB and S1, Q and S0), and writes a copy in which every capacitor on the four storage nodes is removed. It then runs the `write_time` bench on both netlists at ss and -40 °C and prints, for a 0 written (QB rises) and a 1 written (Q rises), the two write times and their ratio. A direction whose extracted write time is more than 1.25 times the wireless one fails, unless `sizer/wiring_misses.toml` lists it with a reason. A listed direction prints as a listed miss with its figures, and a listed direction that meets 1.25 fails, so that the list cannot go stale. A missing or garbled netlist, a netlist without a storage node, a storage node without wiring and a bench that prints no figure all stop the check with exit code 2. The figures go to `build/wiring/report.json`.
+`make wiring` reads the extracted cell `build/extracted/rsp14t.spice`, prints the wiring of Q, QB, S0 and S1 with the three largest couplings of each and the couplings of the four pairs that move in opposite directions in a write (Q and QB, S0 and S1, QB and S1, Q and S0), and writes a copy in which every capacitor on the four storage nodes is removed. It then runs the `write_time` bench on both netlists at ss and -40 °C and prints, for a 0 written (QB rises) and a 1 written (Q rises), the two write times and their ratio. A direction whose extracted write time is more than 1.25 times the wireless one fails, unless `signoff/pending` lists it as `wiring:write_0` or `wiring:write_1` with a reason, so that CI prints it with every other unmet figure. A listed direction prints as a listed miss with its figures, and a listed direction that meets 1.25 fails, so that the row cannot go stale. A pending line without a reason or without a key of the form NAME:CHECK, a wiring row of another direction or a repeated one also stops the check. A missing or garbled netlist, a netlist without a storage node, a storage node without wiring and a bench that prints no figure all stop the check with exit code 2. The figures go to `build/wiring/report.json`.
 
 On the second floorplan both directions are still listed misses, at ratios of 1.856 (0 written) and 1.958 (1 written) in `make wiring` on commit 9511b3e, with Q and QB deciding them (`doc/layout.rst`).
 
