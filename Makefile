@@ -15,7 +15,7 @@ GENERATOR := $(wildcard sizer/layout/*.py) sizer/sizing.py sizer/devices.py size
 WRITER := sizer/netlist.py sizer/sizing.py sizer/devices.py sizer/topology.py
 
 # other sizings that the layout generator must draw clean
-VARIANTS := min wide long
+VARIANTS := min wide long odd
 VARIANT_VIEWS := $(foreach v,$(VARIANTS),build/gds/rsp14t_$(v).gds build/netlist/rsp14t_$(v).spice)
 SHEET_VIEWS := build/gds/mos_sheet.gds build/netlist/mos_sheet.spice
 
@@ -73,6 +73,8 @@ $(SHEET_VIEWS) &: sizer/layout/sheet.py sizer/layout/mos.py sizer/layout/rules.p
 
 include mk/placement.mk
 include mk/wiring.mk
+include mk/screen.mk
+include mk/size.mk
 include mk/tile.mk
 
 # extract the drawn cell, whose wiring the sizing equations read

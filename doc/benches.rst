@@ -193,6 +193,8 @@ Hold SNM, read SNM and write margin are met at every point, with read SNM tighte
 
 On the second floorplan (``signoff run signoff/rsp14t.toml`` of 23 December 2026 on commit 9511b3e's generator) the same rows hold: hold SNM 397.7 mV, read SNM 153.4 mV and write margin 371.3 mV at their worst points (ff and 125 °C, ff and 125 °C, sf and -40 °C). The write time at ss is 1668, 1044 and 709 ps at -40, 27 and 125 °C, against 2996, 1929 and 1317 ps on the first floorplan, and stays on ``signoff/pending``. *Layout of the RSP-14T cell* gives both directions and the wireless figures.
 
+At the optimised sizing of the sizing study (``signoff run signoff/rsp14t.toml`` of 23 December 2026 on the accepted sizing) the margin rows still hold, with less room on read SNM: hold SNM 405.9 mV at ff and 125 °C, read SNM 123.9 mV at fs and 125 °C (125.8 mV at ff), and write margin 422.8 mV at sf and -40 °C. The write time at ss is 530, 391 and 301 ps at -40, 27 and 125 °C, and stays on ``signoff/pending``. No strike flips the cell, and no node-state flips up to 240 fC in the ``qcrit`` bench at any of the nine points, so ``critical_charge_fc`` prints the bound with ``critical_charge_censored = 1``. The leakage stretch row is missed at 14 of the 15 points (70 nA at ff and 125 °C), because every device but the S0 and S1 pull-ups is about 2 um wide or more.
+
 Predictions beside the benches
 ------------------------------
 
@@ -310,6 +312,6 @@ The state check of every bench is held at its limit by ``test_state_check_just_u
 Planted faults
 --------------
 
-``tests/faults/n4_wide.patch`` widens N4 from 0.3 to 0.45 um in ``sizing/rsp14t.toml``. Sign-off rebuilds the netlist and the layout of the copy, extracts it and reruns the read SNM row, which then reads 108.3 mV at ff and 125 °C, under its 120 mV row (``[[fault]] n4_wide``, ``fails = "spec:read_snm"``). The committed sizing is unchanged.
+``tests/faults/n4_wide.patch`` widens N4 from 2.35 to 2.6 um in ``sizing/rsp14t.toml``. Sign-off rebuilds the netlist and the layout of the copy, extracts it and reruns the read SNM row, which then reads 110.3 mV at fs and 125 °C (112.1 mV at ff), under its 120 mV row (``[[fault]] n4_wide``, ``fails = "spec:read_snm"``, signoff run of 24 December 2026). The committed sizing is unchanged. At the feasibility sizing the patch widened N4 from 0.3 to 0.45 um (108.3 mV at ff and 125 °C). A widening to 3.525 um was tried first at the optimised sizing: the snm bench then lost its stored state at fs and -40 °C and printed no figure there, so sign-off counted an error rather than a failed row, and the smaller widening was taken.
 
 ``tests/faults/write_time_wl_at_90.patch`` moves the numpy timing of the write-time post script from WL at 50% to WL at 90% of VDD. WL rises in 20 ps, so each numpy write time starts 8 ps later than the ``.meas`` time, and the project's row ``write_time_twice`` (at most 1 ps) fails (``[[fault]] write_time_wl_at_90``, ``fails = "spec:write_time_twice"``). The pending key of the write-time row names that row alone (``rsp14t:spec:write_time``), so a failing ``write_time_twice`` is not marked open. In a copy of the project, ``signoff run signoff/rsp14t.toml --only faults`` caught all six faults on 23 December 2026 (139 s on eight cores).

@@ -331,3 +331,34 @@ Sign-off of the comparator now runs its two benches on the schematic. The ``deci
      - 29 min 20 s
 
 The whole CI run on two cores uses about half of its 60 minutes.
+
+Entry 10: sizing study on extracted trials
+------------------------------------------
+
+``make size`` evaluates each trial in a worker of its own. A trial that passes the screen draws and extracts its cell (about 2 s) and runs 3 ``write_time`` runs, 2 ``snm`` runs, 1 ``write_trip`` run, 9 ``strike`` runs and the ``qcrit`` bisection at ss and 125 °C, 10 runs for each candidate that flips at the bound, 1 for each that does not, and 6 strikes of the other node-states. The summary of the study in *Sizing study results* gives the mean cost of its trials: 43.5 s and 29 ngspice runs a trial that reached the benches, and well under a second for one that the screen turned away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trials
+     - Cores
+     - Wall time
+   * - ``make size JOBS=7`` (``taskset -c 1-7``), study of 23 December 2026, 200 trials
+     - 200 (182 through the benches, 18 turned away by the screen)
+     - 7
+     - 26 min 20 s
+   * - acceptance of trial 165 by ``signoff run signoff/rsp14t.toml --only spec`` in a scratch project
+     - 1
+     - 7
+     - 94 s of spec
+   * - a first study without the strike bench in stage 3, stopped during acceptance
+     - 200
+     - 7
+     - about 16 min of trials
+   * - ``make screen`` (36 grid points, two equation searches each)
+     - none
+     - 4
+     - 11 min 11 s
+
+The study runs outside ``make test``. pytest adds a three-trial study through ngspice (a trial whose layout fails the match, the third-state sizing and the committed sizing, about 95 s on two cores), the stand-in studies of ``tests/test_optimise.py`` (a few seconds), the screen's tests with three families held to the benches (about 22 s on one core), and the 5 nm grid draws of ``tests/test_layout_grid.py`` (about 6 s on one core). The fifth sizing of the generator, ``rsp14t_odd``, adds one cell to DRC, LVS and extraction.

@@ -89,7 +89,7 @@ Second review
      - The placement check extracts the layout's devices and nets and checks that the device under each label is connected as the connection table says.
      - ``tests/test_placement.py`` (a cell with the nets of N0 and N3 swapped fails the identity check while its distances pass), ``make placement`` on the drawn cell, and two planted faults that pass LVS. ``labels_n1_n4_swapped`` swaps the labels of N1 and N4, which share one diffusion, so every distance row passes and only the identity part catches it. ``labels_n0_n3_swapped`` swaps the labels of N0 and N3, which the identity part catches, but the distance rows ``n0_from_off_pmos`` (1.400 um) and ``n3_from_off_pmos`` (0.620 um) fail on it too, so it does not prove the identity part alone. ``tests/test_label_faults.py`` draws the cell with each patch and holds these outcomes.
 
-The ``make two-node`` run of case C1 also strikes two more pairs. Q pulled down with QB pushed up (N2 beside P2, which the locked limits already separate) flips the cell too (``flip_q_qb = 1``). S0 and QB pushed up together (P1 beside P2, which no limit separates) does not flip it (``flip_s0_qb = 0``). That pair has no separation row, and it has been run at tt and 27 °C only.
+Case C1 and the runs below were recorded on the feasibility sizing, which ``tests/test_two_node.py`` still holds them to. At the optimised sizing of the sizing study none of the three pairs flips the cell (``flip_q_s1``, ``flip_q_qb`` and ``flip_s0_qb`` all 0). The ``make two-node`` run of case C1 also strikes two more pairs. Q pulled down with QB pushed up (N2 beside P2, which the locked limits already separate) flips the cell too (``flip_q_qb = 1``). S0 and QB pushed up together (P1 beside P2, which no limit separates) does not flip it (``flip_s0_qb = 0``). That pair has no separation row, and it has been run at tt and 27 °C only.
 
 Review of the first drawn cell
 ------------------------------

@@ -3,7 +3,9 @@ Sizing equations
 
 The sizing equations give every row of the RSP-14T cell and of the StrongARM comparator a predicted figure before any bench runs. You use them to screen a sizing, to see which node or device sets a row, and to check that a bench measures what it should. Every kind of prediction is held to a hand calculation or to a short ngspice run in the tests, closely enough that a factor of 2 or a swapped sense fails.
 
-The figures below come from the committed sizings (``sizing/rsp14t.toml``, ``sizing/strongarm.toml``), the committed device table and the extraction of the committed layout, in the runs named with each table: ``make predict``, ``pytest -s tests/test_equations.py`` and ``pytest -s tests/test_strongarm.py``, all run on 23 December 2026.
+The cell's figures below come from the feasibility sizing (now ``tests/cases/layout/rsp14t_first.toml``), which was committed until the sizing study of 23 December 2026, and the comparator's from ``sizing/strongarm.toml``. They use (``sizing/rsp14t.toml``, ``sizing/strongarm.toml``), the committed device table and the extraction of that sizing's layout, in the runs named with each table: ``make predict``, ``pytest -s tests/test_equations.py`` and ``pytest -s tests/test_strongarm.py``, all run on 23 December 2026.
+
+At the optimised sizing that the study accepted, ``make predict`` of 24 December 2026 gives these figures. The equations put the least read ratio at ff and 125 °C at 1.140, above the sizing's 1.119, and predict 118.6 mV of read SNM there, while sign-off measures 125.8 mV (123.9 mV at fs), so the equations are pessimistic on read SNM by about 7 mV at this sizing. They predict a write time of 814 ps (0 written) and 811 ps (1 written) at ss and -40 °C, against 509 and 507 ps from the equations' own test deck with ideal bitline sources and 530 and 528 ps from the sign-off bench, a factor of 1.6 that ``tests/test_equations.py`` lists as a miss. They find no flip up to 240 fC on QB with a stored 1 at ss and 125 °C, as ngspice does. The greatest write ratio from ``write_margin_mv`` jumps between about 230 and 300 mV of margin near its fold at ss and -40 °C, because a failed Newton solve counts as the lost state, and that case is a listed miss too.
 
 Device model
 ------------

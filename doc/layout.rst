@@ -183,13 +183,22 @@ The write-time row (at most 300 ps at ss) is the principal risk of this release.
      - 703 / 709
      - 899 / 850, 559 / 532, 393 / 382
      - 35.3
+   * - 2
+     - sizing study on extracted trials (``make size``, trial 165 of 200): Q and QB pull-ups 2.12/0.13, S0 and S1 pull-ups 0.315/0.245, N1 and N2 2.63, N0 and N3 2.485, access 2.35 um, on the second floorplan
+     - 530 / 528
+     - 391 / 390
+     - 301 / 300
+     - 445 / 444, 330 / 330, 255 / 255
+     - 73.9
 
 The second floorplan cuts the worse write time at ss and -40 °C from 2996 ps to 1668 ps, and the two directions now differ by 4 ps. It is still 5.6 times the row. The wireless cell alone needs 899 ps, three times the row, so no floorplan at this sizing can meet it. The next attempt is the optimiser on extracted trials, which widens the devices and so moves both the write time and the wiring ratio.
+
+The sizing study (*Sizing study*, *Sizing study results*) widens every device but the S0 and S1 pull-ups, which it keeps narrow and long. It cuts the worse write time at ss and -40 °C from 1668 ps to 530 ps, 1.8 times the row, and at 125 °C the cell writes within 1 ps of the row (300.7 ps). The figures of attempt 2 are the ``write_time`` bench of ``signoff run`` on the accepted sizing, and the wireless figures the same bench on its extracted netlist with the storage nodes' wiring removed, both on 23 December 2026. The wireless cell still needs 445 ps at ss and -40 °C, so no wiring can meet the row there at this sizing, and the best trial of the study's 200 was the one accepted. The wider devices carry more capacitance of their own, so the wiring now adds 19% to the write time, within the allowance of 25%. The price is area: the cell grows from 35.3 to 73.9 um2, about three times the 25 um2 stretch row, and its leakage at ff and 125 °C grows to 70 nA against the 50 pA stretch row.
 
 Area
 ----
 
-``signoff run`` reports 35.3 um2 for the second floorplan, the bounding box of the cell, against the 25 um2 stretch row and the first floorplan's 30.5 um2. The width is set by the nMOS row with its 1.5 um gap (6.99 um), and the height by the 1.5 um channel and the pad levels above and below it. The three other sizings measure 35.3 (least devices), 39.9 (wide devices) and 38.8 um2 (long devices).
+``signoff run`` reports 73.9 um2 for the second floorplan at the optimised sizing (6.99 x 10.575 um), the bounding box of the cell, against the 25 um2 stretch row. At the first sizing it was 35.3 um2, and the first floorplan's was 30.5 um2. The width is set by the nMOS row with its 1.5 um gap (6.99 um), and the height by the 1.5 um channel and the pad levels above and below it. The four other sizings measure 35.3 (least devices), 39.9 (wide devices), 38.8 (long devices) and 58.2 um2 (every size an odd multiple of 5 nm).
 
 What limits a floorplan
 -----------------------
@@ -205,7 +214,7 @@ Two trial floorplans drawn before the second one kept both rows with per-net Met
 Open items
 ----------
 
-- The wiring allowance is not met in either direction (1.86 and 1.96 against 1.25). Q and QB decide it.
-- The a3 link runs about 2.7 um on Metal2. When a strike pulls Q down with a stored 1, P2 turns on and shares a3's charge into QB, which then rises by 140 to 166 mV at tt, ss and ff and -40 and 27 °C, against 27 to 43 mV on the first floorplan. With a3's wiring removed from the extracted cell it rises by 34.7 mV at tt and 27 °C. The strike rows still hold, and the weakest critical charge is 47.1 fC at ss and 125 °C (56.5 fC on the first floorplan). The equations predict 50 to 75 mV, and those six points are listed misses of ``make predictions``.
+- At the first sizing the wiring allowance was not met in either direction (1.86 and 1.96 against 1.25), with Q and QB deciding it. At the optimised sizing it is met (1.192 and 1.190), because the devices' own capacitance grew while the wires stayed about as long.
+- The a3 link runs about 2.7 um on Metal2 at the first sizing. When a strike pulls Q down with a stored 1, P2 turns on and shares a3's charge into QB, which at the first sizing rose by 140 to 166 mV at tt, ss and ff and -40 and 27 °C, against 27 to 43 mV on the first floorplan. With a3's wiring removed from the extracted cell it rose by 34.7 mV at tt and 27 °C. The strike rows held, and the weakest critical charge was 47.1 fC at ss and 125 °C (56.5 fC on the first floorplan). At the optimised sizing no node-state flips up to 240 fC at any point (*Critical charge of every storage node*).
 - BL and BLB run half a Metal2 space inside the side edges, so in an array BLB faces the next column's BLB (and BL the BL of the column before) at 0.31 um over the whole height. A shielding supply line on each side edge would cost about 0.4 um of width. This is not drawn, and the array pattern test is where it will show.
 - The primitive sheet does not yet draw a chain with pads on both sides or a gate without a pad, which the second floorplan uses. The cell and its three other sizings carry those arrangements through DRC and LVS.

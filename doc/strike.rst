@@ -27,11 +27,11 @@ Benches
    * - ``qcrit``
      - A command bench (``python -m sizer.qcrit bench``) that writes one-instance decks from ``benches/strike_node.sp`` with sign-off's header and extracted cell. It bisects the two candidates and then strikes each of the other six node-states once with the least charge that flipped a candidate.
      - ``critical_charge_qb_stored_1_fc``, ``critical_charge_q_stored_0_fc``, ``critical_charge_fc`` (the lesser), ``critical_charge_censored``, ``weakest_is_qb_stored_1``, ``other_strike_fc``, a ``flip_`` figure for each of the six others and ``other_flips``
-     - the equations' critical charge of both candidates in ``make predictions``, and at ss and 125 °C a bisection of QB with a stored 1 by the equations' own test deck, whose source, onset and flip rule are written apart (57.89 fC in both, ``test_critical_charge_of_qb_matches_a_second_deck``)
+     - the equations' critical charge of both candidates in ``make predictions``, and at ss and 125 °C a bisection of QB with a stored 1 by the equations' own test deck, whose source, onset and flip rule are written apart (on the feasibility sizing's cell drawn by the current generator, 47.58 fC in both, ``test_critical_charge_of_qb_matches_a_second_deck``; on the optimised cell both hold at 240 fC and upset at 1000 fC)
 
 The locked rows ``strike_q``, ``strike_s0`` and ``strike_s1`` read the ``strike`` bench, and ``strike_mc`` (mean of 40 samples at most 0.10) and its stretch row ``strike_mc_zero`` (no sample flipped) read ``strike_mc``. All are held at tt, ss and ff at -40, 27 and 125 °C. The project adds three rows at the same points: ``strike_charge`` (at most 2%), ``weakest_candidates`` (``qcrit.other_flips`` at most 0) and ``weakest_critical_charge`` (``qcrit.critical_charge_fc`` at least 24 fC).
 
-A candidate that does not flip at the bound of 240 fC prints no critical charge of its own. When neither candidate flips, the bench prints the bound as ``critical_charge_fc`` with ``critical_charge_censored = 1``, prints no ``weakest_is_qb_stored_1``, and strikes the other six node-states at the bound. A censored figure is a lower bound: the cell's critical charge is at least 240 fC, and how far above it lies is not measured. The ``weakest_critical_charge`` row still reads it, since a lower bound above 24 fC meets that row. Every run in which a candidate flips prints ``critical_charge_censored = 0``. No run of the committed cell has been censored: in the critical charge study (``make qcrit`` of 23 December 2026, *Critical charge of every storage node*) its two candidates flip between 47.1 and 72.0 fC.
+A candidate that does not flip at the bound of 240 fC prints no critical charge of its own. When neither candidate flips, the bench prints the bound as ``critical_charge_fc`` with ``critical_charge_censored = 1``, prints no ``weakest_is_qb_stored_1``, and strikes the other six node-states at the bound. A censored figure is a lower bound: the cell's critical charge is at least 240 fC, and how far above it lies is not measured. The ``weakest_critical_charge`` row still reads it, since a lower bound above 24 fC meets that row. Every run in which a candidate flips prints ``critical_charge_censored = 0``. The critical charge study (``make qcrit``) says the same when no node-state flips at any point, and ``make mc`` then strikes at ss and 125 °C, where every earlier cell was weakest, and reports the mismatch samples that hold the bound as lower bounds, without a mean or a sigma. At the first sizing no run was censored: in the critical charge study of 23 December 2026 its two candidates flipped between 47.1 and 72.0 fC. At the optimised sizing every run is censored: no node-state flips up to 240 fC at any of the nine points (*Critical charge of every storage node*).
 
 Which of QB with a stored 1 and Q with a stored 0 is weaker depends on the layout's asymmetry alone, because the two are mirrors in the connection table. ``strike_mc`` therefore strikes both in every sample. The ``weakest_candidates`` row then makes sure that no other node-state is weaker on the current extraction: a layout change that made a third node-state flip below the candidates would fail it.
 

@@ -1,6 +1,7 @@
 """Sizing equations"""
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +12,7 @@ from scipy import integrate, optimize
 
 from sizer import devices
 from sizer.devices import default_table
-from sizer.measure import largest_square
+from sizer.measure import MeasureError, largest_square
 from sizer.sizing import Device, Sizing
 
 # the comparator's equations stand beside its connection table
@@ -62,6 +63,10 @@ STRIKES = {
 GMIN_S = 1e-15
 RAIL_REACH_V = 1.0
 SENSITIVITY_F = 1e-15
+
+
+# the count of crossings in the message of a butterfly that meets more than three times
+CROSSINGS = re.compile(r"the curves meet (\d+) times")
 
 
 class EquationError(ValueError):
@@ -440,7 +445,14 @@ def least_read_ratio(sizing, corner, temp, limit_mv, table=None, grid=12, steps=
     widest = 20.0 / max(sizing.devices[n].w_um for n in names)
 
     def read_snm(factor):
-        return snm_mv(Cell(_scaled(sizing, names, factor), corner, temp, table), read=True)
+        # count a read butterfly with a third stable state as a miss, since the snm bench prints no figure for it
+        try:
+            return snm_mv(Cell(_scaled(sizing, names, factor), corner, temp, table), read=True)
+        except MeasureError as error:
+            match = CROSSINGS.search(str(error))
+            if match and int(match.group(1)) >= 4:
+                return -math.inf
+            raise
 
     factor, _ = _first_change(read_snm, narrowest, widest, limit_mv, False, grid, steps)
     if factor is None:

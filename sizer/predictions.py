@@ -28,7 +28,12 @@ NO_BENCH = "no bench yet"
 MISSING = "missing"
 STALE = "listed but agrees"
 ERROR = "error"
-VERDICTS = (AGREE, LISTED, MISS, PENDING, NO_BENCH, MISSING, STALE, ERROR)
+CENSORED = "beyond the bound"
+VERDICTS = (AGREE, LISTED, MISS, PENDING, NO_BENCH, CENSORED, MISSING, STALE, ERROR)
+# the qcrit figures that a run without a flip up to its bound prints as a lower bound, or not at all
+CENSORED_FLAG = "critical_charge_censored"
+CENSORED_BOUND = "qcrit.critical_charge_fc"
+CENSORED_ABSENT = ("qcrit.weakest_is_qb_stored_1",)
 FAILING = (MISS, MISSING, STALE, ERROR)
 
 
@@ -347,11 +352,40 @@ class Signoff:
         pick = max if "max" in spec else min
         return pick(found.values(), key=lambda entry: entry[1])
 
+    def censored(self, block, corner, temp):
+        # whether the qcrit run at this point found no flip up to its bound
+        if not corner:
+            return False
+        found = read_log_figure(self.folder / block / "spec" / "qcrit" / f"{corner}_temp_{temp}", CENSORED_FLAG)
+        if found is None:
+            return False
+        if found[1] not in (0.0, 1.0):
+            raise InputError(f"{block} qcrit at {corner} {temp} C prints {CENSORED_FLAG} = {found[0]}, not 0 or 1")
+        return found[1] == 1.0
+
+    def judge_censored(self, line, found):
+        # the run's figure is a lower bound: a prediction of no flip, or one above half the bound, may hold
+        block, _, figure, corner, temp = line.point
+        base = figure.removesuffix(MISMATCH)
+        if base in CENSORED_ABSENT and found is None:
+            return CENSORED, "the run found no flip up to its bound, so it prints no such figure"
+        if base == CENSORED_BOUND and found is not None:
+            text, bound, _ = found
+            line.ngspice = text
+            if line.predicted == math.inf or (math.isfinite(line.predicted) and line.predicted > bound / 2):
+                return CENSORED, f"ngspice holds at its bound of {bound:g} fC, a lower bound; predicted {line.predicted:g}"
+            return MISS, f"ngspice holds at its bound of {bound:g} fC, more than twice the prediction of {line.predicted:g}"
+        return None
+
     def judge(self, line):
-        block, row, figure, corner, _ = line.point
+        block, row, figure, corner, temp = line.point
         spec = self.rows[block].get(row, {})
         found = self.find(line)
         listed = line.point in self.misses
+        if figure.removesuffix(MISMATCH).startswith("qcrit.") and self.censored(block, corner, temp):
+            verdict = self.judge_censored(line, found)
+            if verdict is not None:
+                return verdict
 
         # fail a missing figure of a configured bench even on a pending row, which may miss its limit but not its figure
         if found is None:

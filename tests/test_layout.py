@@ -19,6 +19,8 @@ from sizer.sizing import Device, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "rsp14t.toml"
+# the feasibility sizing, with 0.15 um pull-ups, which the hand calculation of P2 to P3 assumes
+FIRST = ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml"
 
 
 def resized(sizing, **sizes):
@@ -128,10 +130,10 @@ def test_missing_sizing_file_fails(tmp_path):
 
 
 def test_p2_to_p3_distance_matches_a_hand_calculation(tmp_path):
-    print("measuring P2 to P3 in the drawn cell and working it out from the rule values")
+    print("measuring P2 to P3 in the feasibility sizing's cell and working it out from the rule values")
     gds = tmp_path / "rsp14t.gds"
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(rsp14t.build(load_sizing(SIZING)))
+    lib.add(rsp14t.build(load_sizing(FIRST)))
     lib.write_gds(gds)
     out = tmp_path / "placement.json"
     subprocess.run(
@@ -172,17 +174,18 @@ def test_rails_and_ports_reach_the_edges_that_mirrored_cells_share():
     (boundary,) = edge_boxes(cell, PRBOUNDARY)
     (x0, y0), (width, height) = boundary
     assert (x0, y0) == (0.0, 0.0)
-    rails = edge_boxes(cell, METAL1_PIN)
-    assert ((0.0, 0.0), (width, rsp14t.RAIL_WIDTH)) in [tuple(map(tuple, b)) for b in rails]
-    assert ((0.0, height - rsp14t.RAIL_WIDTH), (width, height)) in [tuple(map(tuple, b)) for b in rails]
+    # compare at the 1 nm precision that the layout is written with
+    rails = [tuple(round(v, 3) for corner in b for v in corner) for b in edge_boxes(cell, METAL1_PIN)]
+    assert tuple(round(v, 3) for v in (0.0, 0.0, width, rsp14t.RAIL_WIDTH)) in rails
+    assert tuple(round(v, 3) for v in (0.0, height - rsp14t.RAIL_WIDTH, width, height)) in rails
     bitlines = [b for b in edge_boxes(cell, METAL2_PIN)]
     assert len(bitlines) == 2
-    assert all(b[0][1] == 0.0 and b[1][1] == height for b in bitlines)
+    assert all(round(b[0][1], 3) == 0.0 and round(b[1][1], 3) == round(height, 3) for b in bitlines)
     (word_line,) = edge_boxes(cell, METAL3_PIN)
-    assert word_line[0][0] == 0.0 and word_line[1][0] == width
+    assert round(word_line[0][0], 3) == 0.0 and round(word_line[1][0], 3) == round(width, 3)
 
 
-@pytest.mark.parametrize("case", ["rsp14t_min", "rsp14t_wide", "rsp14t_long"])
+@pytest.mark.parametrize("case", ["rsp14t_min", "rsp14t_wide", "rsp14t_long", "rsp14t_odd"])
 def test_shapes_stay_inside_the_boundary(case):
     print(f"drawing {case} and comparing every shape with its boundary")
     cell = rsp14t.build(load_sizing(ROOT / "tests" / "cases" / "layout" / f"{case}.toml"))

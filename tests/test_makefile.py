@@ -110,3 +110,17 @@ def test_the_studies_run_on_the_extracted_cell_and_mc_after_the_study(tmp_path):
     assert extract < study < mc
     assert "--report build/report/qcrit.csv" in lines[study] and "--report build/report/qcrit.csv" in lines[mc]
     assert "test:" in (tree / "Makefile").read_text() and not re.search(r"(?m)^test:.*\b(qcrit|mc)\b", (tree / "Makefile").read_text())
+
+
+def test_size_runs_the_study_on_the_extracted_cell_with_its_options(tmp_path):
+    tree = copy_tree(tmp_path)
+    result = dry_run(tree, "size", "TRIALS=3", "JOBS=4", "SEED=7", "STUDY_DIR=/shared/study")
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    extract = next(i for i, line in enumerate(lines) if line.startswith("signoff extract signoff/rsp14t.toml rsp14t"))
+    study = next(i for i, line in enumerate(lines) if "-m sizer.optimise" in line)
+    assert extract < study
+    assert lines[study].split("-m sizer.optimise", 1)[1].split() == ["--jobs", "4", "--storage", "/shared/study", "--trials", "3", "--seed", "7"]
+    plain = dry_run(tree, "size").stdout.splitlines()
+    assert next(line for line in plain if "-m sizer.optimise" in line).split("-m sizer.optimise", 1)[1].split() == ["--jobs", "2", "--storage", "build/study"]

@@ -309,12 +309,31 @@ def test_weakest_point_never_picks_a_line_without_a_flip(tmp_path, cell):
     assert weakest_point(table, cell) == ("S1", 1, "tt", 27, 200.25)
 
 
-def test_weakest_point_refuses_a_table_without_a_flip(tmp_path, cell):
-    results = [("ss", 125, None, held("QB", 1)), ("tt", 27, None, held("Q", 0))]
+def test_a_table_without_a_flip_gives_the_censored_point(tmp_path, cell):
+    # a cell that holds the bound everywhere is struck where every earlier cell was weakest
+    results = [("tt", 27, None, held("Q", 0)), ("ss", 125, None, held("QB", 1))]
     table = write_table(tmp_path / "qcrit.csv", results, cell)
     print("every line reads none")
-    with pytest.raises(MonteCarloError):
-        weakest_point(table, cell)
+    point = weakest_point(table, cell)
+    assert point[:4] == (None, None, "ss", 125) and point[4] == math.inf
+    text = montecarlo.weakest_text(point)
+    print(text)
+    assert "no node-state that flips up to 240 fC at any point" in text and "ss and 125 °C" in text
+
+
+@pytest.mark.parametrize("flipping", [0, 1])
+def test_statistics_of_samples_that_hold_the_bound_give_no_spread(flipping):
+    results = [("ss", 125, seed, held("QB", 1)) for seed in range(1, 6)]
+    results += [("ss", 125, seed, flipped("Q", 0, 230.0, 230.5) if seed <= flipping else held("Q", 0)) for seed in range(1, 6)]
+    distribution = qcrit_statistics(results)
+    print(distribution)
+    assert distribution["sigma_fc"] is None and distribution["mean_fc"] is None
+    assert distribution["flipping"] == flipping and distribution["censored"] == 5 - flipping
+    assert distribution["least_fc"] == (None if flipping == 0 else 230.25)
+    text = table_text({("ss", 125): {"samples": 500, "failures": 0, "low": 0.0, "high": 0.0074, "command": "signoff sim"}},
+                      distribution, (None, None, "ss", 125, math.inf), "0" * 64, "2026-12-24")
+    print(text)
+    assert f"not measured: {5 - flipping} samples hold at 240 fC, a lower bound of their critical charge" in text
 
 
 def test_weakest_point_refuses_a_table_of_another_cell(tmp_path, cell):
@@ -470,20 +489,6 @@ def test_mismatch_statistics_take_the_flipping_candidate_of_a_half_censored_seed
     assert statistics["flipping"] == 2
     assert statistics["least_fc"] == 60.25
     assert statistics["weaker"] == {"q_stored_0": 1, "qb_stored_1": 1}
-
-
-def test_mismatch_statistics_refuse_one_flipping_sample():
-    results = [
-        ("ss", 125, 1, flipped("QB", 1, 30.0, 30.5)),
-        ("ss", 125, 1, held("Q", 0)),
-        ("ss", 125, 2, held("QB", 1)),
-        ("ss", 125, 2, held("Q", 0)),
-        ("ss", 125, 3, held("QB", 1)),
-        ("ss", 125, 3, held("Q", 0)),
-    ]
-    print("one of three samples flips")
-    with pytest.raises(MonteCarloError):
-        qcrit_statistics(results)
 
 
 def test_mismatch_statistics_refuse_no_results():

@@ -8,7 +8,8 @@ from sizer.netlist import KitError, main, write_netlist, write_spiceinit
 from sizer.sizing import Device, Sizing, load_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-COMMITTED = ROOT / "sizing" / "rsp14t.toml"
+# the feasibility sizing, whose netlist the expected copy and the connection table below hold
+COMMITTED = ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml"
 EXPECTED = ROOT / "tests" / "cases" / "rsp14t.expected.spice"
 
 # device: drain, gate, source, bulk, model, w, l from the cell's connection table

@@ -20,9 +20,10 @@ FF = 1e-15
 HAND_TOTALS_FF = {"q": 4.25, "qb": 3.75, "wl": 1.25, "a1": 0.1, "vss": 2.25, "vdd": 0.6}
 HAND_COUPLINGS_OF_Q_FF = {"qb": 2.0, "vss": 1.5, "vdd": 0.5, "wl": 0.25}
 
-# the second floorplan's wiring in fF, as make wiring printed it on commit 9511b3e (23 December 2026)
-DRAWN_WIRING_FF = {"qb": 2.14, "q": 2.05, "s0": 1.04, "s1": 1.00}
-DRAWN_Q_QB_COUPLING_FF = 0.78
+# the second floorplan's wiring at the optimised sizing in fF, as make wiring printed it on 23 December 2026
+# after the make size study (2.14, 2.05, 1.04 and 1.00 fF, with 0.78 fF from Q to QB, at the first sizing)
+DRAWN_WIRING_FF = {"qb": 2.81, "q": 2.71, "s0": 1.58, "s1": 1.59}
+DRAWN_Q_QB_COUPLING_FF = 0.74
 DRAWN_TOLERANCE = 0.10
 RC_TO_C_TOLERANCE = 0.01
 STORAGE = ("q", "qb", "s0", "s1")

@@ -97,11 +97,12 @@ def sizings(tmp_path):
     }
 
 
-@pytest.mark.parametrize("sizing, netlist", [("committed", "n4_wide"), ("n4_wide", "committed")], ids=["n4_wide_netlist", "n4_wide_sizing"])
-def test_a_netlist_of_another_sizing_is_refused(tmp_path, sizing, netlist):
+@pytest.mark.parametrize("sizing, netlist, width", [("committed", "n4_wide", "2.6"), ("n4_wide", "committed", "2.35")],
+                         ids=["n4_wide_netlist", "n4_wide_sizing"])
+def test_a_netlist_of_another_sizing_is_refused(tmp_path, sizing, netlist, width):
     views = sizings(tmp_path)
     sizing_path, netlist_path = views[sizing][0], views[netlist][1]
-    with pytest.raises(predict.PredictionError, match="not the netlist of .* line 17 reads 'XN4 BLB WL QB VSS sg13_lv_nmos w=0.") as error:
+    with pytest.raises(predict.PredictionError, match=f"not the netlist of .* line 17 reads 'XN4 BLB WL QB VSS sg13_lv_nmos w={width}u") as error:
         predict.check_netlist(sizing_path, netlist_path)
     print(error.value)
 

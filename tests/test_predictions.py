@@ -1025,3 +1025,46 @@ def test_a_row_held_to_a_greatest_value_takes_its_greatest_sample(tmp_path, caps
     assert line["ngspice"] == "1.0"
     assert line["verdict"] == "miss"
     assert code == 1
+
+
+# a qcrit run in which neither candidate flips up to the bound prints the bound as a lower bound
+CENSORED_LOG = ("qb_stored_1: no flip up to 240 fC\nq_stored_0: no flip up to 240 fC\n"
+                "no candidate flips up to 240 fC, so the critical charge is at least the bound\n"
+                "critical_charge_fc = 240\ncritical_charge_censored = 1\nother_strike_fc = 240\nother_flips = 0\n")
+
+
+@pytest.mark.parametrize("predicted, verdict, code", [("inf", "beyond the bound", 0), ("121", "beyond the bound", 0), ("119", "miss", 1)],
+                         ids=["no_flip", "just_over_half", "just_under_half"])
+def test_a_censored_critical_charge_is_a_lower_bound(tmp_path, capsys, predicted, verdict, code):
+    root = qcrit_tree(tmp_path, CENSORED_LOG)
+    add_line(root, f"rsp14t,strike_mc,qcrit.critical_charge_fc,ss,125,{predicted},fC,,not measured yet,")
+    result, out, _ = run(root, capsys)
+    line = verdicts(root)[("strike_mc", "qcrit.critical_charge_fc", "ss", "125")]
+    assert line["ngspice"] == "240"
+    assert line["verdict"] == verdict
+    assert result == code
+    assert "beyond the bound" in out
+
+
+def test_a_censored_run_prints_no_weakest_node_and_that_is_no_miss(tmp_path, capsys):
+    root = qcrit_tree(tmp_path, CENSORED_LOG)
+    add_line(root, "rsp14t,strike_mc,qcrit.weakest_is_qb_stored_1,ss,125,1,,,not measured yet,")
+    code, _, _ = run(root, capsys)
+    assert verdicts(root)[("strike_mc", "qcrit.weakest_is_qb_stored_1", "ss", "125")]["verdict"] == "beyond the bound"
+    assert code == 0
+
+
+def test_a_prediction_of_no_flip_against_a_measured_charge_is_an_error(tmp_path, capsys):
+    root = qcrit_tree(tmp_path, QCRIT_LOG + "critical_charge_censored = 0\n")
+    add_line(root, "rsp14t,strike_mc,qcrit.critical_charge_fc,ss,125,inf,fC,,not measured yet,")
+    code, _, _ = run(root, capsys)
+    assert verdicts(root)[("strike_mc", "qcrit.critical_charge_fc", "ss", "125")]["verdict"] == "error"
+    assert code == 1
+
+
+def test_a_garbled_censored_flag_cannot_be_judged(tmp_path, capsys):
+    root = qcrit_tree(tmp_path, CENSORED_LOG.replace("critical_charge_censored = 1", "critical_charge_censored = 2"))
+    add_line(root, "rsp14t,strike_mc,qcrit.critical_charge_fc,ss,125,inf,fC,,not measured yet,")
+    code, _, err = run(root, capsys)
+    assert code == 2
+    assert "critical_charge_censored = 2, not 0 or 1" in err

@@ -25,6 +25,7 @@ from sizer.qcrit import (
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
+FIRST_PATH = ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml"
 VDD = 1.2
 BOUND_FC = 240.0
 STEP_FC = BOUND_FC / 2**9
@@ -412,11 +413,11 @@ def test_striker_refuses_a_missing_cell(tmp_path):
         Striker(tmp_path / "strike", tmp_path / "none.spice", corner_header("tt", 27))
 
 
-# the second floorplan's Q with a stored 0 flips at 47.1 fC at ss and 125 C (the qcrit bench of
-# the sign-off run of 23 December 2026), so 40 fC holds and 55 fC upsets
-def test_q_stored_0_holds_at_40_fc_and_is_upset_at_55_fc(tmp_path):
+# at the optimised sizing Q with a stored 0 holds 240 fC at ss and 125 C (make qcrit of 24 December 2026)
+# and a striker run of the same day upset it with 1000 fC
+def test_q_stored_0_holds_at_the_bound_and_is_upset_at_1000_fc(tmp_path):
     strikes = striker(tmp_path / "strike", corner_header("ss", 125))
-    for charge_fc, flipped, state in ((40.0, False, "held"), (55.0, True, "upset")):
+    for charge_fc, flipped, state in ((240.0, False, "held"), (1000.0, True, "upset")):
         result = strikes.flips("Q", 0, charge_fc)
         print(f"ss 125 C, Q stored 0 at {charge_fc} fC: {strikes.ends[('Q', 0, charge_fc)]}")
         assert result is flipped
@@ -470,6 +471,16 @@ def test_study_table_names_the_weakest_and_never_a_censored_number(tmp_path):
     assert lines[3].startswith("S1,1,ss,125,none,240.000,none,1,none,")
 
 
+def test_study_table_of_a_cell_where_nothing_flips_names_the_bound_as_a_lower_bound():
+    results = [(corner, temp, None, censored(node, stored)) for corner in ("ss", "ff") for temp in (27, 125)
+               for node, stored in NODE_STATES]
+    text, least, where = qcrit.table_text(results, "0" * 64, "make qcrit", "2026-12-24")
+    print(text[:900])
+    assert least is None and where is None
+    assert "No node-state flips up to 240 fC at any point, so every critical charge is at least 240 fC." in text
+    assert "The weakest node-state is" not in text
+
+
 def test_command_bench_refuses_to_run_outside_sign_off(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
@@ -480,32 +491,62 @@ def test_command_bench_refuses_to_run_outside_sign_off(monkeypatch, capsys):
     assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in err
 
 
-def test_critical_charge_of_qb_matches_a_second_deck(tmp_path):
-    # bisect QB with a stored 1 with the equations' test deck, whose source, onset and flip rule are written apart
+def second_deck_flips(folder, netlist, charge_fc):
+    # strike QB with a stored 1 at ss and 125 C by the equations' test deck, whose source, onset and flip rule are written apart
     from ngspice_deck import run_deck
 
-    assert EXTRACTED.is_file(), f"the extracted cell is missing: {EXTRACTED}"
+    figures = run_deck(
+        folder, "strike.sp", ("flipped",), files=[(netlist, "rsp14t.spice")],
+        corner="ss", temp=125, charge=f"{charge_fc:.4f}f", source="0", sink="xdut.qb",
+    )
+    return figures["flipped"] > 0.5
 
-    def second_deck_flips(charge_fc):
-        figures = run_deck(
-            tmp_path / f"second_{charge_fc:.4f}", "strike.sp", ("flipped",), files=[(EXTRACTED, "rsp14t.spice")],
-            corner="ss", temp=125, charge=f"{charge_fc:.4f}f", source="0", sink="xdut.qb",
-        )
-        return figures["flipped"] > 0.5
+
+@pytest.fixture(scope="module")
+def first_extracted(tmp_path_factory):
+    # draw and extract the feasibility sizing, under a cell name of its own
+    from sizer import optimise
+
+    cell = "rsp14t_first_qcrit"
+    folder = tmp_path_factory.mktemp("first")
+    print(f"drawing and extracting {cell}")
+    try:
+        netlist, gds = optimise.draw_views(FIRST_PATH, cell, folder)
+        return optimise.extract(folder, cell, netlist, gds)
+    finally:
+        (optimise.EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
+
+
+# nothing flips the committed cell up to 240 fC, so the two decks are compared on the feasibility sizing's cell
+def test_critical_charge_of_qb_matches_a_second_deck(tmp_path, first_extracted):
+    def second_deck_flips_at(charge_fc):
+        return second_deck_flips(tmp_path / f"second_{charge_fc:.4f}", first_extracted, charge_fc)
 
     low, high = 0.0, 240.0
-    assert second_deck_flips(high)
+    assert second_deck_flips_at(high)
     for _ in range(9):
         middle = 0.5 * (low + high)
-        if second_deck_flips(middle):
+        if second_deck_flips_at(middle):
             high = middle
         else:
             low = middle
     second = 0.5 * (low + high)
-    study = Striker(tmp_path / "study", EXTRACTED, corner_header("ss", 125)).critical("QB", 1)
+    study = Striker(tmp_path / "study", first_extracted, corner_header("ss", 125)).critical("QB", 1)
     print(f"QB stored 1 at ss 125 C: study {study.charge_fc:.2f} fC, second deck {second:.2f} fC")
     assert study.flipped and study.end == qcrit.UPSET
     assert abs(study.charge_fc - second) <= 2 * STEP_FC
+
+
+# nothing flips the committed cell up to 240 fC, so both decks are held to the bound and to a strike well past it
+def test_qb_stored_1_of_the_committed_cell_holds_at_the_bound_and_is_upset_at_1000_fc_in_both_decks(tmp_path):
+    strikes = striker(tmp_path / "study", corner_header("ss", 125))
+    for charge_fc, flipped, state in ((240.0, False, "held"), (1000.0, True, "upset")):
+        study = strikes.flips("QB", 1, charge_fc)
+        second = second_deck_flips(tmp_path / f"second_{charge_fc:.0f}", EXTRACTED, charge_fc)
+        print(f"ss 125 C, QB stored 1 at {charge_fc} fC: study {strikes.ends[('QB', 1, charge_fc)]}, second deck flipped {second}")
+        assert study is flipped and second is flipped
+        assert strikes.ends[("QB", 1, charge_fc)] == state
+    assert strikes.runs == 2
 
 
 @pytest.mark.parametrize("qb_fc, q_fc", [(57.9, 56.5), (56.5, 57.9), (57.0, 57.0)], ids=["q_less", "qb_less", "tie"])

@@ -27,7 +27,7 @@ def test_cells_are_extracted_with_resistance():
     print("reading the cells of rsp14t.toml")
     config = tomllib.loads((ROOT / "signoff" / "rsp14t.toml").read_text())
     cells = {cell["name"]: cell for cell in config["cell"] if cell["name"].startswith("rsp14t")}
-    assert sorted(cells) == ["rsp14t", "rsp14t_long", "rsp14t_min", "rsp14t_tile", "rsp14t_wide"]
+    assert sorted(cells) == ["rsp14t", "rsp14t_long", "rsp14t_min", "rsp14t_odd", "rsp14t_tile", "rsp14t_wide"]
     for name, cell in cells.items():
         assert cell.get("parasitics") == "rc", name
 

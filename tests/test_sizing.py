@@ -11,13 +11,28 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 COMMITTED = ROOT / "sizing" / "rsp14t.toml"
 
 
-def test_committed_sizing_loads_with_feasibility_values():
+def test_committed_sizing_loads_with_the_accepted_values():
     sizing = load_sizing(COMMITTED)
     print(f"loaded {COMMITTED.name}: {len(sizing.devices)} devices")
 
+    # trial 165 of the sizing study, accepted on 23 December 2026
     assert sizing.kit == "ihp-sg13g2"
     assert sizing.cell == "rsp14t"
     assert len(sizing.devices) == 14
+    for name in ("P2", "P3", "P4", "P6"):
+        assert sizing.devices[name] == Device(2.12, 0.13)
+    for name in ("P0", "P1", "P5", "P7"):
+        assert sizing.devices[name] == Device(0.315, 0.245)
+    for name in ("N1", "N2"):
+        assert sizing.devices[name] == Device(2.63, 0.13)
+    for name in ("N0", "N3"):
+        assert sizing.devices[name] == Device(2.485, 0.13)
+    for name in ("N4", "N5"):
+        assert sizing.devices[name] == Device(2.35, 0.13)
+
+
+def test_feasibility_sizing_loads_with_its_values():
+    sizing = load_sizing(ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml")
     for name in ("P0", "P1", "P2", "P3", "P4", "P5", "P6", "P7"):
         assert sizing.devices[name] == Device(0.15, 0.13)
     for name in ("N0", "N1", "N2", "N3"):

@@ -1,23 +1,29 @@
 """RSP-14T 2 x 2 tile"""
 
+import random
 import shutil
 import subprocess
 import sys
 from collections import Counter
+from dataclasses import replace
 from itertools import combinations
 from pathlib import Path
 
 import gdstk
 import pytest
 
+from sizer.layout import rsp14t
+from sizer.layout.rules import NWELL, PSD, RULES
 from sizer.layout.tile import BOUNDARY, TileError, boundary_size, build_tile, copies
 from sizer.netlist import main as netlist_main
+from sizer.sizing import Device, load_sizing
 from sizer.topology import TILE_PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "rsp14t.toml"
 CELL_EXPECTED = ROOT / "tests" / "cases" / "rsp14t.expected.spice"
 TILE_EXPECTED = ROOT / "tests" / "cases" / "tile" / "tile_subckt.expected.spice"
+VARIANTS = [ROOT / "tests" / "cases" / "layout" / f"rsp14t_{name}.toml" for name in ("min", "wide", "long", "odd")]
 LEFT_OUT = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info", ".pytest_cache")
 
 # the synthetic cell in um
@@ -147,7 +153,9 @@ def test_a_cell_that_cannot_tile_is_refused(cell, message):
 def test_tile_netlist_instances_the_cell_four_times(tmp_path):
     out = tmp_path / "rsp14t_tile.spice"
     print(f"writing the tile netlist to {out}")
-    assert netlist_main(["--sizing", str(SIZING), "--tile", "--cell", "rsp14t_tile", "--out", str(out)]) == 0
+    # the feasibility sizing, whose cell netlist the expected copy holds
+    first = ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml"
+    assert netlist_main(["--sizing", str(first), "--tile", "--cell", "rsp14t_tile", "--out", str(out)]) == 0
     text = out.read_text()
     for line in text.splitlines():
         if line.startswith("X") and line.endswith(" rsp14t"):
@@ -184,3 +192,192 @@ def test_make_variants_draws_the_tile(tmp_path):
                              " --out build/gds/rsp14t_tile.gds --cell rsp14t_tile") for line in lines)
     assert any(line.endswith("-m sizer.netlist --sizing sizing/rsp14t.toml --tile --cell rsp14t_tile"
                              " --out build/netlist/rsp14t_tile.spice") for line in lines)
+
+
+# ---------------------------------------------------------------- implant and well edges
+
+# a shape nearer a cell edge than half its layer's space rule, but not on the edge, stands
+# closer than the rule to its own mirror image in the next copy
+EDGE_LAYERS = {"pSD": (PSD, RULES["pSD.b"] / 2), "NWell": (NWELL, RULES["NW.b"] / 2)}
+
+# the sizing box of the study: the devices that each free value sets, widths 0.15 to 3 um,
+# pull-up lengths 0.13 to 0.3 um and every nMOS at 0.13 um, on the 5 nm grid
+GROUPS = (("P2", "P3", "P4", "P6"), ("P0", "P1", "P5", "P7"), ("N1", "N2"), ("N0", "N3"), ("N4", "N5"))
+WIDTH_STEPS = (30, 600)
+PULLUP_LENGTH_STEPS = (26, 60)
+NMOS_LENGTH = 0.13
+GRID = 0.005
+EDGE_TOLERANCE = 1e-6
+EDGE_SEED = 20261225
+EDGE_DRAWS = 6
+
+
+class EdgeGapError(ValueError):
+    pass
+
+
+def facing_gaps(cell, layer):
+    """Distance from each side of a layer's merged shapes to the cell edge that the side faces.
+
+    The tile mirrors the cell about its right and top edges, and an array of tiles about its
+    left and bottom edges, so every edge meets a mirrored copy.
+    """
+    width, height = boundary_size(cell)
+    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    if not shapes:
+        raise EdgeGapError(f"{cell.name} has no shapes on {layer[0]}/{layer[1]}")
+
+    gaps = []
+    for polygon in gdstk.boolean(shapes, [], "or"):
+        points = [(float(x), float(y)) for x, y in polygon.points]
+        pairs = list(zip(points, points[1:] + points[:1]))
+        twice_area = sum(xa * yb - xb * ya for (xa, ya), (xb, yb) in pairs)
+        turn = 1 if twice_area > 0 else -1
+
+        # the outside of a side lies to its right when the outline runs anticlockwise
+        for (xa, ya), (xb, yb) in pairs:
+            if abs(xa - xb) > EDGE_TOLERANCE and abs(ya - yb) > EDGE_TOLERANCE:
+                raise EdgeGapError(f"{cell.name} has a slanted side from ({xa:.3f}, {ya:.3f}) "
+                                   f"to ({xb:.3f}, {yb:.3f}) on {layer[0]}/{layer[1]}")
+            out_x = turn * (yb - ya)
+            out_y = turn * (xa - xb)
+            if out_y > EDGE_TOLERANCE:
+                gaps.append(("top", height - ya, (xa, ya, xb, yb)))
+            elif out_y < -EDGE_TOLERANCE:
+                gaps.append(("bottom", ya, (xa, ya, xb, yb)))
+            elif out_x > EDGE_TOLERANCE:
+                gaps.append(("right", width - xa, (xa, ya, xb, yb)))
+            elif out_x < -EDGE_TOLERANCE:
+                gaps.append(("left", xa, (xa, ya, xb, yb)))
+    return gaps
+
+
+def near_edges(cell, layer, margin):
+    """Sides that stand off a cell edge by less than margin, or that cross it."""
+    return [(edge, round(gap, 6), tuple(round(value, 6) for value in side))
+            for edge, gap, side in facing_gaps(cell, layer)
+            if gap < -EDGE_TOLERANCE or EDGE_TOLERANCE < gap < margin - EDGE_TOLERANCE]
+
+
+def edge_cell(*boxes, layer=PSD):
+    """A cell of the synthetic cell's size with boxes given as (x0, y0, x1, y1) on one layer."""
+    cell = gdstk.Cell("edges")
+    cell.add(gdstk.rectangle((0.0, 0.0), (WIDTH, HEIGHT), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+    for x0, y0, x1, y1 in boxes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return cell
+
+
+def box_off(edge, gap):
+    """A 1 um square in the middle of the cell, moved to stand gap from one edge."""
+    x0, y0 = (WIDTH - 1.0) / 2, (HEIGHT - 1.0) / 2
+    x0 = {"left": gap, "right": WIDTH - 1.0 - gap}.get(edge, x0)
+    y0 = {"bottom": gap, "top": HEIGHT - 1.0 - gap}.get(edge, y0)
+    return (x0, y0, x0 + 1.0, y0 + 1.0)
+
+
+def steps(rng, low, high):
+    return round(rng.randrange(low, high + 1) * GRID, 3)
+
+
+def box_sizings():
+    """Sizings drawn at random from the study's box, one width and length for each group."""
+    rng = random.Random(EDGE_SEED)
+    committed = load_sizing(SIZING)
+    sizings = []
+    for _ in range(EDGE_DRAWS):
+        devices = {}
+        for names in GROUPS:
+            width = steps(rng, *WIDTH_STEPS)
+            length = steps(rng, *PULLUP_LENGTH_STEPS) if names[0].startswith("P") else NMOS_LENGTH
+            devices.update({name: Device(width, length) for name in names})
+        sizings.append(replace(committed, devices=devices))
+    return sizings
+
+
+EDGE_CASES = ([("committed", lambda: load_sizing(SIZING))]
+              + [(path.stem, lambda path=path: load_sizing(path)) for path in VARIANTS]
+              + [(f"draw{i}", lambda i=i: box_sizings()[i]) for i in range(EDGE_DRAWS)])
+
+
+@pytest.mark.parametrize("edge", ["left", "bottom", "right", "top"])
+@pytest.mark.parametrize("gap, near", [
+    (0.0, False), (0.005, True), (0.15, True), (0.155, False), (0.16, False), (-0.005, True),
+], ids=["on_edge", "just_off_edge", "just_under_half_rule", "at_half_rule", "past_half_rule", "across_edge"])
+def test_edge_gap_check_flags_a_side_between_the_edge_and_half_the_rule(edge, gap, near):
+    cell = edge_cell(box_off(edge, gap))
+    found = near_edges(cell, PSD, RULES["pSD.b"] / 2)
+    print(f"pSD {gap:.3f} um off the {edge} edge: {found}")
+    assert bool(found) == near
+    assert all(side_edge == edge for side_edge, _, _ in found)
+
+
+@pytest.mark.parametrize("gap, near", [(0.305, True), (0.31, False)], ids=["just_under_half_rule", "at_half_rule"])
+def test_edge_gap_check_takes_the_nwell_half_rule(gap, near):
+    cell = edge_cell(box_off("top", gap), layer=NWELL)
+    found = near_edges(cell, NWELL, RULES["NW.b"] / 2)
+    print(f"NWell {gap:.3f} um off the top edge: {found}")
+    assert bool(found) == near
+
+
+@pytest.mark.parametrize("order", ["near_first", "far_first"])
+def test_edge_gap_check_finds_the_near_shape_in_either_order(order):
+    near, far = box_off("top", 0.1), box_off("bottom", 0.5)
+    cell = edge_cell(*((near, far) if order == "near_first" else (far, near)))
+    found = near_edges(cell, PSD, RULES["pSD.b"] / 2)
+    print(f"{order}: {found}")
+    assert [(edge, gap) for edge, gap, _ in found] == [("top", 0.1)]
+
+
+def test_edge_gap_check_finds_a_notch_beside_a_shape_on_the_edge():
+    # a box on the top edge merged with a wider one that stops 0.1 um short of it
+    cell = edge_cell((1.0, 1.0, 2.0, HEIGHT), (1.5, 1.0, 3.0, HEIGHT - 0.1))
+    found = near_edges(cell, PSD, RULES["pSD.b"] / 2)
+    print(f"notch: {found}")
+    assert [(edge, gap) for edge, gap, _ in found] == [("top", 0.1)]
+
+
+def test_edge_gap_check_refuses_a_cell_without_the_layer_or_a_boundary():
+    print("measuring a cell with no pSD, then a cell with no prBoundary")
+    with pytest.raises(EdgeGapError, match="no shapes on 14/0"):
+        facing_gaps(edge_cell(), PSD)
+    bare = gdstk.Cell("bare")
+    bare.add(gdstk.rectangle((1.0, 1.0), (2.0, 2.0), layer=PSD[0], datatype=PSD[1]))
+    with pytest.raises(TileError, match="0 prBoundary shapes"):
+        facing_gaps(bare, PSD)
+
+
+def test_edge_gap_check_refuses_a_slanted_side():
+    cell = edge_cell()
+    cell.add(gdstk.Polygon([(1.0, 1.0), (2.0, 1.0), (1.5, 2.0)], layer=PSD[0], datatype=PSD[1]))
+    print("measuring a triangle of pSD")
+    with pytest.raises(EdgeGapError, match="slanted side"):
+        facing_gaps(cell, PSD)
+
+
+def test_box_draws_lie_inside_the_box_on_the_grid():
+    print(f"drawing {EDGE_DRAWS} sizings with seed {EDGE_SEED}")
+    for sizing in box_sizings():
+        for name, device in sizing.devices.items():
+            width_steps, length_steps = device.w_um / GRID, device.l_um / GRID
+            assert abs(width_steps - round(width_steps)) < 1e-6 and abs(length_steps - round(length_steps)) < 1e-6
+            assert WIDTH_STEPS[0] <= round(width_steps) <= WIDTH_STEPS[1]
+            nmos_steps = round(NMOS_LENGTH / GRID)
+            low, high = PULLUP_LENGTH_STEPS if name.startswith("P") else (nmos_steps, nmos_steps)
+            assert low <= round(length_steps) <= high
+
+
+@pytest.mark.parametrize("layer_name", sorted(EDGE_LAYERS))
+@pytest.mark.parametrize("case, sizing", EDGE_CASES, ids=[case for case, _ in EDGE_CASES])
+def test_implant_and_well_meet_or_clear_the_mirrored_edges(case, sizing, layer_name):
+    layer, margin = EDGE_LAYERS[layer_name]
+    sizing = sizing()
+    print(f"{case}: " + ", ".join(f"{name} {d.w_um}/{d.l_um}" for name, d in sorted(sizing.devices.items())))
+    cell = rsp14t.build(sizing)
+    gaps = facing_gaps(cell, layer)
+    for edge in ("left", "bottom", "right", "top"):
+        nearest = min((gap for side_edge, gap, _ in gaps if side_edge == edge), default=None)
+        print(f"{layer_name} nearest the {edge} edge: "
+              + ("no side faces it" if nearest is None else f"{nearest:.3f} um"))
+    found = near_edges(cell, layer, margin)
+    assert not found, f"{layer_name} sides between 0 and {margin:.3f} um off an edge: {found}"

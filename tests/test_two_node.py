@@ -13,13 +13,15 @@ from sizer.sizing import load_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "two_node_strike.sp"
+COMMITTED = ROOT / "sizing" / "rsp14t.toml"
+FIRST = ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml"
 FLAG = re.compile(r"^(flip_\w+) = ([01])$")
 
 
-def run_deck(folder, text):
+def run_deck(folder, text, sizing=COMMITTED):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    write_netlist(load_sizing(ROOT / "sizing" / "rsp14t.toml"), folder / "rsp14t.spice")
+    write_netlist(load_sizing(sizing), folder / "rsp14t.spice")
     write_spiceinit(folder)
     (folder / "deck.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -32,9 +34,9 @@ def flags_of(result):
 
 
 def test_deck_holds_the_flags_of_case_c1(tmp_path):
-    # the design review relies on these three figures at tt and 27 C
-    print("running the two-node strike deck at tt")
-    result = run_deck(tmp_path, DECK.read_text())
+    # the design review relies on these three figures at tt and 27 C, recorded on the feasibility sizing
+    print("running the two-node strike deck at tt on the feasibility sizing")
+    result = run_deck(tmp_path, DECK.read_text(), sizing=FIRST)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "aborted" not in output and "Timestep too small" not in output

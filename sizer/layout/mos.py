@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from sizer.layout.rules import ACTIV, CONT, GATPOLY, METAL1, PSD, RULES, snap, snap_up
+from sizer.layout.rules import ACTIV, CONT, GATPOLY, METAL1, PSD, RULES, on_grid, snap, snap_up, span
 
 R = RULES
 
@@ -11,6 +11,9 @@ STUB_WIDTH = R["V1.a"] + 2 * R["V1.c"]
 
 # half height of a diffusion that holds one contact
 CONTACT_HALF = R["Cnt.a"] / 2 + R["Cnt.c"]
+
+# half width of the poly around a gate's contact
+PAD_HALF = R["Cnt.a"] / 2 + R["Cnt.d"]
 
 
 @dataclass(frozen=True)
@@ -21,7 +24,13 @@ class Gate:
 
     @property
     def pad_half(self):
-        return max(R["Cnt.a"] / 2 + R["Cnt.d"], self.l / 2)
+        return max(PAD_HALF, self.l / 2)
+
+
+def pad_span(x, length):
+    """Left and right edge of the poly around a contact on a gate centred on x."""
+    left, right = span(x, length)
+    return min(left, x - PAD_HALF), max(right, x + PAD_HALF)
 
 
 @dataclass
@@ -37,11 +46,13 @@ class Chain:
     diffusion_x: list = field(default_factory=list)
     contact_span: list = field(default_factory=list)
     gate_x: list = field(default_factory=list)
+    cap_y: list = field(default_factory=list)
+    centre_y: float = 0.0
     pad_contact_y: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1):
         self.rects.setdefault(layer, []).append(
-            (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+            (on_grid(min(x0, x1)), on_grid(min(y0, y1)), on_grid(max(x0, x1)), on_grid(max(y0, y1))))
 
     @property
     def activ_box(self):
@@ -62,6 +73,8 @@ class Chain:
                             tuple(sorted((snap(sign * s[0] + dy), snap(sign * s[1] + dy))))
                             for s in self.contact_span]
         out.gate_x = [snap(x + dx) for x in self.gate_x]
+        out.cap_y = [tuple(sorted((snap(sign * y0 + dy), snap(sign * y1 + dy)))) for y0, y1 in self.cap_y]
+        out.centre_y = snap(sign * self.centre_y + dy)
         out.pad_contact_y = [None if y is None else snap(sign * y + dy) for y in self.pad_contact_y]
         return out
 
@@ -88,10 +101,10 @@ def gate_pitch(left, right):
 def step_x(left_x, left, right_x, right):
     """Where the Activ between two uncontacted gates changes width."""
     if left.w == right.w:
-        return (left_x + right_x) / 2
+        return snap((left_x + right_x) / 2)
     if left.w > right.w:
-        return left_x + left.l / 2 + R["Act.c"]
-    return right_x - right.l / 2 - R["Act.c"]
+        return span(left_x, left.l)[1] + R["Act.c"]
+    return span(right_x, right.l)[0] - R["Act.c"]
 
 
 def contact_rows(height):
@@ -141,7 +154,8 @@ def chain(kind, gates, contacted=None, pad_side=1, pad_sides=None):
             right = out.diffusion_x[i + 1]
         else:
             right = step_x(gx, gate, out.gate_x[i + 1], gates[i + 1])
-        out.add(ACTIV, left, -gate.w / 2, right, gate.w / 2)
+        bottom, top = span(0.0, gate.w)
+        out.add(ACTIV, left, bottom, right, top)
 
     # draw contacted diffusions with a contact column and its Metal1
     for i, cx in enumerate(out.diffusion_x):
@@ -150,7 +164,8 @@ def chain(kind, gates, contacted=None, pad_side=1, pad_sides=None):
             continue
         widths = [g.w for g in gates[max(0, i - 1):i + 1]]
         height = snap_up(max([2 * CONTACT_HALF] + widths))
-        out.add(ACTIV, cx - CONTACT_HALF, -height / 2, cx + CONTACT_HALF, height / 2)
+        bottom, top = span(0.0, height)
+        out.add(ACTIV, cx - CONTACT_HALF, bottom, cx + CONTACT_HALF, top)
         rows = contact_rows(height)
         pitch = R["Cnt.a"] + R["Cnt.b"]
         first = -(rows - 1) * pitch / 2
@@ -166,20 +181,24 @@ def chain(kind, gates, contacted=None, pad_side=1, pad_sides=None):
     # draw each gate with its end cap on one side and its contact pad on the other
     for i, gate in enumerate(gates):
         gx = out.gate_x[i]
-        cap = gate.w / 2 + R["Gat.c"]
-        pad_low = gate.w / 2 + R["Gat.d"]
-        pad_high = pad_low + R["Cnt.a"] + 2 * R["Cnt.d"]
+        left, right = span(gx, gate.l)
+        bottom, top = span(0.0, gate.w)
+        caps = (bottom - R["Gat.c"], top + R["Gat.c"])
+        out.cap_y.append(caps)
         s = pad_sides[i]
 
         # leave a gate without a pad with end caps on both sides, for the cell to extend
         if s == 0:
-            out.add(GATPOLY, gx - gate.l / 2, -cap, gx + gate.l / 2, cap)
+            out.add(GATPOLY, left, caps[0], right, caps[1])
             out.pad_contact_y.append(None)
             out.labels.append((gate.name, gx, 0.0))
             continue
-        out.add(GATPOLY, gx - gate.l / 2, -s * cap, gx + gate.l / 2, s * pad_low)
-        out.add(GATPOLY, gx - gate.pad_half, s * pad_low, gx + gate.pad_half, s * pad_high)
-        cy = s * (pad_low + R["Cnt.d"] + R["Cnt.a"] / 2)
+        pad_low = (top if s > 0 else bottom) + s * R["Gat.d"]
+        pad_high = pad_low + s * (R["Cnt.a"] + 2 * R["Cnt.d"])
+        out.add(GATPOLY, left, caps[0] if s > 0 else caps[1], right, pad_low)
+        pad_left, pad_right = pad_span(gx, gate.l)
+        out.add(GATPOLY, pad_left, pad_low, pad_right, pad_high)
+        cy = pad_low + s * (R["Cnt.d"] + R["Cnt.a"] / 2)
         out.add(CONT, gx - R["Cnt.a"] / 2, cy - R["Cnt.a"] / 2,
                 gx + R["Cnt.a"] / 2, cy + R["Cnt.a"] / 2)
         out.pad_contact_y.append(snap(cy))

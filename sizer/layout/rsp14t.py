@@ -8,11 +8,11 @@ from pathlib import Path
 
 import gdstk
 
-from sizer.layout.mos import CONTACT_HALF, STUB_WIDTH, Gate, chain
+from sizer.layout.mos import CONTACT_HALF, STUB_WIDTH, Gate, chain, pad_span
 from sizer.layout.rules import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT,
                                 METAL2, METAL2_PIN, METAL2_TEXT, METAL3, METAL3_PIN,
                                 METAL3_TEXT, NWELL, PRBOUNDARY, PSD, RULES, TEXT, VIA1,
-                                VIA2, snap, snap_up)
+                                VIA2, GridError, on_grid, snap, snap_up, span)
 from sizer.sizing import SizingError, load_sizing
 from sizer.topology import CONNECTIONS, PORTS
 
@@ -48,6 +48,10 @@ MIN_BAR = snap_up(R["Mn.d"] / R["Mn.a"])
 # half the space rule of each layer that meets the cell edge, so that mirrored cells abut
 EDGE_MARGIN = snap_up(R["Act.b"] / 2)
 
+# half the pSD space rule: a side of the pSD that stands closer than this to a cell edge is
+# taken out to the edge, where it merges with the mirrored neighbour's
+PSD_EDGE = snap_up(R["pSD.b"] / 2)
+
 # a well tie's centre from the cell edge, where the well ends, and the least pSD inset
 # beside it
 TIE_INSET = snap_up(R["NW.e"] + TIE_WIDTH / 2)
@@ -67,7 +71,7 @@ class Drawing:
         self.net_labels = set()
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
-        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        box = (on_grid(min(x0, x1)), on_grid(min(y0, y1)), on_grid(max(x0, x1)), on_grid(max(y0, y1)))
         self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer[0], datatype=layer[1]))
         if layer in self.metal:
             if net is None:
@@ -125,8 +129,8 @@ class Drawing:
 
     def pad(self, x, y, length, net):
         """A gate contact pad centred on (x, y) on a gate of the given length."""
-        half = max(PAD_POLY_HALF, length / 2)
-        self.rect(GATPOLY, x - half, y - PAD_POLY_HALF, x + half, y + PAD_POLY_HALF)
+        left, right = pad_span(x, length)
+        self.rect(GATPOLY, left, y - PAD_POLY_HALF, right, y + PAD_POLY_HALF)
         self.contact(x, y)
         self.rect(METAL1, x - STUB_WIDTH / 2, y - PAD_METAL_HALF,
                   x + STUB_WIDTH / 2, y + PAD_METAL_HALF, net)
@@ -163,8 +167,9 @@ def gates_of(sizing, *names):
 
 
 def half_height(placed):
+    """Reach of a chain's Activ from its centre line, on the side that reaches further."""
     box = placed.activ_box
-    return (box[3] - box[1]) / 2
+    return max(placed.centre_y - box[1], box[3] - placed.centre_y)
 
 
 def stub_reach(placed):
@@ -287,8 +292,8 @@ def stack_levels(c):
     n_reach = max([stub_reach(ch) for ch in n_row] + [LANDING_HALF, MIN_STUB / 2])
     b_reach = max([stub_reach(ch) for ch in b_row] + [LANDING_HALF, MIN_STUB / 2])
     a_reach = max([stub_reach(ch) for ch in a_row] + [LANDING_HALF, MIN_STUB / 2])
-    b_cap = max(g.w / 2 for ch in b_row for g in ch.gates) + R["Gat.c"]
-    a_cap = max(g.w / 2 for ch in a_row for g in ch.gates) + R["Gat.c"]
+    b_cap = max(high - ch.centre_y for ch in b_row for _, high in ch.cap_y)
+    a_cap = max(ch.centre_y - low for ch in a_row for low, _ in ch.cap_y)
     level_pitch = 2 * PAD_METAL_HALF + R["M1.b"]
     pad_clear = PAD_POLY_HALF + R["Gat.d"]
 
@@ -338,7 +343,7 @@ def contact_stub(d, placed, index, net, low=None, high=None):
     high = span_high if high is None else max(high, span_high)
     short = MIN_STUB - (high - low)
     if short > 0:
-        low, high = low - short / 2, high + short / 2
+        low, high = low - snap_up(short / 2), high + snap_up(short / 2)
     d.rect(METAL1, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high, net)
     return x
 
@@ -346,16 +351,15 @@ def contact_stub(d, placed, index, net, low=None, high=None):
 def gate_ends(placed, name):
     """x of a gate and the y of its two poly ends."""
     i = [g.name for g in placed.gates].index(name)
-    gate = placed.gates[i]
-    centre = (placed.activ_box[1] + placed.activ_box[3]) / 2
-    cap = gate.w / 2 + R["Gat.c"]
-    return placed.gate_x[i], centre - cap, centre + cap, gate.l
+    low, high = placed.cap_y[i]
+    return placed.gate_x[i], low, high, placed.gates[i].l
 
 
 def poly_to(d, placed, name, y, net):
     """Extend a gate's poly to a pad at height y."""
     x, low, high, length = gate_ends(placed, name)
-    d.rect(GATPOLY, x - length / 2, min(y, low), x + length / 2, max(y, high))
+    left, right = span(x, length)
+    d.rect(GATPOLY, left, min(y, low), right, max(y, high))
     d.pad(x, y, length, net)
     return x
 
@@ -366,8 +370,8 @@ def column(d, lower, lower_name, upper, upper_name):
     x_up, up_bottom, _, up_length = gate_ends(upper, upper_name)
     if abs(x - x_up) > 1e-6:
         raise LayoutError(f"{lower_name} and {upper_name} are not in one column")
-    half = max(R["Gat.a"], min(low_length, up_length)) / 2
-    d.rect(GATPOLY, x - half, low_top, x + half, up_bottom)
+    left, right = span(x, max(R["Gat.a"], min(low_length, up_length)))
+    d.rect(GATPOLY, left, low_top, right, up_bottom)
     return x
 
 
@@ -547,11 +551,22 @@ def psd_box(p):
             max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
 
 
+def to_edges(box, p, margin):
+    """Take each side of a box that stands less than margin inside the cell out to the cell edge."""
+    x0, y0, x1, y1 = box
+    return (0.0 if x0 < margin - 1e-9 else x0, 0.0 if y0 < margin - 1e-9 else y0,
+            p.width if p.width - x1 < margin - 1e-9 else x1,
+            p.height if p.height - y1 < margin - 1e-9 else y1)
+
+
 def draw_well_and_boundary(d, p):
     rows = [p.chains[n] for n in ("p4", "p1", "p5", "p2")]
     well_low = min(ch.activ_box[1] for ch in rows) - R["NW.c"]
     d.rect(NWELL, 0.0, well_low, p.width, p.height)
-    d.rect(PSD, *psd_box(p))
+
+    # take the pSD out to an edge that it nearly meets: the VDD rail and the well set the
+    # cell's height, so wide row A devices can leave the pSD just short of the top edge
+    d.rect(PSD, *to_edges(psd_box(p), p, PSD_EDGE))
     d.rect(PRBOUNDARY, 0.0, 0.0, p.width, p.height)
 
 
@@ -601,7 +616,7 @@ def main(argv=None):
 
     try:
         cell = build(load_sizing(args.sizing), args.cell)
-    except (SizingError, LayoutError) as error:
+    except (SizingError, LayoutError, GridError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     out = write_gds(cell, args.out)

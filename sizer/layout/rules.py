@@ -88,3 +88,25 @@ def snap(value):
 def snap_up(value):
     """Round a coordinate up to the drawing grid."""
     return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
+
+
+class GridError(ValueError):
+    pass
+
+
+def on_grid(value):
+    """Return a coordinate that lies on the drawing grid, refusing one that does not."""
+    snapped = snap(value)
+    if abs(value - snapped) > 1e-6:
+        raise GridError(f"{value:.6f} um is off the {GRID * 1000:g} nm grid")
+    return snapped
+
+
+def span(centre, size):
+    """Low and high edge of a size drawn about a centre on the grid.
+
+    A size of an odd number of grid steps cannot be centred, so it reaches one step
+    further above the centre than below it. Shapes that meet its edges take them from here.
+    """
+    below = math.floor(size / 2 / GRID + 1e-6) * GRID
+    return round(centre - below, 6), round(centre - below + size, 6)

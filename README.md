@@ -34,8 +34,10 @@ Other targets:
 | `make mc` | 500 mismatch samples of the `strike_mc` bench through `signoff sim` at the study's weakest point and at tt and 27 °C, with the 95% Clopper-Pearson interval of the flips, and the critical charge of both candidates over 100 samples at the weakest point; and 500 samples of the comparator's `offset` bench at tt and 27 °C, with the sigma and its 95% chi-square interval; rewrites `doc/montecarlo.rst` (the strike part took 8 min 10 s with six jobs on eight cores, `doc/budget.rst` entry 6) |
 | `make mc-offset` | the comparator's 500-sample offset run alone, rewriting only its section of `doc/montecarlo.rst` (3 min 47 s with four jobs on eight cores on 23 December 2026, on the sizing before the committed one) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
+| `make screen` | rewrites the optimiser's screen table `sizing/screen.csv` from the equations (11 min with four jobs on eight cores) |
+| `make size` | runs the sizing study of `sizing/study.toml` on extracted trials and accepts its best trial through `signoff run --only spec` (`TRIALS`, `SEED` and `STUDY_DIR` override the study file and the journal's folder; see `doc/study.rst`) |
 
-`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit`, `make mc` and `make mc-offset` (default 2). `make qcrit`, `make mc` and `make mc-offset` are studies outside `make test`.
+`make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit`, `make mc`, `make mc-offset`, `make screen` and `make size` (default 2). `make qcrit`, `make mc`, `make mc-offset`, `make screen` and `make size` are studies outside `make test`.
 
 ## The RSP-14T cell
 
@@ -48,6 +50,8 @@ The cell holds four storage nodes (Q, QB, S0, S1). With a stored 1, Q = S1 = VDD
 | WL | input | word line, the gates of N4 and N5 |
 | VDD | supply | 1.2 V |
 | VSS | supply | ground and substrate |
+
+The committed sizing is the accepted trial of the sizing study (`make size`, `doc/study.rst`): Q and QB pull-ups 2.12/0.13 um, S0 and S1 pull-ups 0.315/0.245 um, N1 and N2 2.63 um, N0 and N3 2.485 um and access devices 2.35 um, all nMOS 0.13 um long, drawn at 6.99 x 10.575 um. Its worst write time at ss is 530 ps at -40 °C, still over the 300 ps row, which stays on `signoff/pending`. The feasibility sizing that came before it is kept as `tests/cases/layout/rsp14t_first.toml` for the tests whose hand calculations assume it.
 
 The device connections are in `sizer/topology.py` (`CONNECTIONS`), which the loader, the netlist writer, the layout generator and the placement check all import. The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
 
@@ -106,7 +110,7 @@ A device between the swept sizes takes the log current per square interpolated i
 
 The predictions of each block must come from the views of its sign-off run. The sha256 of the schematic netlist in `predictions.csv` must equal the one that `build/signoff/BLOCK/report.json` lists under `inputs` for the schematic of the block's `[[cell]]`. The sha256 of the extracted netlist must equal that of the run's own extracted cell, `build/signoff/BLOCK/netlists/BLOCK.spice`. Predictions that name `none` for a view pass that check only when the sign-off run has no such view either. This holds for the comparator's extracted netlist. Any other difference stops the command with exit code 2 and a one-line message that names the file and hash of each side. A `report.json` that is missing beside a `values.csv`, garbled, or without `inputs` stops it in the same way.
 
-A figure agrees when the ratio lies strictly between 0.5 and 2. Flip and decides figures agree only when both sides are equal. A factor of 2 or more is a miss and fails the command, unless the point is listed in `sizer/prediction_misses.toml` with its figures and a reason. A listed point that agrees again also fails, so that the list cannot go stale. A figure that has not been measured fails as `missing` when its configuration has the bench that measures it, even if its row is pending. A pending row may miss its limit, but its figure must still be there. A figure without a configured bench reads `pending` if `signoff/pending` lists its row, and `no bench yet` otherwise. A missing area fails unless its row is pending. A missing or garbled input file stops the command with exit code 2 and a one-line message naming the file. The last line counts each verdict and ends in PASS or FAIL.
+A figure agrees when the ratio lies strictly between 0.5 and 2. Where the `qcrit` bench found no flip up to its bound (`critical_charge_censored = 1`), its critical charge is a lower bound: a prediction of no flip, or one above half the bound, reads "beyond the bound" and passes, a smaller one is a miss, and the absent `weakest_is_qb_stored_1` also reads "beyond the bound". Flip and decides figures agree only when both sides are equal. A factor of 2 or more is a miss and fails the command, unless the point is listed in `sizer/prediction_misses.toml` with its figures and a reason. A listed point that agrees again also fails, so that the list cannot go stale. A figure that has not been measured fails as `missing` when its configuration has the bench that measures it, even if its row is pending. A pending row may miss its limit, but its figure must still be there. A figure without a configured bench reads `pending` if `signoff/pending` lists its row, and `no bench yet` otherwise. A missing area fails unless its row is pending. A missing or garbled input file stops the command with exit code 2 and a one-line message naming the file. The last line counts each verdict and ends in PASS or FAIL.
 
 ## Benches
 
@@ -152,7 +156,7 @@ The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the 
 
 `make wiring` reads the extracted cell `build/extracted/rsp14t.spice`, prints the wiring of Q, QB, S0 and S1 with the three largest couplings of each and the couplings of the four pairs that move in opposite directions in a write (Q and QB, S0 and S1, QB and S1, Q and S0), and writes a copy in which every capacitor on the four storage nodes is removed. It then runs the `write_time` bench on both netlists at ss and -40 °C and prints, for a 0 written (QB rises) and a 1 written (Q rises), the two write times and their ratio. A direction whose extracted write time is more than 1.25 times the wireless one fails, unless `signoff/pending` lists it as `wiring:write_0` or `wiring:write_1` with a reason, so that CI prints it with every other unmet figure. A listed direction prints as a listed miss with its figures, and a listed direction that meets 1.25 fails, so that the row cannot go stale. A pending line without a reason or without a key of the form NAME:CHECK, a wiring row of another direction or a repeated one also stops the check. A missing or garbled netlist, a netlist without a storage node, a storage node without wiring and a bench that prints no figure all stop the check with exit code 2. The figures go to `build/wiring/report.json`.
 
-On the second floorplan both directions are still listed misses, at ratios of 1.856 (0 written) and 1.958 (1 written) in `make wiring` on commit 9511b3e, with Q and QB deciding them (`doc/layout.rst`).
+At the optimised sizing of the sizing study both directions meet the allowance, at ratios of 1.192 (0 written, 530.2 ps against 444.6 ps) and 1.190 (1 written, 528.2 ps against 444.0 ps) in `make wiring` of 23 December 2026 on the accepted sizing. At the first sizing on the same floorplan they were 1.856 and 1.958, with Q and QB deciding them (`make wiring` on commit 9511b3e, `doc/layout.rst`). The wider devices carry more gate and junction capacitance of their own, while the wires stay about as long.
 
 ## Sign-off
 
@@ -166,7 +170,7 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | P3 drawn on one diffusion with P2 in the lower pMOS row | the placement check (`p2_from_p3`) |
 | the labels of N0 and N3 swapped | the placement check (device identity, and the distance rows `n0_from_q_nmos` and `n3_from_qb_nmos`) |
 | the labels of N1 and N4 swapped | the placement check (device identity alone, because N1 and N4 share one diffusion with N0) |
-| N4 widened from 0.3 to 0.45 um in the sizing | the read SNM row (109.8 mV at ff and 125 °C in the signoff run of 23 December 2026 in a copy of the project) |
+| N4 widened from 2.35 to 2.6 um in the sizing | the read SNM row (110.3 mV at fs and 125 °C in the signoff run of 24 December 2026 in a copy of the project; at the feasibility sizing the fault widened N4 from 0.3 to 0.45 um and gave 109.8 mV) |
 | the numpy write times of the write-time post script taken from WL at 90% of VDD instead of 50% | the project's row `write_time_twice` (at most 1 ps between the `.meas` and numpy write times) |
 | I0 of the strike bench computed from tau_a alone, so each source delivers 18 fC | the project's row `strike_charge` (at most 2% between a source's integrated charge and 24 fC) |
 | the area term dropped from the offset law in `device_pair_mv` | the offset-law test `tests/test_offset_law.py` (11.24 against 38.32 mV at 0.15/0.13 um and 0.36 against 1.35 mV at 4/4 um, each a 40-sample static pair), a `[[fault]]` of `signoff/strongarm.toml` |
