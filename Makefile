@@ -76,6 +76,8 @@ include mk/wiring.mk
 include mk/screen.mk
 include mk/size.mk
 include mk/tile.mk
+include mk/lef.mk
+include mk/views.mk
 
 # extract the drawn cell, whose wiring the sizing equations read
 $(EXTRACTED): $(GDS) $(NETLIST)
@@ -121,7 +123,7 @@ test: pytest placement wiring predict signoff predictions
 pytest: all $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
-signoff: all variants
+signoff: all variants lef-built
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -362,3 +362,8 @@ Entry 10: sizing study on extracted trials
      - 11 min 11 s
 
 The study runs outside ``make test``. pytest adds a three-trial study through ngspice (a trial whose layout fails the match, the third-state sizing and the committed sizing, about 95 s on two cores), the stand-in studies of ``tests/test_optimise.py`` (a few seconds), the screen's tests with three families held to the benches (about 22 s on one core), and the 5 nm grid draws of ``tests/test_layout_grid.py`` (about 6 s on one core). The fifth sizing of the generator, ``rsp14t_odd``, adds one cell to DRC, LVS and extraction.
+
+Entry 11: views
+---------------
+
+The views add about 10 s to pytest on one core: ``tests/test_views_symbols.py`` (28 cases, 2 s, with two ngspice runs of the xschem testbench), ``tests/test_views_lef.py`` (19 cases, 2 s, with two Magic runs) and ``tests/test_views_verilog.py`` (14 cases, 3 s, with the Icarus runs, the Verilator lint and one ngspice vector run on the extracted cell). ``make signoff`` rebuilds the two LEF abstracts first, in under a second each, and sign-off's ``lef`` and ``rebuilt`` checks take under a second.

@@ -35,6 +35,7 @@ Other targets:
 | `make mc-offset` | the comparator's 500-sample offset run alone, rewriting only its section of `doc/montecarlo.rst` (3 min 47 s with four jobs on eight cores on 23 December 2026, on the sizing before the committed one) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 | `make screen` | rewrites the optimiser's screen table `sizing/screen.csv` from the equations (11 min with four jobs on eight cores) |
+| `make views` | writes the xschem symbols, netlists the testbench schematic into `build/views/` and rewrites the LEF abstracts (`make lef`) (see Views) |
 | `make size` | runs the sizing study of `sizing/study.toml` on extracted trials and accepts its best trial through `signoff run --only spec` (`TRIALS`, `SEED` and `STUDY_DIR` override the study file and the journal's folder; see `doc/study.rst`) |
 
 `make test` runs `make predict` before sign-off and `make predictions` after it, so the predictions are made and compared on every CI run. `JOBS` sets the number of worker processes of `make devices`, `make predict`, `make qcrit`, `make mc`, `make mc-offset`, `make screen` and `make size` (default 2). `make qcrit`, `make mc`, `make mc-offset`, `make screen` and `make size` are studies outside `make test`.
@@ -157,6 +158,19 @@ The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the 
 `make wiring` reads the extracted cell `build/extracted/rsp14t.spice`, prints the wiring of Q, QB, S0 and S1 with the three largest couplings of each and the couplings of the four pairs that move in opposite directions in a write (Q and QB, S0 and S1, QB and S1, Q and S0), and writes a copy in which every capacitor on the four storage nodes is removed. It then runs the `write_time` bench on both netlists at ss and -40 °C and prints, for a 0 written (QB rises) and a 1 written (Q rises), the two write times and their ratio. A direction whose extracted write time is more than 1.25 times the wireless one fails, unless `signoff/pending` lists it as `wiring:write_0` or `wiring:write_1` with a reason, so that CI prints it with every other unmet figure. A listed direction prints as a listed miss with its figures, and a listed direction that meets 1.25 fails, so that the row cannot go stale. A pending line without a reason or without a key of the form NAME:CHECK, a wiring row of another direction or a repeated one also stops the check. A missing or garbled netlist, a netlist without a storage node, a storage node without wiring and a bench that prints no figure all stop the check with exit code 2. The figures go to `build/wiring/report.json`.
 
 At the optimised sizing of the sizing study both directions meet the allowance, at ratios of 1.192 (0 written, 530.2 ps against 444.6 ps) and 1.190 (1 written, 528.2 ps against 444.0 ps) in `make wiring` of 23 December 2026 on the accepted sizing. At the first sizing on the same floorplan they were 1.856 and 1.958, with Q and QB deciding them (`make wiring` on commit 9511b3e, `doc/layout.rst`). The wider devices carry more gate and junction capacitance of their own, while the wires stay about as long.
+
+## Views
+
+`make views` writes the views that other tools read, and pytest checks each with the tool its users would read it with. The machine provides xschem, Icarus Verilog (`iverilog`, `vvp`), Verilator and Magic, and `.ci/run` stops when one is missing.
+
+| File | Written by | Checked by |
+|---|---|---|
+| `views/rsp14t.sym`, `views/strongarm.sym` | `python -m sizer.views symbols --out views`, from the subcircuits' ports in their order (generated, do not edit) | `tests/test_views_symbols.py`: pins against the ports in order, the committed symbols against a fresh generation, and the testbench below |
+| `views/tb_rsp14t.sch` | by hand: the cell's symbol with 20 fF on each bitline, switched bitline drivers, WL and the supplies | `xschem -n -s -q -x` writes `build/views/tb_rsp14t.spice`, whose instance line must list the ports in order, and ngspice runs it with the schematic netlist at tt and 27 °C, writing and reading back a 1 and a 0. A symbol with BL and BLB exchanged and a missing symbol fail |
+| `views/rsp14t.lef`, `views/rsp14t_tile.lef` | `make lef`: Magic's `lef write -hide` in `views/lef.tcl` on the generated GDS, with only the cell's ports as pins | `signoff`'s `lef` check (the cells' `lef` keys) and its `rebuilt` check against `build/lef/`, which `make signoff` rebuilds; `tests/test_views_lef.py` (five pins on their metal, CLASS BLOCK, the size, a storage node as a pin refused) |
+| `views/rsp14t.v`, `views/strongarm.v` | by hand, behavioural Verilog-2005 | `tests/test_views_verilog.py`: the testbenches under `tests/verilog/` in Icarus Verilog (write, read and hold both values, a WL pulse with floating bitlines; both input orders and the reset of the comparator), `verilator --lint-only -Wall` with no warning, and the vector list write 1, read, write 0, read, hold, run both in Icarus and in ngspice on the extracted cell at tt and 27 °C (`tests/cases/views/vectors.sp`), whose read values must be equal |
+
+The cell model reads by pulling the bitline on the stored-0 side down at pull strength, weaker than a write driver, and writes only when strong drivers hold the bitlines apart. The comparator model takes its two inputs as 64-bit vectors carrying volts (`$realtobits`), resets both outputs low while the clock is low, and drives the output of the higher input high on the rising edge. In the ngspice testbench and the vector deck the floating bitline that stays high reads about 1.26 to 1.27 V, above VDD, which is probably WL coupling onto the 20 fF line. That has not been traced.
 
 ## Sign-off
 
