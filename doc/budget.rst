@@ -366,4 +366,4 @@ The study runs outside ``make test``. pytest adds a three-trial study through ng
 Entry 11: views
 ---------------
 
-The views add about 10 s to pytest on one core: ``tests/test_views_symbols.py`` (28 cases, 2 s, with two ngspice runs of the xschem testbench), ``tests/test_views_lef.py`` (19 cases, 2 s, with two Magic runs) and ``tests/test_views_verilog.py`` (14 cases, 3 s, with the Icarus runs, the Verilator lint and one ngspice vector run on the extracted cell). ``make signoff`` rebuilds the two LEF abstracts first, in under a second each, and sign-off's ``lef`` and ``rebuilt`` checks take under a second.
+The views add about 10 s to pytest on one core (pytest runs of the three files on 24 December 2026): ``tests/test_views_symbols.py`` (28 cases, 2 s, with two ngspice runs of the xschem testbench), ``tests/test_views_lef.py`` (19 cases, 2 s, with two Magic runs) and ``tests/test_views_verilog.py`` (14 cases, 3 s, with the Icarus runs, the Verilator lint and one ngspice vector run on the extracted cell). ``make signoff`` rebuilds the two LEF abstracts first, in under a second each, and sign-off's ``lef`` and ``rebuilt`` checks take under a second.

@@ -438,6 +438,17 @@ def _first_change(figure, narrowest, widest, limit, meets_first, grid, steps):
     return math.inf, None
 
 
+def read_snm_or_miss(sizing, corner, temp, table=None):
+    # count a read butterfly with a third stable state as a miss, since the snm bench prints no figure for it
+    try:
+        return snm_mv(Cell(sizing, corner, temp, table), read=True)
+    except MeasureError as error:
+        match = CROSSINGS.search(str(error))
+        if match and int(match.group(1)) >= 4:
+            return -math.inf
+        raise
+
+
 def least_read_ratio(sizing, corner, temp, limit_mv, table=None, grid=12, steps=8):
     # widen the pull-downs N1 and N2 from the least width until read SNM meets its limit
     names = ("N1", "N2")
@@ -445,14 +456,7 @@ def least_read_ratio(sizing, corner, temp, limit_mv, table=None, grid=12, steps=
     widest = 20.0 / max(sizing.devices[n].w_um for n in names)
 
     def read_snm(factor):
-        # count a read butterfly with a third stable state as a miss, since the snm bench prints no figure for it
-        try:
-            return snm_mv(Cell(_scaled(sizing, names, factor), corner, temp, table), read=True)
-        except MeasureError as error:
-            match = CROSSINGS.search(str(error))
-            if match and int(match.group(1)) >= 4:
-                return -math.inf
-            raise
+        return read_snm_or_miss(_scaled(sizing, names, factor), corner, temp, table)
 
     factor, _ = _first_change(read_snm, narrowest, widest, limit_mv, False, grid, steps)
     if factor is None:

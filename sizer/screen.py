@@ -5,7 +5,6 @@ import datetime
 import math
 import multiprocessing
 import os
-import re
 import sys
 import time
 from bisect import bisect_right
@@ -58,7 +57,6 @@ TABLE_LENGTH_DEVICES = ("N1", "N2", "N4", "N5")
 # a point this close to the grid's edge, relative to the width, counts as on it
 EDGE = 1e-9
 THREAD_VARIABLES = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
-CROSSINGS = re.compile(r"the curves meet (\d+) times")
 
 
 class ScreenError(ValueError):
@@ -251,14 +249,7 @@ def grid_sizing(base, access_w_um, pullup_w_um, pulldown_w_um=None):
 
 
 def read_snm_or_miss(sizing, corner, temp):
-    # count a read butterfly with a third stable state as a miss, because the snm bench prints no figure for it
-    try:
-        return equations.snm_mv(equations.Cell(sizing, corner, temp), read=True)
-    except MeasureError as error:
-        match = CROSSINGS.search(str(error))
-        if match and int(match.group(1)) >= 4:
-            return -math.inf
-        raise
+    return equations.read_snm_or_miss(sizing, corner, temp)
 
 
 def least_read_ratio(sizing, corner, temp, limit_mv, grid=12, steps=8):

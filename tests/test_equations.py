@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from ngspice_deck import run_deck
-from sizer import devices, equations, optimise
+from sizer import devices, equations
 from sizer.measure import largest_square
 from sizer.parasitics import read_extracted, write_scaled_wiring
 from sizer.sizing import load_sizing
@@ -40,15 +40,9 @@ def first_cell(netlist, corner, temp):
 
 @pytest.fixture(scope="module")
 def first_extracted(tmp_path_factory):
-    # draw and extract the feasibility sizing once, under a cell name of its own
-    cell = "rsp14t_first_equations"
-    folder = tmp_path_factory.mktemp("first")
-    print(f"drawing and extracting {cell}")
-    try:
-        netlist, gds = optimise.draw_views(FIRST_PATH, cell, folder)
-        return optimise.extract(folder, cell, netlist, gds)
-    finally:
-        (optimise.EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
+    from first_cell import extract_first
+
+    return extract_first(tmp_path_factory.mktemp("first"), "rsp14t_first_equations")
 
 
 def sizes():

@@ -25,7 +25,6 @@ from sizer.qcrit import (
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
-FIRST_PATH = ROOT / "tests" / "cases" / "layout" / "rsp14t_first.toml"
 VDD = 1.2
 BOUND_FC = 240.0
 STEP_FC = BOUND_FC / 2**9
@@ -504,17 +503,9 @@ def second_deck_flips(folder, netlist, charge_fc):
 
 @pytest.fixture(scope="module")
 def first_extracted(tmp_path_factory):
-    # draw and extract the feasibility sizing, under a cell name of its own
-    from sizer import optimise
+    from first_cell import extract_first
 
-    cell = "rsp14t_first_qcrit"
-    folder = tmp_path_factory.mktemp("first")
-    print(f"drawing and extracting {cell}")
-    try:
-        netlist, gds = optimise.draw_views(FIRST_PATH, cell, folder)
-        return optimise.extract(folder, cell, netlist, gds)
-    finally:
-        (optimise.EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
+    return extract_first(tmp_path_factory.mktemp("first"), "rsp14t_first_qcrit")
 
 
 # nothing flips the committed cell up to 240 fC, so the two decks are compared on the feasibility sizing's cell

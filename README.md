@@ -52,7 +52,7 @@ The cell holds four storage nodes (Q, QB, S0, S1). With a stored 1, Q = S1 = VDD
 | VDD | supply | 1.2 V |
 | VSS | supply | ground and substrate |
 
-The committed sizing is the accepted trial of the sizing study (`make size`, `doc/study.rst`): Q and QB pull-ups 2.12/0.13 um, S0 and S1 pull-ups 0.315/0.245 um, N1 and N2 2.63 um, N0 and N3 2.485 um and access devices 2.35 um, all nMOS 0.13 um long, drawn at 6.99 x 10.575 um. Its worst write time at ss is 530 ps at -40 °C, still over the 300 ps row, which stays on `signoff/pending`. The feasibility sizing that came before it is kept as `tests/cases/layout/rsp14t_first.toml` for the tests whose hand calculations assume it.
+The committed sizing is the accepted trial of the sizing study (`make size`, `doc/study.rst`): Q and QB pull-ups 2.12/0.13 um, S0 and S1 pull-ups 0.315/0.245 um, N1 and N2 2.63 um, N0 and N3 2.485 um and access devices 2.35 um, all nMOS 0.13 um long, drawn at 6.99 x 10.575 um. Its worst write time at ss is 530 ps at -40 °C (`signoff run` of 23 December 2026 on the accepted sizing), still over the 300 ps row, which stays on `signoff/pending`. The feasibility sizing that came before it is kept as `tests/cases/layout/rsp14t_first.toml` for the tests whose hand calculations assume it.
 
 The device connections are in `sizer/topology.py` (`CONNECTIONS`), which the loader, the netlist writer, the layout generator and the placement check all import. The sizing file `sizing/rsp14t.toml` gives a width and a length for each of the fourteen devices, one device a line. The loader refuses a missing or unknown device, a width under 0.15 um or a length under 0.13 um, a value off the 5 nm grid, and any kit but `ihp-sg13g2`.
 
@@ -170,7 +170,7 @@ At the optimised sizing of the sizing study both directions meet the allowance, 
 | `views/rsp14t.lef`, `views/rsp14t_tile.lef` | `make lef`: Magic's `lef write -hide` in `views/lef.tcl` on the generated GDS, with only the cell's ports as pins | `signoff`'s `lef` check (the cells' `lef` keys) and its `rebuilt` check against `build/lef/`, which `make signoff` rebuilds; `tests/test_views_lef.py` (five pins on their metal, CLASS BLOCK, the size, a storage node as a pin refused) |
 | `views/rsp14t.v`, `views/strongarm.v` | by hand, behavioural Verilog-2005 | `tests/test_views_verilog.py`: the testbenches under `tests/verilog/` in Icarus Verilog (write, read and hold both values, a WL pulse with floating bitlines; both input orders and the reset of the comparator), `verilator --lint-only -Wall` with no warning, and the vector list write 1, read, write 0, read, hold, run both in Icarus and in ngspice on the extracted cell at tt and 27 °C (`tests/cases/views/vectors.sp`), whose read values must be equal |
 
-The cell model reads by pulling the bitline on the stored-0 side down at pull strength, weaker than a write driver, and writes only when strong drivers hold the bitlines apart. The comparator model takes its two inputs as 64-bit vectors carrying volts (`$realtobits`), resets both outputs low while the clock is low, and drives the output of the higher input high on the rising edge. In the ngspice testbench and the vector deck the floating bitline that stays high reads about 1.26 to 1.27 V, above VDD, which is probably WL coupling onto the 20 fF line. That has not been traced.
+The cell model reads by pulling the bitline on the stored-0 side down at pull strength, weaker than a write driver, and writes only when strong drivers hold the bitlines apart. The comparator model takes its two inputs as 64-bit vectors carrying volts (`$realtobits`), resets both outputs low while the clock is low, and drives the output of the higher input high on the rising edge. In the ngspice testbench and the vector deck the floating bitline that stays high reads about 1.26 to 1.27 V, above VDD (1.259 V in the vector deck and 1.272 V in the testbench, both at tt and 27 °C in the pytest runs of 24 December 2026), which is probably WL coupling onto the 20 fF line. That has not been traced.
 
 ## Sign-off
 
