@@ -94,12 +94,41 @@ def differences_past_last_digit(fresh, committed, name=""):
     return []
 
 
+# a fitted channel current may move by this much in log between processors; rounding the constants to the
+# table's six digits moves it by up to about 1e-5
+CURRENT_LOG_TOLERANCE = 1e-4
+
+
+def current_differences(fresh_geometry, committed_geometry, temp=27):
+    # compare each swept geometry's fitted channel current over the sweep's own bias grid
+    vgs = np.arange(characterise.VGS_START_V, 1.2 + 1e-9, characterise.VGS_STEP_V)
+    gate, vds, vsb = characterise.sweep_grid(vgs)
+    thermal_v = devices.thermal_voltage(temp)
+    found = []
+    for i, (w, l) in enumerate(characterise.geometries()):
+        try:
+            fresh = [float(characterise.format_value(fresh_geometry[key][i])) for key in devices.GEOMETRY_KEYS]
+            committed = [committed_geometry[key][i] for key in devices.GEOMETRY_KEYS]
+        except (KeyError, IndexError, TypeError, ValueError) as error:
+            found.append(f"W={w} L={l}: constants missing ({error})")
+            continue
+        log_fresh = devices.log_channel_current(fresh, gate, vds, vsb, thermal_v, characterise.BODY_PHI_V)
+        log_committed = devices.log_channel_current(committed, gate, vds, vsb, thermal_v, characterise.BODY_PHI_V)
+        fitted = (w / l) * vds * np.exp(log_committed) > characterise.FIT_LEAST_CURRENT_A
+        difference = np.abs(log_fresh - log_committed)[fitted]
+        if difference.size == 0 or not np.all(np.isfinite(difference)) or difference.max() > CURRENT_LOG_TOLERANCE:
+            worst = float(np.max(difference)) if difference.size else math.nan
+            found.append(f"W={w} L={l}: fitted current differs by {worst:.3g} in log")
+    return found
+
+
 def section_differences(fresh, committed):
+    # the quoted constants to their last written digit, and the fitted geometries by the currents that they give,
+    # because an ill-conditioned fit constant can move by several units of its last digit between processors
     found = []
     for key in devices.SECTION_KEYS:
         found += differences_past_last_digit(fresh.get(key), committed[key], key)
-    for key in devices.GEOMETRY_KEYS:
-        found += differences_past_last_digit(fresh["geometry"].get(key), committed["geometry"][key], key)
+    found += current_differences(fresh.get("geometry", {}), committed["geometry"])
     return found
 
 
@@ -129,9 +158,27 @@ def test_last_digit_comparison(fresh, committed, differs):
     assert bool(found) == differs
 
 
+@pytest.mark.parametrize("scale, differs", [(1.0, False), (1.0 + 0.5 * CURRENT_LOG_TOLERANCE, False),
+                                            (1.0 + 2 * CURRENT_LOG_TOLERANCE, True), (1.0 - 2 * CURRENT_LOG_TOLERANCE, True)])
+def test_fitted_current_comparison(scale, differs):
+    committed = tomllib.loads(COMMITTED.read_text())["nmos"]["tt"]["27"]["geometry"]
+    fresh = {key: list(values) for key, values in committed.items()}
+    fresh["k"][7] *= scale
+    found = current_differences(fresh, committed)
+    print(f"k of geometry 7 scaled by {scale}: {found or 'within the tolerance'}")
+    assert bool(found) == differs
+    if differs:
+        assert len(found) == 1 and found[0].startswith("W=0.3 L=0.26")
+
+
+def test_fitted_current_comparison_refuses_missing_constants():
+    committed = tomllib.loads(COMMITTED.read_text())["nmos"]["tt"]["27"]["geometry"]
+    fresh = {key: list(values) for key, values in committed.items() if key != "knee"}
+    assert len(current_differences(fresh, committed)) == len(characterise.geometries())
+
+
 def test_one_section_reruns_to_the_committed_values(tmp_path):
-    # rerun one corner and compare it with the committed table to one unit in its last written digit;
-    # the last digit of a fit moves with the BLAS kernels of the processor, so it is not held exactly
+    # rerun one corner and compare it with the committed table at the precision that the table can hold
     print("rerunning nmos tt 27 C")
     write_spiceinit(tmp_path)
     fresh = characterise.characterise_section("nmos", "tt", 27, tmp_path)["section"]

@@ -89,7 +89,9 @@ WRITE_MARGIN_STEPS = (
     "the write margin equations count a failed Newton solve as the lost state, and near the fold at ss and -40 C "
     "it fails at BL 0.25 V from write ratio 2.35 and at 0.20 V from 2.355, so the margin jumps between about "
     "300 mV and 230 mV as the pull-ups widen. The search returns 2.479, and 0.95 times that (2.355) gives 230.9 mV, "
-    "under the 250 mV row"
+    "under the 250 mV row. The outcome differs between machines with the same packages: on an Intel Xeon at "
+    "2.00 GHz with AVX-512 the search returns 2.505 and 0.95 times that (2.380) gives 299.6 mV, so the case passes "
+    "there, and it is not held strict"
 )
 
 
@@ -97,7 +99,7 @@ WRITE_MARGIN_STEPS = (
     "sizing",
     [
         pytest.param(FIRST, id="feasibility"),
-        pytest.param(SIZING, id="committed", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=WRITE_MARGIN_STEPS)),
+        pytest.param(SIZING, id="committed", marks=pytest.mark.xfail(strict=False, raises=AssertionError, reason=WRITE_MARGIN_STEPS)),
     ],
 )
 def test_greatest_write_ratio_meets_the_row_just_below_and_misses_just_above(sizing):
