@@ -118,7 +118,7 @@ mc-offset: $(COMPARATOR_NETLIST) | $(INSTALLED)
 predictions: | $(INSTALLED)
 	$(PYTHON) -m sizer.predictions
 
-test: pytest placement wiring predict signoff predictions
+test: pytest placement wiring lef-joins predict signoff predictions
 
 pytest: all $(EXTRACTED) | $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -309,6 +309,64 @@ The agreement of ``.meas`` and numpy in ``write_time_twice`` shows that the cros
 
 The state check of every bench is held at its limit by ``test_state_check_just_under_and_just_over_its_limit``, on a stand-in cell whose nodes sit 1.068 V and 1.092 V apart (0.89 and 0.91 VDD). That stand-in gives both instances of the write-time bench the same difference, so ``test_write_time_state_check_reads_each_instance`` uses a second stand-in that puts one instance at a time under the limit and the other over it. ``test_state_check_on_one_instance_is_caught`` runs it on copies of the bench whose check reads one instance only, and each copy misses the lost state of the other.
 
+Tile read bench
+---------------
+
+The ``tile_read`` bench (``benches/tile_read.sp``) runs the extracted 2 x 2 tile as an array runs it, and ``signoff run`` holds it to the project's row ``tile_reads`` at every corner and temperature. The tile's VSS is tied to ground at its one VSS port, as its LEF allows, so a rail that the tile does not join to that port floats on the substrate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Drawn as
+   * - word lines
+     - two inverters each of kit devices, the last 4/0.13 um nMOS and 8/0.13 um pMOS
+   * - bitline writers
+     - a tristate inverter on each bitline, 4/0.13 um nMOS and 8/0.13 um pMOS in each stack, enabled by WE
+   * - precharge
+     - one 2/0.13 um pMOS on each bitline, on for the first 400 ps of every 3 ns step
+   * - loads
+     - 20 fF on each bitline and 5 fF on each comparator output
+   * - sense
+     - one StrongARM comparator on each column (the committed schematic, INP on BL), clocked through two inverters
+
+The steps are 3 ns long. Row 0 is written (1, 0) and row 1 (0, 1), with WE from 0.44 ns and the word line from 0.5 to 1.5 ns of the step. Row 0 is then read six times and row 1 six times. In a read the word line rises at 0.5 ns and the comparators' clock at 0.8 ns, 300 ps later, and the clock stays high for 800 ps. The run takes 42 ns with a 20 ps output step.
+
+The post script (``python -m sizer.benches post tile_read``) reads the raw file. It takes each write from the bitlines as the written row's word line falls while WE is high, and each read from a rise of the clock with WE low and one word line high. It samples both comparator outputs 50 ps before the clock falls. A read returns 1 when OUTP is above half VDD and OUTN below it, 0 for the reverse, and nothing otherwise. The split is BL - BLB at the clock's rise, signed so that it is positive in the direction of the stored bit. A read is wrong when it returns the wrong bit or nothing, or when its split is under 50 mV, the split with which the comparator's ``decides`` row is held. The script prints ``reads``, ``wrong_reads`` (the row's figure), ``wrong_bits``, ``short_splits``, the wrong reads of each row, and ``least_split_mv`` with its row. A read before its row was written, two word lines high at a clock, a clock during a write, a write that leaves the bitlines less than half VDD apart, a clock that never falls and a missing or unreadable raw file stop it with exit 1. ``tests/test_tile_read.py`` holds it to drawn waveforms, with a case on each side of the half-VDD threshold and of the 50 mV split.
+
+.. list-table:: Least split of the 24 reads, mV, with no wrong read (row ``tile_reads``: no wrong read)
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 1131.4
+     - 1126.6
+     - 1115.4
+   * - ss
+     - 1124.7
+     - 1115.8
+     - 1100.6
+   * - ff
+     - 1128.5
+     - 1123.6
+     - 1117.8
+   * - sf
+     - 1135.7
+     - 1130.6
+     - 1122.0
+   * - fs
+     - 1126.4
+     - 1120.5
+     - 1105.9
+
+The figures are from ``signoff sim signoff/rsp14t.toml tile_read`` of 24 December 2026 on the tile with its Metal4 straps. The read current of the cell discharges the low bitline by about 1.1 V in the 300 ps before the clock, so the comparators see far more than their 50 mV.
+
+Without the straps the bottom rail, which carries the row-0 pull-down sources, reaches ground only through the ties and the substrate. Each read of row 0 lifts it, and the split of row 0 falls from about 240 mV at its first read to 2.2 mV at tt and 27 °C, 0.2 mV at ss and -40 °C and 6.7 mV at ff and 125 °C (hand runs of the deck on that tile's extraction, 24 December 2026). Every later read of row 0 is then wrong by its split (10, 10 and 8 of 24), while row 1 on the port's rail reads right. The nominal comparators still return the right bit from such splits, because they have no offset without mismatch, so the bench counts these reads by their split and not by the bit. The planted fault ``tile_vss_unstrapped_reads`` draws the tile without its straps, and ``signoff run signoff/rsp14t.toml --only faults`` of 24 December 2026 found 8 to 10 wrong reads at each of the 15 points, with least splits of 0.20 to 6.67 mV and no wrong bit.
+
 Planted faults
 --------------
 

@@ -367,3 +367,9 @@ Entry 11: views
 ---------------
 
 The views add about 10 s to pytest on one core (pytest runs of the three files on 24 December 2026): ``tests/test_views_symbols.py`` (28 cases, 2 s, with two ngspice runs of the xschem testbench), ``tests/test_views_lef.py`` (19 cases, 2 s, with two Magic runs) and ``tests/test_views_verilog.py`` (14 cases, 3 s, with the Icarus runs, the Verilator lint and one ngspice vector run on the extracted cell). ``make signoff`` rebuilds the two LEF abstracts first, in under a second each, and sign-off's ``lef`` and ``rebuilt`` checks take under a second.
+
+Entry 12: the tile's read bench and LEF join check
+--------------------------------------------------
+
+Sign-off adds the ``tile_read`` bench at the 15 points of the row ``tile_reads``, one 42 ns transient of the extracted tile with two comparators each, and two planted faults. ``signoff sim signoff/rsp14t.toml tile_read`` on 24 December 2026 took 90 s of wall time and 321 CPU-seconds on four cores, about 21 s a run. The fault ``tile_vss_unstrapped_reads`` rebuilds and extracts the tile and runs the 15 points again (365 s of spec in the ``--only faults`` run of 24 December 2026, on six cores shared with a pytest run). The fault ``tile_vss_unstrapped_lef`` and ``make lef-joins`` take about a second each. pytest adds ``tests/test_tile_read.py`` (21 cases, under a second), ``tests/test_lef_joins.py`` (47 cases, about 3 s, with one ``make`` of the two GDS files) and the strap cases of ``tests/test_tile.py``.
+

@@ -361,3 +361,23 @@ Before the second floorplan was committed, its plan (rows, diffusion sharing, la
      - ``tests/test_layout.py``: ``test_chain_draws_each_gate_pad_on_its_own_side`` and ``test_chain_refuses_a_wrong_list_of_pad_sides``.
 
 Checked and found sound by the reviewer: every separation row in all four sizings, the height of about 4.8 um before the rails moved inside the cell, the rails on the edges, diffusion clearance across the mirrored edges, and the a3, a6 and Q jumper routes. Not checked by the reviewer: DRC, LVS, the tile, wire resistance, critical charge and SNM. Those were run on the drawn cell by ``signoff run``.
+
+Review of the tile's views
+--------------------------
+
+After the views landed, a transistor-level run of the extracted tile, tied to VSS as its LEF allows, found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 24 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - The tile's LEF joins its two VSS rails, which only the substrate joined, so reads of one row lost their split.
+     - major
+     - A Metal4 strap over each column joins them.
+     - ``make lef-joins``, the row ``tile_reads`` and the faults ``tile_vss_unstrapped_*``.

@@ -61,7 +61,9 @@ Tiling
 
 The cell's abutment box is drawn on prBoundary (189/4) from the origin, and no shape leaves it. The rails lie inside the box along the top and bottom edges, so mirrored rows abut them into one rail of 0.60 um. The well runs to both side edges and the top edge, and merges with the mirrored neighbours' wells. Activ keeps half its space from every edge, and the well ties stand 0.24 um inside the well's side edges. BL and BLB end on the top and bottom edges, and WL on the two side edges, so a column and a row of cells join without any wire of their own.
 
-The 2 x 2 tile ``rsp14t_tile`` places four copies as an array does and is signed off as its own cell. With the second floorplan it matches its schematic of four instances (56 devices and 8 ports) and is clean in DRC, in the ``signoff run`` of ``make test`` on 23 December 2026.
+The 2 x 2 tile ``rsp14t_tile`` places four copies as an array does and is signed off as its own cell. It matches its schematic of four instances (56 devices and 8 ports) and is clean in DRC, LVS and extraction (``signoff run signoff/rsp14t.toml --only drc,lvs,lef,pex,rebuilt`` of 24 December 2026).
+
+The tile's two VSS rails, on its bottom and top edges, are joined inside it by a 0.4 um Metal4 strap over each column. The generator looks for a VSS Metal1 riser of the cell nearest its middle, here the substrate tie's riser in the nMOS gap, and puts a via stack (Via1 to Via3, with Metal2 and Metal3 pads of the least area) at the lowest place on it that keeps every via and pad clear of the cell's own vias and metal by their space rules, and of the cell's edges by the Metal2 space. In the committed cell that is x = 3.495 um, y = 1.300 um, where the Metal3 pad clears the word line by 0.2125 um. The strap runs from that stack to its mirror in the copy above, 1.155 to 19.995 um, so it stays inside the tile and tiles abut without a Metal4 rule between them. The tile's LEF therefore writes VSS as one pin of two ports, which ``make lef-joins`` holds to the layout, and the ``tile_read`` bench reads both rows with VSS tied at one port only. Metal4 over the middle of the tile is written as an obstruction.
 
 Wiring allowance
 ----------------

@@ -10,3 +10,7 @@ build/gds/rsp14t_tile.gds: $(SIZING) $(GENERATOR) | $(INSTALLED)
 
 build/netlist/rsp14t_tile.spice: $(SIZING) $(WRITER) | $(INSTALLED)
 	$(PYTHON) -m sizer.netlist --sizing $(SIZING) --tile --cell rsp14t_tile --out $@
+
+# extract the tile, whose bench reads it row by row
+build/extracted/rsp14t_tile.spice: build/gds/rsp14t_tile.gds build/netlist/rsp14t_tile.spice
+	signoff extract signoff/rsp14t.toml rsp14t_tile

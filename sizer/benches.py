@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,13 +19,16 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches"
 BUILD = ROOT / "build" / "benches"
 EXTRACTED = ROOT / "build" / "extracted" / "rsp14t.spice"
+EXTRACTED_TILE = ROOT / "build" / "extracted" / "rsp14t_tile.spice"
 COMPARATOR_SCHEMATIC = ROOT / "build" / "netlist" / "strongarm.spice"
 CELL_BENCHES = ("snm", "write_trip", "write_time", "leakage", "strike", "strike_mc")
 COMPARATOR_BENCHES = ("decision", "offset")
-NAMES = CELL_BENCHES + COMPARATOR_BENCHES
+TILE_BENCHES = ("tile_read",)
+NAMES = CELL_BENCHES + COMPARATOR_BENCHES + TILE_BENCHES
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CELL_FILE = "rsp14t.spice"
 COMPARATOR_FILE = "strongarm.spice"
+TILE_FILE = "rsp14t_tile.spice"
 DECK_FILE = "deck.sp"
 LOG_FILE = "run.log"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -43,11 +47,11 @@ def template_path(name):
 
 
 def cell_file(name):
-    return COMPARATOR_FILE if name in COMPARATOR_BENCHES else CELL_FILE
+    return COMPARATOR_FILE if name in COMPARATOR_BENCHES else TILE_FILE if name in TILE_BENCHES else CELL_FILE
 
 
 def default_cell(name):
-    return COMPARATOR_SCHEMATIC if name in COMPARATOR_BENCHES else EXTRACTED
+    return COMPARATOR_SCHEMATIC if name in COMPARATOR_BENCHES else EXTRACTED_TILE if name in TILE_BENCHES else EXTRACTED
 
 
 def deck_text(template_text, corner, temp, cell=CELL_FILE, seed=None):
@@ -98,7 +102,8 @@ def write_bench(name, corner, temp, cell=None, folder=None, template=None, seed=
         raise BenchError(f"the cell's netlist is missing: {cell}")
     if not template.is_file():
         raise BenchError(f"the bench template is missing: {template}")
-    text = deck_text(template.read_text(), corner, temp, cell_file(name), seed)
+    # name the project's folder where a deck includes a view of its own, as sign-off does
+    text = deck_text(template.read_text().replace("$ROOT", str(ROOT)), corner, temp, cell_file(name), seed)
     return fill_folder(folder, cell, text, cell_file(name))
 
 
@@ -277,7 +282,134 @@ def post_strike(folder):
     ]
 
 
-POSTS = {"snm": post_snm, "write_time": post_write_time, "strike": post_strike}
+# the tile's waveforms, with one comparator on each column
+TILE_ROWS = ("wl0", "wl1")
+TILE_COLUMNS = (("bl0", "blb0", "outp0", "outn0"), ("bl1", "blb1", "outp1", "outn1"))
+TILE_VECTORS = ["v(vdd)", "v(we)", "v(clk)"] + [f"v({row})" for row in TILE_ROWS] + [
+    f"v({net})" for column in TILE_COLUMNS for net in column]
+# sample the comparators this long before the clock falls and resets them
+SAMPLE_BEFORE_RESET_S = 50e-12
+# the comparator's decides row is held with this split, so a read must give it at least as much
+RESOLVED_SPLIT_MV = 50.0
+
+
+@dataclass
+class TileRead:
+    row: int
+    column: int
+    clock_s: float
+    stored: int
+    read: int | None
+    split_mv: float
+
+    @property
+    def wrong_bit(self):
+        return self.read != self.stored
+
+    @property
+    def short_split(self):
+        return not self.split_mv >= RESOLVED_SPLIT_MV
+
+    @property
+    def wrong(self):
+        return self.wrong_bit or self.short_split
+
+
+def all_crossings(t, v, level, edge):
+    times = []
+    after = -math.inf
+    while True:
+        try:
+            time = crossing(t, v, level, edge, after=after)
+        except MeasureError:
+            return times
+        times.append(time)
+        after = math.nextafter(time, math.inf)
+
+
+def level_at(waves, name, time):
+    return float(np.interp(time, waves["time"], waves[f"v({name})"]))
+
+
+def row_at(waves, time, half):
+    rows = [index for index, row in enumerate(TILE_ROWS) if level_at(waves, row, time) > half]
+    if len(rows) != 1:
+        raise BenchError(f"{len(rows)} word lines are high at {1e9 * time:.3f} ns, not one")
+    return rows[0]
+
+
+def tile_writes(waves, half):
+    """The bits written into each row, as (time, row, bits by column), from the bitlines as WL falls with WE high."""
+    writes = []
+    for index, row in enumerate(TILE_ROWS):
+        for time in all_crossings(waves["time"], waves[f"v({row})"], half, "fall"):
+            if level_at(waves, "we", time) <= half:
+                continue
+            bits = []
+            for bl, blb, _, _ in TILE_COLUMNS:
+                difference = level_at(waves, bl, time) - level_at(waves, blb, time)
+                if abs(difference) < half:
+                    raise BenchError(f"the write of row {index} at {1e9 * time:.3f} ns drives {bl} and {blb} "
+                                     f"only {1000 * difference:.0f} mV apart")
+                bits.append(int(difference > 0))
+            writes.append((time, index, bits))
+    return sorted(writes)
+
+
+def tile_reads(waves):
+    """Every read of the tile: each rise of the comparators' clock, with WE low and one word line high."""
+    supply = float(waves["v(vdd)"][0])
+    half = 0.5 * supply
+    t = waves["time"]
+    writes = tile_writes(waves, half)
+    rises = all_crossings(t, waves["v(clk)"], half, "rise")
+    if not rises:
+        raise BenchError("the comparators' clock never rises, so nothing was read")
+
+    reads = []
+    for rise in rises:
+        if level_at(waves, "we", rise) > half:
+            raise BenchError(f"the comparators are clocked at {1e9 * rise:.3f} ns while WE is high")
+        row = row_at(waves, rise, half)
+        written = [bits for time, index, bits in writes if index == row and time < rise]
+        if not written:
+            raise BenchError(f"row {row} is read at {1e9 * rise:.3f} ns before it was written")
+        try:
+            fall = crossing(t, waves["v(clk)"], half, "fall", after=rise)
+        except MeasureError:
+            raise BenchError(f"the comparators' clock never falls after {1e9 * rise:.3f} ns") from None
+        sample = fall - SAMPLE_BEFORE_RESET_S
+        if sample <= rise:
+            raise BenchError(f"the clock pulse at {1e9 * rise:.3f} ns is too short to sample")
+
+        # a decision has one output above half VDD and the other below, and anything else reads wrong
+        for column, (bl, blb, outp, outn) in enumerate(TILE_COLUMNS):
+            stored = written[-1][column]
+            high_p = level_at(waves, outp, sample) > half
+            high_n = level_at(waves, outn, sample) > half
+            read = 1 if high_p and not high_n else 0 if high_n and not high_p else None
+            split = level_at(waves, bl, rise) - level_at(waves, blb, rise)
+            reads.append(TileRead(row, column, rise, stored, read, 1000 * (split if stored else -split)))
+    return reads
+
+
+def post_tile_read(folder):
+    waves = read_raw(Path(folder) / "tile_read.raw", TILE_VECTORS)
+    reads = tile_reads(waves)
+    least = min(reads, key=lambda read: read.split_mv)
+    return [
+        ("reads", len(reads)),
+        ("wrong_reads", sum(read.wrong for read in reads)),
+        ("wrong_bits", sum(read.wrong_bit for read in reads)),
+        ("short_splits", sum(read.short_split for read in reads)),
+        ("wrong_reads_row0", sum(read.wrong for read in reads if read.row == 0)),
+        ("wrong_reads_row1", sum(read.wrong for read in reads if read.row == 1)),
+        ("least_split_mv", least.split_mv),
+        ("least_split_row", least.row),
+    ]
+
+
+POSTS = {"snm": post_snm, "write_time": post_write_time, "strike": post_strike, "tile_read": post_tile_read}
 
 
 def post(name, folder):
@@ -301,7 +433,8 @@ def main(argv=None):
         sub.add_argument("name", choices=NAMES)
         sub.add_argument("--corner", default="tt", choices=CORNERS)
         sub.add_argument("--temp", type=float, default=27.0)
-        sub.add_argument("--cell", help="the netlist (default: the extracted cell, or the comparator's schematic)")
+        sub.add_argument("--cell", help="the netlist (default: the extracted cell, the extracted tile for "
+                                                 "tile_read, or the comparator's schematic)")
         sub.add_argument("--folder", help="the run folder (default: build/benches/NAME)")
         sub.add_argument("--seed", type=int, help="draw mismatch sample SEED from the corner's mismatch section")
     sub = commands.add_parser("post", help="print a bench's figures from the files of its run")

@@ -95,7 +95,7 @@ def test_every_bench_of_the_configuration_is_a_template():
     config = tomllib.loads((ROOT / "signoff" / "rsp14t.toml").read_text())
     configured = {bench["name"]: bench for bench in config["bench"] if "deck" in bench}
     commands = {bench["name"]: bench for bench in config["bench"] if "deck" not in bench}
-    assert sorted(configured) == sorted(benches.CELL_BENCHES)
+    assert sorted(configured) == sorted(benches.CELL_BENCHES + benches.TILE_BENCHES)
     assert commands == {"qcrit": {"name": "qcrit", "command": ".venv/bin/python -m sizer.qcrit bench", "cell": "rsp14t"}}
     for name, bench in configured.items():
         assert bench["deck"] == f"benches/{name}.sp"

@@ -461,7 +461,7 @@ def test_the_committed_screen_turns_the_third_state_sizing_away(tmp_path, config
 def test_a_study_leaves_the_extracted_cell_alone(three_trials):
     _, _, before, _ = three_trials
     assert digest(EXTRACTED) == before
-    assert not list(EXTRACTED.parent.glob("rsp14t_t*.spice"))
+    assert not list(EXTRACTED.parent.glob("rsp14t_t[0-9]*.spice"))
 
 
 def test_summary_of_a_quick_study_names_its_trials_and_front(tmp_path, config):

@@ -14,7 +14,8 @@ import pytest
 
 from sizer.layout import rsp14t
 from sizer.layout.rules import NWELL, PSD, RULES
-from sizer.layout.tile import BOUNDARY, TileError, boundary_size, build_tile, copies
+from sizer.layout.tile import (BOUNDARY, STRAP_WIDTH, TileError, boundary_size, build_tile, copies,
+                                strap_site)
 from sizer.netlist import main as netlist_main
 from sizer.sizing import Device, load_sizing
 from sizer.topology import TILE_PORTS
@@ -45,11 +46,14 @@ NETS = {
     "Q": (8, (1.8, 0.8, 2.2, 1.0)),
 }
 
-# the VSS rails of the two rows are apart until the array joins them
+# a VSS riser of Metal1 up from the rail, with room for the via stack of the tile's strap
+RISER = (2.395, 0.0, 2.605, 1.0)
+
+# the two VSS rails keep a label each, though the tile's Metal4 straps join them
 TILE_COUNTS = {"BL0": 1, "BLB0": 1, "BL1": 1, "BLB1": 1, "WL0": 1, "WL1": 1, "VDD": 1, "VSS": 2}
 
 
-def synthetic_cell(boundaries=1, labelled=tuple(NETS)):
+def synthetic_cell(boundaries=1, labelled=tuple(NETS), riser=RISER):
     cell = gdstk.Cell("synthetic")
     for _ in range(boundaries):
         cell.add(gdstk.rectangle((0.0, 0.0), (WIDTH, HEIGHT), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
@@ -61,7 +65,10 @@ def synthetic_cell(boundaries=1, labelled=tuple(NETS)):
         if net in labelled:
             cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=25))
 
-    # name a device on the text layer
+    # draw the VSS riser and name a device on the text layer
+    if riser:
+        x0, y0, x1, y1 = riser
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=8, datatype=0))
     cell.add(gdstk.Label("N5", (X_BL + 0.3, 0.6), layer=63, texttype=0))
     return cell
 
@@ -143,11 +150,67 @@ def test_each_port_is_labelled_once_for_each_piece():
     (synthetic_cell(boundaries=0), "0 prBoundary shapes"),
     (synthetic_cell(boundaries=2), "2 prBoundary shapes"),
     (synthetic_cell(labelled=("VSS", "VDD", "BL", "WL")), "0 labels BLB"),
-], ids=["no_boundary", "two_boundaries", "no_blb_label"])
+    (synthetic_cell(riser=None), "no VSS Metal1 riser with room"),
+    (synthetic_cell(riser=(2.395, 0.0, 2.600, 1.0)), "no VSS Metal1 riser with room"),
+    (synthetic_cell(riser=(2.395, 0.0, 2.605, 0.1)), "no VSS Metal1 riser with room"),
+], ids=["no_boundary", "two_boundaries", "no_blb_label", "no_riser", "riser_one_step_narrow", "riser_too_short"])
 def test_a_cell_that_cannot_tile_is_refused(cell, message):
     print(f"tiling a cell that should fail with '{message}'")
     with pytest.raises(TileError, match=message):
         build_tile(cell)
+
+
+def layer_boxes(cell, layer, datatype=0):
+    return sorted(tuple(round(value, 6) for corner in polygon.bounding_box() for value in corner)
+                  for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype))
+
+
+def test_metal4_straps_join_the_two_vss_rails_in_each_column():
+    cell = synthetic_cell()
+    x, y = strap_site(cell)
+    print(f"via stack on the VSS riser at ({x:.3f}, {y:.3f})")
+    assert RISER[0] < x < RISER[2] and RISER[1] < y < RISER[3]
+
+    # check one strap a column, from the stack on the bottom riser to its mirror on the top one
+    tile = build_tile(cell)
+    straps = layer_boxes(tile, 50)
+    print(f"Metal4: {straps}")
+    assert len(straps) == 2
+    for strap, column_x in zip(straps, (x, 2 * WIDTH - x)):
+        x0, y0, x1, y1 = strap
+        assert (x0 + x1) / 2 == pytest.approx(column_x) and x1 - x0 == pytest.approx(STRAP_WIDTH)
+        assert y0 < y and y1 > 2 * HEIGHT - y
+        assert y0 > 0 and y1 < 2 * HEIGHT
+
+    # check the four stacks, each with its three vias on one spot
+    stacks = [layer_boxes(tile, layer) for layer in (19, 29, 49)]
+    assert stacks[0] == stacks[1] == stacks[2] and len(stacks[0]) == 4
+    centres = sorted(((x0 + x1) / 2, (y0 + y1) / 2) for x0, y0, x1, y1 in stacks[0])
+    expected = sorted((cx, cy) for cx in (x, 2 * WIDTH - x) for cy in (y, 2 * HEIGHT - y))
+    assert [value for centre in centres for value in centre] == pytest.approx(
+        [value for centre in expected for value in centre])
+
+
+# the Metal2 pad is 0.2 um wide, so a riser centred at 3.69 um puts it 0.21 um from the right edge
+@pytest.mark.parametrize("riser, near", [((3.590, 0.0, 3.800, 1.0), "edge"), ((3.585, 0.0, 3.795, 1.0), None)],
+                         ids=["pad_one_step_inside_the_space", "pad_at_the_space"])
+def test_the_strap_keeps_clear_of_the_cells_edges(riser, near):
+    print(f"a VSS riser at x {riser[0]:.3f} to {riser[2]:.3f}")
+    cell = synthetic_cell(riser=riser)
+    if near:
+        with pytest.raises(TileError, match="no VSS Metal1 riser with room"):
+            strap_site(cell)
+    else:
+        assert strap_site(cell)
+
+
+def test_the_committed_tile_has_its_strap_on_the_gap_tie():
+    cell = rsp14t.build(load_sizing(SIZING))
+    x, y = strap_site(cell)
+    width, height = boundary_size(cell)
+    print(f"via stack at ({x:.3f}, {y:.3f}) in a {width:.3f} x {height:.3f} um cell")
+    assert abs(x - width / 2) < 0.5
+    assert y < height / 2
 
 
 def test_tile_netlist_instances_the_cell_four_times(tmp_path):

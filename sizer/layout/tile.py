@@ -7,8 +7,8 @@ import sys
 import gdstk
 
 from sizer.layout import rsp14t
-from sizer.layout.rules import (METAL1_PIN, METAL1_TEXT, METAL2_PIN, METAL3_PIN, PRBOUNDARY,
-                                TEXT)
+from sizer.layout.rules import (METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL3, METAL3_PIN, METAL4,
+                                PRBOUNDARY, RULES, TEXT, VIA1, VIA2, VIA3, snap, snap_up)
 from sizer.sizing import SizingError, load_sizing
 from sizer.topology import PORTS, TILE, TILE_PORTS
 
@@ -23,6 +23,12 @@ NET_TEXT = METAL1_TEXT[1]
 # half the side of the square that stands for a label's origin, so that a label on a pin's edge counts
 REACH = 0.001
 TOLERANCE = 1e-6
+
+# the via stack from a VSS Metal1 riser to the Metal4 strap, with a pad of least area on Metal2 and Metal3
+VIA = RULES["V1.a"]
+PAD_WIDTH = RULES["Mn.a"]
+PAD_LENGTH = snap_up(RULES["Mn.d"] / PAD_WIDTH) + 0.005
+STRAP_WIDTH = 0.4
 
 
 class TileError(RuntimeError):
@@ -67,6 +73,85 @@ def check_ports(cell):
             raise TileError(f"{cell.name}'s label {port} stands on no pin of its metal")
 
 
+def box(x, y, half_width, half_height, layer):
+    return gdstk.rectangle((snap(x - half_width), snap(y - half_height)), (snap(x + half_width), snap(y + half_height)),
+                           layer=layer[0], datatype=layer[1])
+
+
+def via_stack(x, y):
+    """The vias and pads of one stack from Metal1 to Metal4, as (shape, space that it needs to other shapes)."""
+    half_via = VIA / 2
+    return [
+        (box(x, y, half_via, half_via, VIA1), RULES["V1.b"]),
+        (box(x, y, PAD_WIDTH / 2, PAD_LENGTH / 2, METAL2), RULES["Mn.b"]),
+        (box(x, y, half_via, half_via, VIA2), RULES["V2.b"]),
+        (box(x, y, PAD_WIDTH / 2, PAD_LENGTH / 2, METAL3), RULES["Mn.b"]),
+        (box(x, y, half_via, half_via, VIA3), RULES["V2.b"]),
+    ]
+
+
+def vss_metal1(cell):
+    """The cell's Metal1 pieces that its VSS label stands on."""
+    labels = [label for label in cell.labels if is_net_text(label) and label.text == "VSS"]
+    metal1 = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in (METAL1, METAL1_PIN)]
+    pieces = gdstk.boolean(metal1, [], "or", layer=METAL1[0], datatype=METAL1[1])
+    return [piece for piece in pieces if any(stands_on(label, piece) for label in labels)]
+
+
+def strap_site(cell):
+    """Centre of a via stack on a VSS Metal1 riser, clear of the cell's other vias and metal and of its edges.
+
+    Risers nearer the middle of the cell come first, and each is searched upwards on the drawing grid.
+    """
+    width, height = boundary_size(cell)
+    vss = vss_metal1(cell)
+    if not vss:
+        raise TileError(f"{cell.name} has no Metal1 under its VSS label")
+    shapes = {}
+    for polygon in cell.polygons:
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    inner = gdstk.rectangle((RULES["Mn.b"], RULES["Mn.b"]), (width - RULES["Mn.b"], height - RULES["Mn.b"]))
+
+    # take Metal1 columns of VSS wide enough to enclose a Via1
+    enclosure_x = VIA / 2 + RULES["V1.c"]
+    enclosure_y = VIA / 2 + RULES["V1.c1"]
+    risers = []
+    for polygon in shapes.get(METAL1, []):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if y1 - y0 > x1 - x0 >= 2 * enclosure_x - TOLERANCE and gdstk.boolean(polygon, vss, "not") == []:
+            risers.append((abs((x0 + x1) / 2 - width / 2), snap((x0 + x1) / 2), y0, y1))
+
+    for _, x, y0, y1 in sorted(risers):
+        steps = int(round((y1 - y0) / 0.005))
+        for step in range(steps + 1):
+            y = snap(y0 + step * 0.005)
+            if gdstk.boolean(box(x, y, enclosure_x, enclosure_y, METAL1), vss, "not"):
+                continue
+            clear = True
+            for shape, space in via_stack(x, y):
+                others = shapes.get((shape.layer, shape.datatype), []) + shapes.get((shape.layer, PIN), [])
+                grown = gdstk.offset(shape, space - TOLERANCE, join="miter")
+                if gdstk.boolean(shape, inner, "not") or (others and gdstk.boolean(grown, others, "and")):
+                    clear = False
+                    break
+            if clear:
+                return x, y
+    raise TileError(f"{cell.name} has no VSS Metal1 riser with room for a via stack to Metal4")
+
+
+def join_vss_rails(tile, site, width, height):
+    """Join the bottom and top VSS rails by a Metal4 strap over each column of the tile."""
+    x, y = site
+    end = VIA / 2 + RULES["V2.c1"]
+    for column_x in (x, 2 * width - x):
+        for row_y in (y, 2 * height - y):
+            for shape, _ in via_stack(column_x, row_y):
+                tile.add(shape)
+        tile.add(gdstk.rectangle((snap(column_x - STRAP_WIDTH / 2), snap(y - end)),
+                                 (snap(column_x + STRAP_WIDTH / 2), snap(2 * height - y + end)),
+                                 layer=METAL4[0], datatype=METAL4[1]))
+
+
 def copies(cell, width, height):
     """The four copies as (instance, tile nets by cell port, reference)."""
     placed = []
@@ -85,6 +170,7 @@ def copies(cell, width, height):
 def build_tile(cell, name=TILE_CELL):
     width, height = boundary_size(cell)
     check_ports(cell)
+    site = strap_site(cell)
     tile = gdstk.Cell(name)
     port_labels = {net: [] for net in TILE_PORTS}
     port_pins = {net: [] for net in TILE_PORTS}
@@ -113,6 +199,8 @@ def build_tile(cell, name=TILE_CELL):
                 continue
             raise TileError(f"{cell.name} has label {label.text} on {label.layer}/{label.texttype}, "
                             f"neither a net nor a device name")
+
+    join_vss_rails(tile, site, width, height)
 
     # label each piece of a port once: pins that abut across copies merge into one piece, so BL, WL and
     # VDD take one label each and the two VSS rails one label apiece

@@ -11,7 +11,7 @@ You need the machine's tools on the `PATH`: `signoff`, `ngspice` (45), `magic`, 
 | Command | What it does |
 |---|---|
 | `make` | writes the schematic netlist `build/netlist/rsp14t.spice` and the layout `build/gds/rsp14t.gds` from `sizing/rsp14t.toml`, and the comparator's schematic `build/netlist/strongarm.spice` from `sizing/strongarm.toml`, and prints where they are |
-| `make test` | runs the pytest tests, the placement check, the wiring check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
+| `make test` | runs the pytest tests, the placement check, the wiring check, the LEF join check, `make predict`, then `signoff run` on every configuration in `signoff/`, whole, and last `make predictions` |
 
 Each of them first makes the virtual environment `.venv` with `python3 -m venv` and installs the package and its dependencies into it, when `.venv` is missing or `pyproject.toml` or `constraints.txt` is newer than the last install. `constraints.txt` pins every Python package that the environment holds, pip and setuptools included, to one version, and pip reads it both for the install and for the isolated build of the package. A fit rerun on another processor or a later day then differs from the committed device table only where the BLAS kernels round differently, in the last written digit. To move to newer packages, install them into a fresh environment, run the tests, and write the versions of `pip freeze` into `constraints.txt`. `.ci/run` installs the system packages it uses, runs `make` and `make test`, and prints the pending list.
 
@@ -35,6 +35,7 @@ Other targets:
 | `make mc-offset` | the comparator's 500-sample offset run alone, rewriting only its section of `doc/montecarlo.rst` (3 min 47 s with four jobs on eight cores on 23 December 2026, on the sizing before the committed one) |
 | `make predictions` | sets each predicted figure beside the figure of the last `signoff run` and fails on a factor of 2 or more (see below) |
 | `make screen` | rewrites the optimiser's screen table `sizing/screen.csv` from the equations (11 min with four jobs on eight cores) |
+| `make lef-joins` | checks that the ports of every LEF pin with more than one port are joined by metal in the layout (`python -m sizer.lef_joins`, see Views) |
 | `make views` | writes the xschem symbols, netlists the testbench schematic into `build/views/` and rewrites the LEF abstracts (`make lef`) (see Views) |
 | `make size` | runs the sizing study of `sizing/study.toml` on extracted trials and accepts its best trial through `signoff run --only spec` (`TRIALS`, `SEED` and `STUDY_DIR` override the study file and the journal's folder; see `doc/study.rst`) |
 
@@ -115,11 +116,13 @@ A figure agrees when the ratio lies strictly between 0.5 and 2. Where the `qcrit
 
 ## Benches
 
-The cell's static and write rows are measured by four ngspice decks under `benches/`: `snm` (hold and read SNM from the butterfly of the two tied halves), `write_trip` (write margin from a bitline sweep), `write_time` (a 0 and a 1 written through bitline drivers with 20 fF, the worse reported) and `leakage` (supply and bitline current in hold). Its strike rows are measured by two more: `strike` (Q pulled down, S0 pushed up and S1 pulled down by a 24 fC double exponential, one instance each) and `strike_mc` (QB with a stored 1 and Q with a stored 0 pushed up by 24 fC, one mismatch sample a run). A command bench, `qcrit` (`python -m sizer.qcrit bench`), bisects the critical charge of those two candidates and strikes the other six node-states once with the lesser. `signoff run signoff/rsp14t.toml` runs them on the extracted cell at every corner and temperature of the locked rows, and the `snm`, `write_time` and `strike` benches finish in a post script, `python -m sizer.benches post NAME`. Every bench sets the stored state and prints no figure unless Q - QB is at least 0.9 VDD before its stimulus. `doc/benches.rst` and `doc/strike.rst` describe them.
+The cell's static and write rows are measured by four ngspice decks under `benches/`: `snm` (hold and read SNM from the butterfly of the two tied halves), `write_trip` (write margin from a bitline sweep), `write_time` (a 0 and a 1 written through bitline drivers with 20 fF, the worse reported) and `leakage` (supply and bitline current in hold). Its strike rows are measured by two more: `strike` (Q pulled down, S0 pushed up and S1 pulled down by a 24 fC double exponential, one instance each) and `strike_mc` (QB with a stored 1 and Q with a stored 0 pushed up by 24 fC, one mismatch sample a run). A command bench, `qcrit` (`python -m sizer.qcrit bench`), bisects the critical charge of those two candidates and strikes the other six node-states once with the lesser. `signoff run signoff/rsp14t.toml` runs them on the extracted cell at every corner and temperature of the locked rows, and the `snm`, `write_time` and `strike` benches finish in a post script, `python -m sizer.benches post NAME`. Each of these benches sets the stored state and prints no figure unless Q - QB is at least 0.9 VDD before its stimulus. `doc/benches.rst` and `doc/strike.rst` describe them.
+
+The `tile_read` bench writes and reads the extracted 2 x 2 tile as an array does, with the tile's VSS tied to ground at its one VSS port, as its LEF allows. It writes row 0 with (1, 0) and row 1 with (0, 1), then reads row 0 six times and row 1 six times. Each read precharges the bitlines, raises the word line and clocks one StrongARM comparator (the committed schematic) on each column 300 ps later. Drivers, precharge devices and the 20 fF bitline loads are kit devices and capacitors in the deck. Its post script counts a read as wrong when the comparator returns the wrong bit or is undecided, or when the bitlines are split by less than the 50 mV with which the comparator's `decides` row is held. The project's row `tile_reads` allows no wrong read at every corner and temperature. `doc/benches.rst` describes it.
 
 The comparator has two benches, which `signoff run signoff/strongarm.toml` runs on its schematic. `decision` reads VDD against VDD - 50 mV from two 20 fF bitline capacitors, precharged and then left floating before the clock rises, in both orders, and prints `correct`, `decision_ps` and the kickback dip of each input. `offset` bisects the input-referred offset of one mismatch sample inside one run. Both use a 1 GHz clock with 20 ps edges, which the equations share. `doc/comparator.rst` describes them.
 
-To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp -40` (add `--cell build/netlist/rsp14t.spice` for the cell's schematic, and `--seed N` for mismatch sample N; the comparator's benches take its schematic). The deck, the cell, the corner's library line and the one-thread `.spiceinit` are written into `build/benches/NAME/`, where `ngspice -b deck.sp` runs it again by hand. `doc/benches.rst` describes each bench, its second method and its figures at every corner.
+To run one bench alone, use `python -m sizer.benches run NAME --corner ss --temp -40` (add `--cell build/netlist/rsp14t.spice` for the cell's schematic, and `--seed N` for mismatch sample N; the comparator's benches take its schematic, and `tile_read` the extracted tile `build/extracted/rsp14t_tile.spice`, which `make build/extracted/rsp14t_tile.spice` writes). The deck, the cell, the corner's library line and the one-thread `.spiceinit` are written into `build/benches/NAME/`, where `ngspice -b deck.sp` runs it again by hand. `doc/benches.rst` describes each bench, its second method and its figures at every corner.
 
 ## Layout
 
@@ -147,7 +150,7 @@ The abutment box is drawn on prBoundary (189/4) from the origin, and no shape le
 
 Each device's name is written at its gate on the kit's TEXT layer (63/0). Q, QB, S0 and S1 are labelled on their Metal1 in the top cell, so that a bench can reach them by name (`xdut.q`). The generator also draws three other sizings of the same cell (`tests/cases/layout/`: every device at the least size, wide devices, and long devices with unequal stacks), which are signed off for DRC and LVS beside the committed one. The MOS primitive is also signed off alone, on a test sheet (`sizer/layout/sheet.py`, cell `mos_sheet`) that draws single devices, contacted and uncontacted chains and unequal widths at sizes from 0.15/0.13 um to 1.0 um wide and 0.5 um long. The sheet does not draw a chain with pads on both sides or a gate without a pad, which the cell uses, so those arrangements are signed off only in the cell and its three other sizings.
 
-The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the cell as an array does. The copy beside the first is mirrored about x, the row above is mirrored about y, and the corner is turned by 180 degrees. The copies are flattened into one cell whose ports are BL0, BLB0, BL1, BLB1, WL0, WL1, VDD and VSS, and whose schematic (`python -m sizer.netlist --tile`) holds four instances of `rsp14t`. The tile is checked by DRC, LVS and extraction beside the cell, with its two VSS rails (bottom and top edge) taken as joined by the level above. A cell without exactly one prBoundary rectangle (189/4) from the origin, or without one of its five port labels, is refused.
+The 2 x 2 tile `rsp14t_tile` (`sizer/layout/tile.py`) places four copies of the cell as an array does. The copy beside the first is mirrored about x, the row above is mirrored about y, and the corner is turned by 180 degrees. The copies are flattened into one cell whose ports are BL0, BLB0, BL1, BLB1, WL0, WL1, VDD and VSS, and whose schematic (`python -m sizer.netlist --tile`) holds four instances of `rsp14t`. The tile's two VSS rails, on its bottom and top edges, are joined inside the tile by a 0.4 um Metal4 strap over each column. Each strap lands on a via stack (Via1 to Via3) on the substrate tie's Metal1 riser in the nMOS gap of the lower copy, and on the mirrored stack in the copy above, so the two ports of the tile LEF's VSS pin are one net in the layout. The straps end inside the tile, so tiles abut freely. The tile is checked by DRC, LVS and extraction beside the cell, and read row by row by the `tile_read` bench (see Benches). A cell without exactly one prBoundary rectangle (189/4) from the origin, or without one of its five port labels, is refused.
 
 ## Placement check
 
@@ -167,8 +170,10 @@ At the optimised sizing of the sizing study both directions meet the allowance, 
 |---|---|---|
 | `views/rsp14t.sym`, `views/strongarm.sym` | `python -m sizer.views symbols --out views`, from the subcircuits' ports in their order (generated, do not edit) | `tests/test_views_symbols.py`: pins against the ports in order, the committed symbols against a fresh generation, and the testbench below |
 | `views/tb_rsp14t.sch` | by hand: the cell's symbol with 20 fF on each bitline, switched bitline drivers, WL and the supplies | `xschem -n -s -q -x` writes `build/views/tb_rsp14t.spice`, whose instance line must list the ports in order, and ngspice runs it with the schematic netlist at tt and 27 °C, writing and reading back a 1 and a 0. A symbol with BL and BLB exchanged and a missing symbol fail |
-| `views/rsp14t.lef`, `views/rsp14t_tile.lef` | `make lef`: Magic's `lef write -hide` in `views/lef.tcl` on the generated GDS, with only the cell's ports as pins | `signoff`'s `lef` check (the cells' `lef` keys) and its `rebuilt` check against `build/lef/`, which `make signoff` rebuilds; `tests/test_views_lef.py` (five pins on their metal, CLASS BLOCK, the size, a storage node as a pin refused) |
+| `views/rsp14t.lef`, `views/rsp14t_tile.lef` | `make lef`: Magic's `lef write -hide` in `views/lef.tcl` on the generated GDS, with only the cell's ports as pins | `signoff`'s `lef` check (the cells' `lef` keys) and its `rebuilt` check against `build/lef/`, which `make signoff` rebuilds; `tests/test_views_lef.py` (five pins on their metal, CLASS BLOCK, the size, a storage node as a pin refused); `make lef-joins` (below) |
 | `views/rsp14t.v`, `views/strongarm.v` | by hand, behavioural Verilog-2005 | `tests/test_views_verilog.py`: the testbenches under `tests/verilog/` in Icarus Verilog (write, read and hold both values, a WL pulse with floating bitlines; both input orders and the reset of the comparator), `verilator --lint-only -Wall` with no warning, and the vector list write 1, read, write 0, read, hold, run both in Icarus and in ngspice on the extracted cell at tt and 27 °C (`tests/cases/views/vectors.sp`), whose read values must be equal |
+
+`make lef-joins` (`python -m sizer.lef_joins --view LEF=GDS ...`) reads each LEF pin with more than one port and extracts the layout's metal nets with KLayout, from Metal1 to TopMetal2 through the vias alone, so neither labels nor the substrate join anything. Every port must overlap one and the same metal net. A pin written with `MUSTJOIN` passes as one that must be joined outside the macro, though its own ports must still be joined. A port on no metal fails, and a missing or unreadable LEF, GDS or layer map stops the check with exit code 2. The committed tile's VSS pin passes through its Metal4 straps. Sign-off's LVS and `lef` checks take same-named labels as one net, so they do not see a pin whose ports are apart. The planted fault `tile_vss_unstrapped` removes the straps and is caught by this check and by the `tile_reads` row.
 
 The cell model reads by pulling the bitline on the stored-0 side down at pull strength, weaker than a write driver, and writes only when strong drivers hold the bitlines apart. The comparator model takes its two inputs as 64-bit vectors carrying volts (`$realtobits`), resets both outputs low while the clock is low, and drives the output of the higher input high on the rising edge. In the ngspice testbench and the vector deck the floating bitline that stays high reads about 1.26 to 1.27 V, above VDD (1.259 V in the vector deck and 1.272 V in the testbench, both at tt and 27 °C in the pytest runs of 24 December 2026), which is probably WL coupling onto the 20 fF line. That has not been traced.
 
@@ -187,4 +192,5 @@ Planted faults are patches in `tests/faults/`, each applied by `signoff` to a co
 | N4 widened from 2.35 to 2.6 um in the sizing | the read SNM row (110.3 mV at fs and 125 °C in the signoff run of 24 December 2026 in a copy of the project; at the feasibility sizing the fault widened N4 from 0.3 to 0.45 um and gave 109.8 mV) |
 | the numpy write times of the write-time post script taken from WL at 90% of VDD instead of 50% | the project's row `write_time_twice` (at most 1 ps between the `.meas` and numpy write times) |
 | I0 of the strike bench computed from tau_a alone, so each source delivers 18 fC | the project's row `strike_charge` (at most 2% between a source's integrated charge and 24 fC) |
+| the 2 x 2 tile drawn without its Metal4 straps, so its two VSS rails meet only through the substrate | `make lef-joins` (entry `tile_vss_unstrapped_lef`), and the project's row `tile_reads` (entry `tile_vss_unstrapped_reads`) |
 | the area term dropped from the offset law in `device_pair_mv` | the offset-law test `tests/test_offset_law.py` (11.24 against 38.32 mV at 0.15/0.13 um and 0.36 against 1.35 mV at 4/4 um, each a 40-sample static pair), a `[[fault]]` of `signoff/strongarm.toml` |
