@@ -1,7 +1,7 @@
 Layout of the RSP-14T cell
 ==========================
 
-The committed cell is the second floorplan, 6.99 x 5.05 um (35.3 um2) at the committed sizing. It stacks an nMOS row and two pMOS rows between a VSS rail on its bottom edge and a VDD rail on its top edge, and it tiles into an array by mirroring. Every separation limit holds, and the cell, its three other sizings and its 2 x 2 tile are clean in DRC, LVS and extraction. Its wiring still makes the write 1.86 to 1.96 times slower than the same extracted devices without wiring, against an allowance of 1.25, so both directions of the wiring check stay listed misses.
+The committed cell is the second floorplan, 6.99 x 10.575 um (73.9 um2) at the committed sizing. It stacks an nMOS row and two pMOS rows between a VSS rail on its bottom edge and a VDD rail on its top edge, and it tiles into an array by mirroring. Every separation limit holds, and the cell, its four other sizings and its 2 x 2 tile are clean in DRC, LVS and extraction. Its wiring adds 19% to the write time, at ratios of 1.192 (0 written) and 1.190 (1 written) to the same extracted devices without wiring, within the allowance of 1.25 (``make wiring`` of 23 December 2026 on the accepted sizing).
 
 Floorplan
 ---------
@@ -68,7 +68,7 @@ The tile's two VSS rails, on its bottom and top edges, are joined inside it by a
 Wiring allowance
 ----------------
 
-``make wiring`` runs the write-time bench at ss and -40 °C on the extracted cell and on the same netlist without the wiring capacitances of Q, QB, S0 and S1. The figures below are from ``make wiring`` on commit 9511b3e, 23 December 2026, with the first floorplan's from commit bc20ebb.
+The tables of this section are of the first sizing. They come from ``make wiring``, which runs the write-time bench at ss and -40 °C on the extracted cell and on the same netlist without the wiring capacitances of Q, QB, S0 and S1. Their figures are from ``make wiring`` on commit 9511b3e, 23 December 2026, with the first floorplan's from commit bc20ebb.
 
 .. list-table:: Write time at ss and -40 °C
    :header-rows: 1
@@ -154,7 +154,7 @@ Removing the wiring of one node at a time from the extracted second floorplan sh
 
 QB decides the write of a 0 (575 ps of its 769 ps of wiring cost) and Q the write of a 1 (665 of 814 ps), each with about 2.1 fF of which 0.78 fF couples them to each other. S1 and S0 come next with about 350 ps each in their own direction. The allowance is about 220 ps in each direction, so Q or QB alone exceeds it. Both straps cross most of the cell (Q from 0.93 um to 5.67 um, QB from 1.32 um to 6.06 um of 6.99 um), because N2 and N1, which hold the cross-coupling in the nMOS row, stand on opposite sides of the 1.5 um gap that the separation limits ask for between N0 and N2 and between N3 and N1. Separating the two straps by another 0.3 um (``make wiring`` on a trial copy of the generator with the QB strap raised, 23 December 2026) cut their coupling to 0.52 fF but the ratios only to 1.81 and 1.90, because most of each strap's wiring is to the substrate. The review of the plan measured at the wireless point 1345 ps for each fF between S1 and QB when a 0 is written and 1380 ps for each fF between Q and S0 when a 1 is written, so the right-angle crossings of the S0 and S1 risers over the straps (0.04 and 0.08 fF) cost 50 to 110 ps alone.
 
-Both directions therefore stay listed misses, as the rows ``wiring:write_0`` and ``wiring:write_1`` of ``signoff/pending`` with these figures, which CI prints. As the plan expected, the allowance is not met at the committed sizing with the separation limits held.
+At the first sizing both directions were therefore listed misses, as the plan expected with the separation limits held. At the committed sizing both directions meet the allowance, at ratios of 1.192 and 1.190 (``make wiring`` of 23 December 2026 on the accepted sizing).
 
 Write-time attempts
 -------------------
