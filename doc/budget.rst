@@ -373,3 +373,19 @@ Entry 12: the tile's read bench and LEF join check
 
 Sign-off adds the ``tile_read`` bench at the 15 points of the row ``tile_reads``, one 42 ns transient of the extracted tile with two comparators each, and two planted faults. ``signoff sim signoff/rsp14t.toml tile_read`` on 24 December 2026 took 90 s of wall time and 321 CPU-seconds on four cores, about 21 s a run. The fault ``tile_vss_unstrapped_reads`` rebuilds and extracts the tile and runs the 15 points again (365 s of spec in the ``--only faults`` run of 24 December 2026, on six cores shared with a pytest run). The fault ``tile_vss_unstrapped_lef`` and ``make lef-joins`` take about a second each. pytest adds ``tests/test_tile_read.py`` (21 cases, under a second), ``tests/test_lef_joins.py`` (47 cases, about 3 s, with one ``make`` of the two GDS files) and the strap cases of ``tests/test_tile.py``.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Two cores (``taskset -c 0,1``)
+   * - pytest, inside the clean-clone CI run below (1485 passed, 15 expected failures, 1 unexpected pass of a listed miss that is not held strict)
+     - 1138 s
+   * - ``signoff run signoff/rsp14t.toml``, spec and faults as printed by that run
+     - spec 755 s, faults 353 s
+   * - ``signoff run signoff/strongarm.toml``, spec and faults as printed by that run
+     - spec 656 s, faults 31 s
+   * - ``.ci/run`` on a clean clone of commit 31bfa1b with an empty HOME and no ``.venv``, with a read-only copy of the shared folder beside it, 24 December 2026
+     - 56 min 22 s
+
+This run was made on a slower machine than the runs of the earlier entries. The whole of pytest took 1138 s there against 369 s in entry 9, and the comparator's sign-off, which this change does not touch, took 656 s of spec against 518 s. The tile's bench and its fault add about 10 CPU-minutes, about 5 minutes of the run on two cores. On this machine the CI run uses 56 of its 60 minutes.
+
