@@ -389,5 +389,5 @@ Sign-off adds the ``tile_read`` bench at the 15 points of the row ``tile_reads``
    * - the same on commit 21b7c77, which changes only this document (pytest 1235 s, rsp14t spec 756 s and faults 460 s, strongarm spec 786 s and faults 32 s)
      - 63 min 27 s
 
-This run was made on a slower machine than the runs of the earlier entries. The whole of pytest took 1138 s there against 369 s in entry 9, and the comparator's sign-off, which this change does not touch, took 656 s of spec against 518 s. The tile's bench and its fault add about 10 CPU-minutes, about 5 minutes of the run on two cores. On this machine the two runs of the same tests took 56 and 63 minutes, so the second ran past the 60 minutes that CI allows, and the run has no margin here. A ``tran 100p`` step in the tile's bench would cut its runs by about a third (hand runs at tt and 27 °C, 15 s against 23 s, least split 1119.3 against 1126.6 mV with the straps and 2.35 against 2.18 mV without), which is about 1.5 minutes of the run. It has not been made.
+Both runs of this entry were made on a slower machine than the runs of the earlier entries. In the first, the whole of pytest took 1138 s against 369 s in entry 9, and the comparator's sign-off, which this change does not touch, took 656 s of spec against 518 s. The tile's bench and its fault add about 10 CPU-minutes, about 5 minutes of the run on two cores. On this machine the two runs of the same tests took 56 and 63 minutes, so the second ran past the 60 minutes that CI allows, and the run has no margin here. A ``tran 100p`` step in the tile's bench would cut its runs by about a third (hand runs at tt and 27 °C, 15 s against 23 s, least split 1119.3 against 1126.6 mV with the straps and 2.35 against 2.18 mV without), which is about 1.5 minutes of the run. It has not been made.
 
